@@ -1,0 +1,108 @@
+"""Measurements on simulated waveforms: crossings, frequency, phase, span, overlap, spur.
+
+Each function takes sampled waveforms (time in seconds, values in volts) as numpy arrays
+and raises ValueError where the waveform cannot give the figure (too few crossings,
+empty ranges), never returns a made-up number.
+"""
+import numpy as np
+
+
+def crossings(t, v, level=0.0, rising=True):
+    """Times at which v crosses `level` (rising or falling), linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-v0) / (v1 - v0)
+
+
+def frequency(t, v, t_from=None, t_to=None, level=0.0):
+    """Mean frequency (Hz) from rising crossings between t_from and t_to: (n-1)/(t_n-t_1)."""
+    tc = crossings(t, v, level)
+    if t_from is not None:
+        tc = tc[tc >= t_from]
+    if t_to is not None:
+        tc = tc[tc <= t_to]
+    if len(tc) < 3:
+        raise ValueError(f"only {len(tc)} crossings: no frequency")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def phase_error(edges, period, t_ref0):
+    """Time error of each edge against the grid t_ref0 + k*period, wrapped to
+    (-period/2, period/2]; seconds."""
+    e = np.asarray(edges, float) - t_ref0
+    k = np.round(e / period)
+    return e - k * period
+
+
+def lock_error(edges, period, t_ref0):
+    """Largest |error| of the edges against their locked place: the grid
+    t_ref0 + k*period shifted by the edges' mean offset (the static phase of the lock).
+    Edges that do not follow the grid (a frequency error) give a large figure, as the
+    error then grows along the window.  Returns (largest |error|, mean offset), seconds."""
+    err = phase_error(edges, period, t_ref0)
+    # unwrap around the circular mean, so an offset near +-period/2 is not split
+    ang = 2 * np.pi * err / period
+    mean_ang = np.angle(np.mean(np.exp(1j * ang)))
+    d = np.angle(np.exp(1j * (ang - mean_ang))) * period / (2 * np.pi)
+    off = mean_ang * period / (2 * np.pi)
+    return float(np.max(np.abs(d))), float(off)
+
+
+def span(f_low_ctrl, f_high_ctrl):
+    """Frequency moved from the least to the full injector current."""
+    return f_high_ctrl - f_low_ctrl
+
+
+def overlap(ranges):
+    """Least overlap, over adjacent codes, of the frequency shared by their ranges.
+
+    ranges: sequence of (f_a, f_b) per code, in code order; each range is
+    [min(f_a,f_b), max(f_a,f_b)].  A gap gives a negative overlap."""
+    r = [(min(a, b), max(a, b)) for a, b in ranges]
+    if len(r) < 2:
+        raise ValueError("need two codes or more for an overlap")
+    return min(min(r[i][1], r[i + 1][1]) - max(r[i][0], r[i + 1][0])
+               for i in range(len(r) - 1))
+
+
+def tone_amplitude(t, v, f, t_from, t_to):
+    """Amplitude of the component of v at frequency f over [t_from, t_to], from a
+    resampled record with a Hann window (coherent gain corrected).  The window
+    should hold a whole number of periods of f."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    n = int(max(4096, 16 * f * (t_to - t_from)))
+    tt = np.linspace(t_from, t_to, n, endpoint=False)
+    vv = np.interp(tt, t, v)
+    vv = vv - vv.mean()
+    w = np.hanning(n)
+    c = np.sum(vv * w * np.exp(-2j * np.pi * f * tt)) / np.sum(w)
+    return 2 * abs(c)
+
+
+def spur_dbc_from_phase(pm_amplitude_rad):
+    """Sideband of a carrier phase-modulated by a sine of amplitude beta (small beta):
+    each sideband is beta/2 of the carrier."""
+    return 20 * np.log10(pm_amplitude_rad / 2)
+
+
+def spur_dbc_from_ripple(ripple_v, kvco_hz_per_v, f_mod):
+    """Sideband from a control-voltage ripple of amplitude ripple_v at f_mod through
+    the oscillator gain: FM with beta = Kvco*ripple/f_mod, sideband beta/2."""
+    return spur_dbc_from_phase(kvco_hz_per_v * ripple_v / f_mod)
+
+
+def spectrum_dbc(t, v, f_carrier, f_offset, t_from, t_to):
+    """Sideband at f_carrier + f_offset and - f_offset relative to the carrier, dBc,
+    from a windowed transform of v over [t_from, t_to].  Returns the larger one."""
+    a0 = tone_amplitude(t, v, f_carrier, t_from, t_to)
+    if a0 == 0:
+        raise ValueError("no carrier")
+    up = tone_amplitude(t, v, f_carrier + f_offset, t_from, t_to)
+    lo = tone_amplitude(t, v, f_carrier - f_offset, t_from, t_to)
+    return 20 * np.log10(max(up, lo) / a0)

@@ -1,0 +1,128 @@
+"""Open-loop frequency of the transistor oscillator at a list of codes and vctrl levels.
+
+The oscillator assembly (subckt apasilo_core of the top netlist: coil, osc_core, bank,
+lbuf, dly, inj, sspd, div2, cgm_bias, obuf with their wire loads) runs with the pump
+off, REF held low, clk_out loaded with 100 fF, and the code pins and vctrl driven by
+piecewise-linear sources: one transient walks through all the points, each held for a
+fixed count of carrier cycles, of which the last MEASURE_CYCLES give the frequency from
+the zero crossings of v(tp) - v(tn).  One ngspice process, one operating point.
+
+The bank and injection benches and the loop bench's code searches use it, each in its
+own run (benches share no results).
+"""
+import sys
+
+import numpy as np
+
+import meas
+import spice
+
+# The assembly's cells (the filter and the counter load neither the tank nor the
+# injection path, and vctrl is forced here)
+CORE_CELLS = ["osc_core", "bank", "lbuf", "dly", "inj", "sspd", "div2", "cgm_bias", "obuf"]
+# Injector control range at which the bank and injection benches measure
+VCTRL_MIN = 0.3
+VCTRL_MAX = 0.9
+F_NOM = 3.2e9
+T_C = 1 / F_NOM
+STEPS_PER_CYCLE = 50
+# Carrier cycles held at each point: the first point also lets the tank start
+START_CYCLES = 40
+SETTLE_CYCLES = 24
+MEASURE_CYCLES = 16
+EDGE = 20e-12
+
+
+def _bits(value, n):
+    return [(value >> k) & 1 for k in reversed(range(n))]
+
+
+def _pwl(times, levels, vdd):
+    """PWL text for a pin that takes levels[i] (0/1 or a voltage) from times[i]."""
+    pts = []
+    prev = None
+    for t, v in zip(times, levels):
+        if prev is None:
+            pts.append((0.0, v))
+        elif v != prev:
+            pts += [(t, prev), (t + EDGE, v)]
+        prev = v
+    return "PWL(" + " ".join(f"{a:.6e} {b:.5g}" for a, b in pts) + ")"
+
+
+def deck(bench, points, steps=STEPS_PER_CYCLE):
+    """One transient through `points` [{'b','d','vctrl'}]; returns (deck, windows)."""
+    vdd = spice.corner()["vdd"]
+    hold = [(START_CYCLES if k == 0 else SETTLE_CYCLES) + MEASURE_CYCLES
+            for k in range(len(points))]
+    starts = np.concatenate([[0.0], np.cumsum(hold)[:-1]]) * T_C
+    ends = np.cumsum(hold) * T_C
+    windows = [(e - MEASURE_CYCLES * T_C, e) for e in ends]
+    lines = [f"* {bench}: open-loop oscillator frequency at {len(points)} points",
+             spice.includes(bench, CORE_CELLS),
+             "Vdd vdd 0 {vdd}",
+             "Vref ref 0 0",
+             "Cl clk_out 0 100f",
+             "Vc vctrl 0 " + _pwl(starts, [p["vctrl"] for p in points], vdd)]
+    for name, key in (("b", "b"), ("d", "d")):
+        bits = np.array([_bits(int(p[key]), 5) for p in points])
+        for i in range(5):
+            lines.append(f"V{name}{4 - i} {name}{4 - i} 0 "
+                         + _pwl(starts, [vdd * x for x in bits[:, i]], vdd))
+    lines += ["Vg1 g1 0 0", "Vg0 g0 0 {vdd}",
+              "Ven_bias en_bias 0 {vdd}", "Ven_osc en_osc 0 {vdd}", "Ven_inj en_inj 0 {vdd}",
+              "Ven_div en_div 0 {vdd}", "Ven_pump en_pump 0 0", "Ven_out en_out 0 {vdd}",
+              "x1 ref ck2 clk_out vctrl vdd 0 b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 g1 g0",
+              "+ en_bias en_osc en_inj en_div en_pump en_out apasilo_core",
+              # a differential kick starts the oscillator at once; released after the op
+              f".ic v(x1.tp)={vdd + 0.15:.4f} v(x1.tn)={vdd - 0.15:.4f}",
+              ".save v(x1.tp) v(x1.tn)",
+              ".control",
+              "set filetype=binary",
+              f"tran {T_C / steps:.4g} {ends[-1]:.6g} 0 {T_C / steps:.4g}",
+              "write sweep.raw v(x1.tp) v(x1.tn)",
+              "echo APASILO_DONE", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
+def sweep(bench, tag, points, steps=STEPS_PER_CYCLE):
+    """Frequencies (Hz) at points [{'b','d','vctrl'}], in order, from one transient."""
+    text, windows = deck(bench, points, steps)
+    d = spice.run(bench, tag, text)
+    raw = d / "sweep.raw"
+    r = spice.read_raw(raw)
+    raw.rename(d / f"{tag}.raw")
+    t, v = r["time"], r["v(x1.tp)"] - r["v(x1.tn)"]
+    out, drift = [], []
+    for p, (a, b) in zip(points, windows):
+        try:
+            out.append(meas.frequency(t, v, t_from=a, t_to=b))
+            m = 0.5 * (a + b)
+            drift.append(meas.frequency(t, v, t_from=m, t_to=b)
+                         - meas.frequency(t, v, t_from=a, t_to=m))
+        except ValueError as e:
+            raise spice.BenchError(f"{tag} point {p}: {e} (no oscillation?)")
+    # settling: the frequency's change between the two halves of each window
+    k = int(np.argmax(np.abs(drift)))
+    print(f"[{bench}] {tag}: {len(points)} points; largest change within a window "
+          f"{drift[k] / 1e6:+.3f} MHz at {points[k]}", file=sys.stderr, flush=True)
+    (d / f"{tag}.raw").unlink()
+    return np.array(out)
+
+
+def nearest_band(bench, d, target=F_NOM):
+    """Bank code whose measured frequency at mid vctrl lies nearest the target, the way
+    the band search keeps its best measured code: every 4th code, then the codes
+    around the best."""
+    vm = 0.5 * (VCTRL_MIN + VCTRL_MAX)
+    coarse = list(range(0, 32, 4)) + [31]
+    f = sweep(bench, f"band_coarse_d{d}", [dict(b=b, d=d, vctrl=vm) for b in coarse])
+    best = coarse[int(np.argmin(abs(f - target)))]
+    fine = [b for b in range(best - 3, best + 4) if 0 <= b <= 31 and b not in coarse]
+    ff = sweep(bench, f"band_fine_d{d}", [dict(b=b, d=d, vctrl=vm) for b in fine])
+    codes = coarse + fine
+    freqs = np.concatenate([f, ff])
+    k = int(np.argmin(abs(freqs - target)))
+    print(f"[{bench}] band at d={d}: b={codes[k]} ({freqs[k] / 1e6:.1f} MHz at {vm} V)",
+          file=sys.stderr, flush=True)
+    return codes[k], freqs[k]

@@ -1,0 +1,195 @@
+"""Run an ngspice deck for an apasilo bench and read back what it wrote.
+
+Under `signoff run` / `signoff sim` the corner's model header and the leaf cells come
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run works in $SIGNOFF_DIR.  Run from
+the Makefile (the project's own benches, or while designing), the header is made here
+from the corner table of the locked limits file and the cells are the committed
+xschem netlists; the run folder is build/<bench>/<corner>.
+
+Every failure (missing file, ngspice error, missing output) raises BenchError, and
+`main_guard` turns it into a clear message and a non-zero exit.
+"""
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "apasilo.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+COIL = ROOT / "models" / "coil.spice"
+TOP = ROOT / "top" / "apasilo.spice"
+CELLS = ["osc_core", "bank", "lbuf", "dly", "inj", "sspd", "lpf", "div2", "div16",
+         "cgm_bias", "obuf"]
+
+
+# Simulator options of every bench: trapezoidal integration; rshunt (100 GOhm from each
+# node to ground, 12 pA at 1.2 V) and a longer first iteration limit let the whole
+# chip's operating point converge (gmin and source stepping fail without them: the
+# dividers' dynamic nodes); KLU solves the transient's matrix faster (not for .noise).
+OPTIONS = ".option method=trap rshunt=1e10 itl1=500 klu"
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot produce its figure."""
+
+
+def corner():
+    """The corner's name, supply and temperature."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    table = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in table:
+        raise BenchError(f"unknown corner {name!r}; the limits file has {sorted(table)}")
+    c = table[name]
+    return {"name": name, "vdd": float(os.environ.get("SIGNOFF_VDD", c["vdd"])),
+            "temp": float(os.environ.get("SIGNOFF_TEMP", c["temp"])), "row": c}
+
+
+def run_dir(bench):
+    d = os.environ.get("SIGNOFF_DIR")
+    p = Path(d) if d else ROOT / "build" / bench / corner()["name"]
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def _own_header(path):
+    """Model header for a run outside signoff, from the limits file's corner row."""
+    c = corner()["row"]
+    proc = c["process"]
+    rc = {k: c.get(k, "typ") for k in ("res", "cap", "hbt")}
+    m = KIT / "models"
+    lines = [f"* {c['name']} (made by benches/spice.py for a run outside signoff)",
+             f".lib {m}/cornerMOSlv.lib mos_{proc}",
+             f".lib {m}/cornerMOShv.lib mos_{proc}",
+             f".lib {m}/cornerRES.lib res_{rc['res']}",
+             f".lib {m}/cornerCAP.lib cap_{rc['cap']}",
+             f".lib {m}/cornerHBT.lib hbt_{rc['hbt']}",
+             f".lib {m}/cornerDIO.lib dio_{proc}",
+             ".option seed=1",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _own_cells(path, cells):
+    """Leaf cells for a run outside signoff.  APASILO_STANDIN names cells (comma list,
+    or 'all') to take from their behavioural stand-ins, stand_in/CELL.spice; that is
+    how the loop is closed on stand-ins and each block swapped in one at a time."""
+    sub = os.environ.get("APASILO_STANDIN", "")
+    sub = set(cells) if sub == "all" else {c for c in sub.split(",") if c}
+    text = []
+    for cell in cells:
+        f = ROOT / ("stand_in" if cell in sub else "cells") / f"{cell}.spice"
+        if not f.exists():
+            raise BenchError(f"missing netlist {f.relative_to(ROOT)} (run 'make netlists')")
+        text.append(f.read_text())
+    path.write_text("\n".join(text))
+
+
+def includes(bench, cells):
+    """The .include lines that a deck of this bench starts with."""
+    d = run_dir(bench)
+    hdr = os.environ.get("SIGNOFF_HEADER")
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if not hdr:
+        hdr, net = d / "header.spice", d / "cells.spice"
+        _own_header(hdr)
+        _own_cells(net, cells)
+    for f in (Path(hdr), Path(net), COIL, TOP):
+        if not f.exists():
+            raise BenchError(f"missing file {f}")
+    return ("\n".join(f".include {f}" for f in (hdr, net, COIL, TOP)) + "\n"
+            + OPTIONS + "\n")
+
+
+def _spiceinit(d):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {KIT / 'osdi' / o}" for o in OSDI]
+    (d / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(bench, name, deck, timeout_steps_note=None):
+    """Write deck `name`.sp in the run folder and run ngspice in batch, one thread.
+
+    Returns the run folder.  Raises BenchError on a non-zero exit, an ngspice error
+    line, or a run that did not reach the end of its control block (it prints
+    'APASILO_DONE' as its last command).
+    """
+    d = run_dir(bench)
+    _spiceinit(d)
+    sp = d / f"{name}.sp"
+    sp.write_text(deck)
+    log = d / f"{name}.log"
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", sp.name], cwd=d, stdout=fh,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    bad = [l for l in text.splitlines()
+           if l.lower().startswith(("error", "fatal")) or "simulation interrupted" in l.lower()
+           or "timestep too small" in l.lower() or "doanalyses" in l.lower()]
+    if rc != 0 or bad or "APASILO_DONE" not in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice run {sp} failed (exit {rc}): {bad[:3]}\n{tail}")
+    return d
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (one x column, then y columns; pairs are
+    collapsed to the first x)."""
+    p = Path(path)
+    if not p.exists() or p.stat().st_size == 0:
+        raise BenchError(f"ngspice wrote no data to {p}")
+    a = np.loadtxt(p, ndmin=2)
+    return a
+
+
+def figure(name, value, fmt="{:.4g}"):
+    """Print a figure as signoff reads it: 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value ({value})")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def main_guard(fn):
+    """Run a bench's main; a BenchError ends it with a message and exit 1."""
+    try:
+        fn()
+    except BenchError as e:
+        print(f"BENCH FAILED: {e}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (one plot, real data): {name: array}."""
+    p = Path(path)
+    if not p.exists() or p.stat().st_size == 0:
+        raise BenchError(f"ngspice wrote no raw file {p}")
+    data = p.read_bytes()
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise BenchError(f"{p} is not a binary raw file")
+    head = data[:at].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    for i, line in enumerate(head):
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise BenchError(f"{p}: complex data not expected")
+        elif line.startswith("Variables:"):
+            for v in head[i + 1:i + 1 + nvar]:
+                names.append(v.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        raise BenchError(f"{p}: unreadable raw header")
+    arr = np.frombuffer(data[at + len(marker):], dtype="<f8")
+    if arr.size < nvar * npts:
+        raise BenchError(f"{p}: raw data cut short ({arr.size} of {nvar * npts} values)")
+    arr = arr[:nvar * npts].reshape(npts, nvar)
+    return {n: arr[:, k] for k, n in enumerate(names)}
