@@ -40,14 +40,14 @@ N_DIV = 32
 T_REF = 1 / F_REF
 T_OUT = T_REF / N_DIV
 # Codes at tt from the bank and injection benches (see docs/review.md for the runs).
-CODES_TT = {"b": 12, "d": 0}
+CODES_TT = {"b": 12, "d": 1}
 # Start: vctrl offset and where REF's first edge falls
 DV_START = 0.020
 T_FIRST_REF = 20e-9          # REF held low until about here (oscillator settled)
 # Run length, counted in REF cycles
-N_ACQUIRE = 60               # REF cycles before the step (lock window = the last 20)
+N_ACQUIRE = 50               # REF cycles before the step (lock window = the last 20)
 N_WINDOW = 20                # 200 ns
-N_RESPONSE = 60              # 0.6 us of step response
+N_RESPONSE = 40              # 0.4 us of step response
 STEP = 30e-12
 # Time steps a carrier cycle: 25 (12.5 ps).  The vctrl that sets 32 x REF is found at
 # the same step, so the trapezoidal rule's frequency error (about (w*h)^2/12, 0.5 %)

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {dly: lean delay line for the injection path. Code 0 bypasses the line (design review R2); codes 1..31 take a chain of 8 CMOS inverters whose first six nodes carry} -400 -700 0 0 0.3 0.3 {}
+T {dly: lean delay line for the injection path. Code 0 bypasses the line (design review R2); codes 1..31 take a chain of 6 CMOS inverters (S1..S6), all six nodes carry} -400 -700 0 0 0.3 0.3 {}
 T {MIM unit capacitors (1.14u x 1.14u, the smallest MIM) switched to vss by NMOS switches on their bottom plates, binary weights spread so no stage carries more than 6 units:} -400 -660 0 0 0.3 0.3 {}
-T {d4 = 16 units as 4 x 4 (a1..a4), d3 = 8 as 2 x 4 (a5, a6), d2 = 4 as 2 x 2 (a3, a4), d1 = 2 (a2), d0 = 1 (a1). delay(d) = line + weighted units for d >= 1; 0 -> 1 is the bypass jump (by design).} -400 -620 0 0 0.3 0.3 {}
+T {d4 = 16 units as 4 x 4 (a1..a4), d3 = 8 as 4 (a5) + 2 + 2 (a1, a2), d2 = 4 as 2 x 2 (a3, a4), d1 = 2 (a5), d0 = 1 (a6); a1..a5 carry 6 units each. delay(d) = line + weighted units for d >= 1; 0 -> 1 is the bypass jump (by design).} -400 -620 0 0 0.3 0.3 {}
 T {Limit met while sizing: a stage whose 50 % delay passes ~T/4 (78 ps at 3.2 GHz) cannot swing rail to rail in half a period and the line collapses (outputs stuck); at slow a 1u/2u stage} -400 -580 0 0 0.3 0.3 {}
 T {is ~45 ps with no unit on, so 1u/2u stages died at 4 units (slow). Stages are 2.5u/5u: the smallest unit then adds ~1.5-2 ps (tt), the line survives slow at every code, and the span is ~55-70 ps.} -400 -540 0 0 0.3 0.3 {}
 T {Not starved: the starving devices (4 a stage) did not fit the ~60-device budget, and starving only slows the stages further against the T/4 limit; the ibias pin is terminated in its own diode (contract).} -400 -500 0 0 0.3 0.3 {}
 T {Outputs: op and on are tristate inverters (the 2:1 selection and the output stage in one gate, so the bypass is one gate from ip/in): op = not(in) at d = 0, not(lb) else; on = not(ip) / not(lt).} -400 -460 0 0 0.3 0.3 {}
+T {Unit placement tried (build/work_dly2): d4 4 units moved a4 -> a5 (d3, d1 to a4) gave tt steps <= 5.5 ps but slow steps to -6.3 ps (a unit at a5 adds little or negative delay at slow); d3 4 + d1 2 on a6 (7 units, a5 empty) failed the slow bench (code-1 mark lost). Kept: this placement.} -400 -380 0 0 0.3 0.3 {}
 T {en: not used inside; with en_inj low lbuf holds ip = in = low, so the line and the outputs are static (op, on high) and draw no current. Off-state bottom plates float (transient only).} -400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=Mb1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
@@ -28,7 +29,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {P1..P6 5u, N1..N6 2.5u, l=0.13u: line stages S1..S6. Minimum length for speed (T/4 limit); 2.5u/5u so 6 units at one stage stay under ~75 ps at slow (1u/2u and 1.5u/3u collapsed at slow)} 380 60 0 0 0.2 0.2 {}
+T {P1..P5 5u, N1..N5 2.5u, l=0.13u: line stages S1..S5. Minimum length for speed (T/4 limit); 2.5u/5u so 6 units at one stage stay under ~75 ps at slow (1u/2u and 1.5u/3u collapsed at slow)} 380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=P2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 sig_type=std_logic lab=a1}
@@ -69,71 +70,39 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l41 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 2020 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=P6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=P6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2380 -200 0 0 {name=l46 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 2420 -170 0 1 {name=l47 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 2420 -200 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=N6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=N6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l49 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=P7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -230 0 1 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2780 -200 0 0 {name=l54 sig_type=std_logic lab=a6}
-C {lab_pin.sym} 2820 -170 0 1 {name=l55 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 2820 -200 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=N7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l57 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 2780 0 0 0 {name=l58 sig_type=std_logic lab=a6}
-C {lab_pin.sym} 2820 30 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 0 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {P7/N7 6u/3u: S7, no units; drives the splitter (N8/P8 and the TG), ~fan-out 2} 2780 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=P8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -230 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3180 -200 0 0 {name=l62 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 3220 -170 0 1 {name=l63 sig_type=std_logic lab=a8}
-C {lab_pin.sym} 3220 -200 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=N8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -30 0 1 {name=l65 sig_type=std_logic lab=a8}
-C {lab_pin.sym} 3180 0 0 0 {name=l66 sig_type=std_logic lab=a7}
-C {lab_pin.sym} 3220 30 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3220 0 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {P8/N8 6u/3u: splitter, inverting arm (a8 in phase with ip); matched in delay by the always-on TG Pt/Nt on the other arm} 3180 60 0 0 0.2 0.2 {}
+T {P6/N6 6u/3u: S6, carries only d0 (1 unit); drives the splitter directly (Pl/Nl 9 um and, through the TG, the on-driver's 18 um gates), ~fan-out 3} 2380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=Pt l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -230 0 1 {name=l69 sig_type=std_logic lab=a7}
+C {lab_pin.sym} 3620 -230 0 1 {name=l69 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 3580 -200 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3620 -170 0 1 {name=l71 sig_type=std_logic lab=a7d}
+C {lab_pin.sym} 3620 -170 0 1 {name=l71 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 3620 -200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=Nt l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -30 0 1 {name=l73 sig_type=std_logic lab=a7d}
+C {lab_pin.sym} 3620 -30 0 1 {name=l73 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 3580 0 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3620 30 0 1 {name=l75 sig_type=std_logic lab=a7}
+C {lab_pin.sym} 3620 30 0 1 {name=l75 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 3620 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {Pt/Nt 6u/3u: always-on transmission gate, the splitter's non-inverting arm (a7d = a7 delayed about one gate)} 3580 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=Pb l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -230 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3980 -200 0 0 {name=l78 sig_type=std_logic lab=a7d}
-C {lab_pin.sym} 4020 -170 0 1 {name=l79 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 4020 -200 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=Nb l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 1 {name=l81 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 3980 0 0 0 {name=l82 sig_type=std_logic lab=a7d}
-C {lab_pin.sym} 4020 30 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4020 0 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {Pb/Nb 6u/3u: lt = line in phase with ip (TG + inverter); drives the on-driver's gates (18 um)} 3980 60 0 0 0.2 0.2 {}
+T {Pt/Nt 6u/3u: always-on transmission gate, the splitter's non-inverting arm (lt = a6 in phase with ip, delayed about one gate to match Pl/Nl); drives the on-driver's gates (18 um) directly. Line to lt/lb is 6 stages + TG/inverter: 2 stages fewer than the first cut (8): code 1 279 ps at tt (329 ps before), build/dly/tt} 3580 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -200 0 0 {name=Pl l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -230 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4380 -200 0 0 {name=l86 sig_type=std_logic lab=a8}
+C {lab_pin.sym} 4380 -200 0 0 {name=l86 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 4420 -170 0 1 {name=l87 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 4420 -200 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=Nl l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -30 0 1 {name=l89 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 4380 0 0 0 {name=l90 sig_type=std_logic lab=a8}
+C {lab_pin.sym} 4380 0 0 0 {name=l90 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 4420 30 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 0 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {Pl/Nl 6u/3u: lb = complement of the line (two inverters); drives the op-driver's gates (18 um)} 4380 60 0 0 0.2 0.2 {}
+T {Pl/Nl 6u/3u: lb = complement of the line (inverter from a6, the splitter's inverting arm); drives the op-driver's gates (18 um)} 4380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C0 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 1 {name=l93 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 400 330 0 1 {name=l94 sig_type=std_logic lab=k0}
@@ -142,7 +111,7 @@ C {lab_pin.sym} 420 470 0 1 {name=l95 sig_type=std_logic lab=k0}
 C {lab_pin.sym} 380 500 0 0 {name=l96 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 420 530 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 500 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {C0..C5 m=4: 4 units (1.14u square, the smallest MIM) at a1..a4 for d4 and a5, a6 for d3; K0..K5 3u bottom-plate switches (0.75u a unit: R_on x C << LSB); the bottom plate (not the stage node) is switched so an on unit loads the whole swing at slow too (a top-plate NMOS passed only ~Vdd - Vth and lost the units at slow)} 380 560 0 0 0.2 0.2 {}
+T {C0..C4 m=4: 4 units (1.14u square, the smallest MIM) at a1..a4 for d4 and a5 for d3; K0..K4 3u bottom-plate switches (0.75u a unit: R_on x C << LSB); the bottom plate (not the stage node) is switched so an on unit loads the whole swing at slow too (a top-plate NMOS passed only ~Vdd - Vth and lost the units at slow)} 380 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 1 {name=l99 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 800 330 0 1 {name=l100 sig_type=std_logic lab=k1}
@@ -175,25 +144,25 @@ C {lab_pin.sym} 2020 470 0 1 {name=l119 sig_type=std_logic lab=k4}
 C {lab_pin.sym} 1980 500 0 0 {name=l120 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2020 530 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 500 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C5 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 1 {name=l123 sig_type=std_logic lab=a6}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C5 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 1 {name=l123 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 2400 330 0 1 {name=l124 sig_type=std_logic lab=k5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=K5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=K5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l125 sig_type=std_logic lab=k5}
 C {lab_pin.sym} 2380 500 0 0 {name=l126 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2420 530 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C6 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 770 0 1 {name=l129 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 400 770 0 1 {name=l129 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 400 830 0 1 {name=l130 sig_type=std_logic lab=k6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=K6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l131 sig_type=std_logic lab=k6}
 C {lab_pin.sym} 380 1000 0 0 {name=l132 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 420 1030 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1000 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {C6 m=1 / K6 0.75u: d0, 1 unit at a1; C7 m=2 / K7 1.5u: d1, 2 units at a2; C8, C9 m=2 / K8, K9 1.5u: d2, 2 + 2 units at a3, a4 (most loaded stage: 6 units)} 380 1060 0 0 0.2 0.2 {}
+T {C6 m=1 / K6 0.75u: d0, 1 unit at a6; C7 m=2 / K7 1.5u: d1, 2 units at a5; C8, C9 m=2 / K8, K9 1.5u: d2, 2 + 2 units at a3, a4 (a1..a5: 6 units each at most)} 380 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C7 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l135 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 800 770 0 1 {name=l135 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 800 830 0 1 {name=l136 sig_type=std_logic lab=k7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=K7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l137 sig_type=std_logic lab=k7}
@@ -216,6 +185,15 @@ C {lab_pin.sym} 1620 970 0 1 {name=l149 sig_type=std_logic lab=k9}
 C {lab_pin.sym} 1580 1000 0 0 {name=l150 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1620 1030 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1000 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C10 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
+C {lab_pin.sym} 2000 770 0 1 {name=l201 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 2000 830 0 1 {name=l202 sig_type=std_logic lab=k10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=K10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l203 sig_type=std_logic lab=k10}
+C {lab_pin.sym} 1980 1000 0 0 {name=l204 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 2020 1030 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1000 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {C5, C10 m=2 / K5, K10 1.5u: d3's other 4 units as 2 + 2 at a1, a2 (a6 is the 6u/3u stage that drives the splitter: a unit there weighs less, so only d0 sits on it)} 1980 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 800 0 0 {name=ZP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 800 0 0 {name=l154 sig_type=std_logic lab=d4}
