@@ -39,8 +39,9 @@ F_REF = 100e6
 N_DIV = 32
 T_REF = 1 / F_REF
 T_OUT = T_REF / N_DIV
-# Codes at tt from the bank and injection benches (see docs/review.md for the runs).
-CODES_TT = {"b": 12, "d": 1}
+# Codes at tt: b = 13 runs nearest 3.2 GHz at mid vctrl with d = 1, the delay code of
+# largest gain at tt (injection and bank benches; runs named in docs/review.md).
+CODES_TT = {"b": 13, "d": 1}
 # Start: vctrl offset and where REF's first edge falls
 DV_START = 0.020
 T_FIRST_REF = 20e-9          # REF held low until about here (oscillator settled)
