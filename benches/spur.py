@@ -5,7 +5,8 @@ control voltage times the measured oscillator gain, and from the detector's kick
 the tank.  Everything is measured here, at this corner, on the top netlist (every leaf
 cell; APASILO_STANDIN may swap cells for their stand-ins while designing):
 
-1. Gain run (pump off, vctrl forced, d = 0 the reset code, b = 16 first): two points,
+1. Gain run (pump off, vctrl forced; the loop's codes: at tt the design's b and d as the
+   loop bench takes them, at slow and fast d = 0, the reset code, and b = 16 first): two points,
    vctrl = V_RUN and V_RUN + 2*DV_K, 72 carrier cycles each; REF is low until T_REF0,
    then gives one edge.  Kvco = df/dv between them.  If f(V_RUN) is more than one bank
    step (0.45 %) from 3.2 GHz, b moves by the rounded number of steps and the run is
@@ -36,6 +37,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
 import spice  # noqa: E402
+from loop_tran import CODES_TT  # noqa: E402
 
 BENCH = "spur"
 N = 32
@@ -120,7 +122,9 @@ def main():
     c = spice.corner()
     vdd = c["vdd"]
     log(f"spur bench at {c['name']}: vdd {vdd} V, {c['temp']} C")
-    b, d = 16, 0
+    # the loop's codes: at tt the design's (the loop bench's CODES_TT), elsewhere the
+    # reset code d = 0 with a band found below, as the loop bench takes them
+    b, d = (CODES_TT["b"], CODES_TT["d"]) if c["name"] == "tt" else (16, 0)
     f0, kvco, ra = gain_run(b, d, vdd, "gain")
     # code up = frequency down: a tank below 3.2 GHz needs a lower code
     nstep = int(np.round((F_NOM / f0 - 1) / STEP))

@@ -34,6 +34,21 @@ the bench and corner that showed them (run folders under `build/`, not committed
   deep taps stayed static in the loop (too little starving current for the mux load).
   Fix: the delay line was redesigned with a bypass, a short starved chain and switched
   MIM loads spread over its stages (the delay line's own bench, `benches/dly.py`).
+- **The limiting buffer did not toggle at slow.** The CML pair's gates sit at vdd, so
+  its drains run in triode: xn/xp swing only about 0.45 to 0.95 V at every corner, at a
+  level (about 0.7 V) above the inverter's trip point at slow (0.57 V), where one
+  inverter has a gain of about 1 into 44 fF. Outputs reached 0 to 0.54 V at slow and
+  injection died there. Resizing the pair, the tail and the loads, DC-matching the
+  trip point, a single self-biased inverter, cross-coupled PMOS loads and pseudo-NMOS
+  loads all failed. Fix: coupling caps after the pair into a self-biased inverter
+  (rppd feedback) and an output inverter of the same ratio: rail to rail at all
+  corners, 110 ps at tt (was about 90 ps), 144 ps at slow. Left open: with en low its
+  outputs rest mid-rail (pending list).
+- **The six-stage delay line steps unevenly.** Shortening the line by two stages
+  (code 1: 329 to 279 ps at tt) put d4's units on the nodes where a unit weighs most:
+  the 15 to 16 step is 10.3 ps at tt, and at slow the line is not monotonic (d1's two
+  units on a5 add less than d0's one on a6). Moving units to a5 broke slow (-6.3 ps
+  steps); seven units on a6 stopped the line at slow. Left as measured.
 - **Too little injection.** The first injector gave +37.7 MHz/V, a span of 22.6 MHz at
   tt, d = 0, below the 24 MHz limit. Fix: more injector current (see the injection
   bench's figures in the review table).

@@ -33,7 +33,7 @@ rule in `signoff/pending`.
    constant, 1.9 µs to 5 mV from 0.6 V off). Fixed in the circuit: the preset's
    transmission gates drive C1's node and vctrl together from the ladder. Run: the
    `lpf` bench starts both 0.6 V below the level of f = 32 and times the settle to
-   5 mV; a goal in the sign-off configuration holds it at 500 ns or less. Figure:
+   5 mV; a project row (lpf_preset) in the sign-off configuration holds it at 500 ns. Figure:
    LPF_FIGURE. Not built yet: STANDBY keeping pre on and the ladder powered (logic),
    and a relock run starting from a long standby's C1 (model).
 5. **No bench includes the blocks' turn-on.** Held for the plan: every transistor bench
