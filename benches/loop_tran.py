@@ -46,7 +46,7 @@ CODES_TT = {"b": 13, "d": 1}
 DV_START = 0.020
 T_FIRST_REF = 20e-9          # REF held low until about here (oscillator settled)
 # Run length, counted in REF cycles
-N_ACQUIRE = 50               # REF cycles before the step (lock window = the last 20)
+N_ACQUIRE = 75               # REF cycles before the step (lock window = the last 20)
 N_WINDOW = 20                # 200 ns
 N_RESPONSE = 40              # 0.4 us of step response
 STEP = 30e-12

@@ -31,11 +31,11 @@ def tuning(build, label):
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
     for corner, colour in (("slow", "tab:blue"), ("tt", "tab:green"), ("fast", "tab:red")):
         a = np.genfromtxt(find(build, "bank", corner, "bank_codes.csv"), delimiter=",",
-                          comments="#", names=True)
+                          skip_header=1, names=True)
         ax[0].vlines(a["b"], a["f_vctrl_0p3_mhz"], a["f_vctrl_0p9_mhz"], colour, lw=3,
                      label=corner)
         c = np.genfromtxt(find(build, "inj", corner, "inj_codes.csv"), delimiter=",",
-                          comments="#", names=True)
+                          skip_header=1, names=True)
         ax[1].plot(c["d"], c["gain_mhz_per_v"], "o-", ms=3, color=colour, label=corner)
     ax[0].axhspan(3136, 3264, color="0.9", zorder=0, label="3.2 GHz +-2 %")
     ax[0].set(xlabel="bank code b (d = 0)", ylabel="MHz",
