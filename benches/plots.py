@@ -52,15 +52,15 @@ def tuning(build, label):
 def lock(build, label):
     a = np.genfromtxt(find(build, "loop_tran", "tt", "lock_transient.csv"), delimiter=",",
                       names=True)
-    s = np.genfromtxt(find(build, "loop_tran", "tt", "step_response.csv"), delimiter=",",
-                      names=True)
+    s = np.loadtxt(find(build, "loop_tran", "tt", "step_response.csv"), delimiter=",",
+                   skiprows=1)
     fig, ax = plt.subplots(3, 1, figsize=(7, 6), dpi=80)
     ax[0].plot(a["t_ns"], a["phase_error_ps"], lw=0.6)
-    ax[0].set(ylabel="phase error, ps", title="acquisition (20 mV and 90 deg off at start)")
+    ax[0].set(ylabel="phase error, ps", title="acquisition: vctrl 20 mV off, first sample a quarter period off its crossing")
     ax[0].axhspan(-10, 10, color="0.9", zorder=0)
     ax[1].plot(a["t_ns"], a["vctrl_v"] * 1e3, lw=0.8)
     ax[1].set(ylabel="vctrl, mV", xlabel="time, ns")
-    ax[2].plot(s["t_after_step_ns"], s["phase_ps"], lw=0.6)
+    ax[2].plot(s[:, 0], s[:, 1], lw=0.6)
     ax[2].axhline(30, color="0.5", lw=0.8)
     ax[2].set(xlabel="time after the 30 ps reference step, ns", ylabel="output phase, ps")
     fig.suptitle(f"whole transistor loop at tt ({label})", fontsize=9)

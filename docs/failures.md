@@ -110,3 +110,13 @@ the bench and corner that showed them (run folders under `build/`, not committed
   at 6 ps, 3.2057 at 2 ps, 3.2061 at 1 ps. The bank and injection benches keep 50 steps
   a cycle, so their absolute frequencies read about 4 MHz low; the loop bench finds its
   lock level at its own time step.
+
+## Whole loop
+
+- **Lock window inside the filter zero's tail.** With REF's first edge 90 degrees off
+  and vctrl 20 mV off, the tt loop caught the phase within about 100 ns, then crept
+  from -23 ps (175 ns) to +7 ps (475 ns) on the filter's zero (R·C1 = 0.4 µs, with the
+  loop's gain about 1.6 times the plan's: Kvco 96 MHz/V at the lock level). Over the
+  window 0.3 to 0.5 µs that gave lock_ps = 11.47 ps (sign-off run of CI, loop_tran at
+  tt). Fix: the step moved to 0.75 µs, so the window is 0.55 to 0.75 µs, where the tail
+  has decayed by another e^-0.6.
