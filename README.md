@@ -35,7 +35,7 @@ on `signoff/pending` with their reason.
 | inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | −20.7 | −44.5 | +78.0 | open (tt, slow) | sign-off, inj |
 | spur.ref_spur_dbc (ref_spur, schematic) | ≤ −40 dBc | −50.1 | no figure | −58.7 | open (slow) | sign-off, spur |
 | power.total_mw (power) | ≤ 36 mW | 12.59 | 10.05 | 14.70 | met | sign-off, power |
-| loop_tran.lock_ps (tran_lock_tt, tran_lock) | ≤ 10 ps | 2.55 | not finished | not finished | tt met; slow and fast runs of this window were still running when the session ended | tt: `signoff sim signoff/apasilo.toml loop_tran --corner tt` of commit 21f20ed (38 min); slow, fast: `make loop CORNER=...` of the same commit |
+| loop_tran.lock_ps (tran_lock_tt, tran_lock) | ≤ 10 ps | 2.55 | 2.64 | not finished | tt, slow met; the fast run of this window was still running when the session ended (4.71 ps with the first window) | tt: `signoff sim signoff/apasilo.toml loop_tran --corner tt` of commit 21f20ed (38 min); slow (42 min), fast: the loop bench run outside signoff (`make loop CORNER=...`) of the same commit |
 | loop_tran.lock_ps, lock window 0.3 to 0.5 µs (first try) | ≤ 10 ps | 11.47 | 10.38 | 4.71 | superseded | sign-off, loop_tran (34 / 40 / 48 min) |
 | lpf.preset_settle_ns (project row lpf_preset) | ≤ 500 ns | 424.2 | **621.6** | 307.5 | open (slow) | sign-off, lpf |
 | sspd.kpd_mv_per_ps (R5: detector gain) | – | 9.34 | 10.47 | 9.61 | measured | make sspd |
