@@ -2,8 +2,7 @@
 reference phase step.
 
 Steps (each measured in this run, at this corner; benches share no results):
-1. Codes.  At tt, b and d are the design's chosen codes (CODES_TT, taken from the
-   bank and injection benches, runs named in docs/review.md).  At slow and fast the
+1. Codes.  At tt, b and d are the design's chosen codes (CODES_TT; see its comment).  At slow and fast the
    script finds the band as CTRL's band search keeps it (the measured code nearest
    3.2 GHz, benches/osc.py) at the reset code d = 0; lock there is not yet required.
 2. The vctrl at which the open-loop oscillator runs at 32 x REF, by interpolation of
@@ -39,8 +38,9 @@ F_REF = 100e6
 N_DIV = 32
 T_REF = 1 / F_REF
 T_OUT = T_REF / N_DIV
-# Codes at tt: b = 13 runs nearest 3.2 GHz at mid vctrl with d = 1, the delay code of
-# largest gain at tt (injection and bank benches; runs named in docs/review.md).
+# Codes at tt: d = 1 is the injection bench's code of largest gain at tt (sign-off run
+# of commit 81249e6); b = 13 puts 3.2 GHz near mid vctrl at d = 1 (this bench's own
+# tuning there: lock level 0.61 V).
 CODES_TT = {"b": 13, "d": 1}
 # Start: vctrl offset and where REF's first edge falls
 DV_START = 0.020
