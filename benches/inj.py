@@ -91,7 +91,11 @@ def main():
         try:
             delay, period = meas.edge_delay(t, v_in, v_out, a, e)
         except ValueError as err:
-            raise spice.BenchError(f"line delay at d = {LINE_CODES[len(mod)]}: {err}")
+            # A line that does not toggle leaves line_span without a figure, and the row
+            # fails; the rows above were measured at the code CAL chose and stand.
+            print(f"[{BENCH}] line delay at d = {LINE_CODES[len(mod)]}: {err}; the line "
+                  f"does not toggle, no line figures", file=sys.stderr, flush=True)
+            return
         mod.append(delay)
         periods.append(period)
     period = float(np.mean(periods))
