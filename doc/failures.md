@@ -159,9 +159,10 @@ the bench and corner that showed them (run folders under `build/`, not committed
   has decayed by another e^-0.6.
 - **The settling run started without the kit's models.** Outside signoff every run rewrites `.spiceinit`, `header.spice` and `cells.spice` in the shared run folder; a settling run started beside a code sweep read a half-written `.spiceinit` and had no PSP model ("Unknown model type psp103va", loop.py --tran at tt). Fix: runs that go side by side each get a folder of their own with their own includes and init file, made before any run starts.
 - **Helper count wrong at slow in the whole chip.** In the ten REF cycles at ss, 1.14 V, 85 °C (b = 7, d = 0) the captured count repeated 4, 14, 9 (about 10.7 counts a REF cycle instead of 16). The tank swings only about 0.26 V a side there, so the first self-biased copy path of the limiting buffer left cp between 0.2 and 1.17 V, high for 62 % of the period; div2's y node failed to discharge one cp cycle in three, so ck2 ran at f/3. div16 divided its clock correctly, and a 0.3 V-a-side sine had hidden the fault (more swing than the tank gives). Fix: the class-AB copy path (cp rail to rail at 45 % duty), after which a hand-built ten-cycle deck gives count_errors 0 at slow and tt.
-- **A single-point run and a sweep disagree on the oscillator's frequency.** At slow the loop_tran bench's lock-level search took Kvco from the sweep point nearest the crossing (0.600 V, 3201.27 MHz) and a single-point run 12 mV away (about 3213.9 MHz): −1053 MHz/V, and the bench stopped before its ten cycles; at tt the band search read 3202.8 MHz at 0.6 V for b = 15 where the lock-level sweep read 3185.4 MHz. The first point of a run starts from the operating point, and its frequency differs from a point reached within a sweep by more than the tuning over 12 mV. Not yet fixed.
+- **A single-point run and a sweep disagree on the oscillator's frequency.** At slow the loop_tran bench's lock-level search took Kvco from the sweep point nearest the crossing (0.600 V, 3201.27 MHz) and a single-point run 12 mV away (about 3213.9 MHz): −1053 MHz/V, and the bench stopped before its ten cycles; at tt the band search read 3202.8 MHz at 0.6 V for b = 15 where the lock-level sweep read 3185.4 MHz. The first point of a run starts from the operating point, and its frequency differs from a point reached within a sweep by more than the tuning over 12 mV. Not seen again in this round: the lock-level searches of the whole-loop runs at tt, slow and fast read 150.2, 117.8 and 361.0 MHz/V between the sweep point and the single point (clean clone of f442843). The cause was not found.
 - **The line codes inject with the wrong sign at tt.** CAL's sweep at tt (b = 15): d = 0 gives +64.8 MHz, d = 1 to 28 give −31.4 to −72.3 MHz; at slow the line adds only +1.4 to +3.0 MHz (d = 1 to 12); at fast +139.4 MHz at d = 1. The first-cut line's code-1 delay is about a period (306 ps at tt) and its span 51 ps, so its codes cannot reach lead at tt. CAL keeps d = 0 at tt and slow.
-- **The whole loop missed lock at tt on the first injection path.** `make loop` at tt (b = 14, d = 4, 50 steps a cycle) gave lock_ps 11.0 ps: in the window the phase ramped 1.3 ps a REF cycle after the pump's kicks had alternated ±9 mV about −5 ps. Cause not found; the path has since been redrawn, and the run is to be repeated on the current cells.
+- **The whole loop missed lock at tt on the first injection path.** `make loop` at tt (b = 14, d = 4, 50 steps a cycle) gave lock_ps 11.0 ps: in the window the phase ramped 1.3 ps a REF cycle after the pump's kicks had alternated ±9 mV about −5 ps. The path has since been redrawn; on the current cells (`make loop` on a clean clone of f442843) the same run locks within 4.02 ps at tt (d = 0) and 4.34 ps at fast (d = 1).
+- **The whole loop had not settled at slow within its window.** `make loop CORNER=slow` (clean clone of f442843, b = 6, d = 0) started 150° from lock, where the sampled sine gives little charge, overshot to −50 ps and was still on the filter zero's tail (R·C1 about 0.47 µs) at the 75th REF cycle: acquisition ended at 747 ns, inside the lock window, and lock_ps read 16.4 ps. The 30 ps step then moved the output by 38.7 ps over the following 40 cycles for the same reason (the tail went on). Not a row of the specification (tran_lock comes from the settling run, 3.20 ps at slow); the run keeps its window, and a longer acquisition is the way to read the whole loop's lock at slow.
 - **No spur figure at slow with the first injection path.** At slow CAL at b = 2 found at most 9.7 MHz of gain and kept d = 28 (7.5 MHz over 0.3 to 0.9 V), narrower than a bank step, so 3.2 GHz fell between bands. Cause: the code-0 path's injection phase at slow. Fix: the CML reset path with the injector's bypass pair; d = 0 then gives 45.5 MHz at slow and −50.7 dBc.
 - **Standby power with the first limiting buffer** was 2.35 mW at tt (1.33 mW at f = 0), because its stages rested mid-rail with en low (R17). Fix: the new buffer parks its outputs at a rail: 0.48 mW at f = 0, 1.50 mW at f = 21; the rest of the spread over f is the preset ladder, which stays powered in standby.
 - **Clock lost at slow on a wrong-phase delay code.** At b = 16, d = 16 and vctrl 0.9 V the tank fell from 0.385 V to 0.20 V peak differential once the injector came on, and clk_out stopped: at d = 16 the line's gain has the wrong sign, so the full injector current opposes the tank. The power bench now runs at the reset code d = 0.
