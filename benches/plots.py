@@ -12,7 +12,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
 CORNERS = (("slow", "tab:blue"), ("tt", "tab:green"), ("fast", "tab:red"))
-USAGE = "usage: plots.py RUN_LABEL [BUILD_DIR]   (BUILD_DIR: build/signoff/apasilo or build)"
+USAGE = ("usage: plots.py RUN_LABEL [BUILD_DIR]   (BUILD_DIR: build/signoff/apasilo or build)\n"
+         "       plots.py --whole RUN_LABEL [BUILD_DIR]   (make loop's folders, BUILD_DIR/loop/CORNER)")
 
 
 def find(build, bench, corner, name):
@@ -65,7 +66,34 @@ def trace(build, name, title, label, out):
     fig.savefig(OUT / out)
 
 
+def whole(build, label):
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), dpi=80)
+    for corner, colour in CORNERS:
+        lock = table(find(build, "loop", corner, "lock_transient.csv"))
+        step = table(find(build, "loop", corner, "step_response.csv"))
+        ax[0].plot((lock["t_ns"] - lock["t_ns"][0]) / 1e3, lock["phase_error_ps"], lw=0.6,
+                   color=colour, label=corner)
+        ax[1].plot(step["t_after_step_ns"], step["phase_ps"], lw=0.6, color=colour,
+                   label=corner)
+    ax[0].axhspan(-10, 10, color="0.9", zorder=0)
+    ax[0].set(xlabel="time after the first REF edge, µs", ylabel="phase error, ps",
+              title="acquisition from the logic's codes, 20 mV above the lock level")
+    ax[1].axhline(30, color="0.5", lw=0.8)
+    ax[1].set(xlabel="time after the 30 ps REF step, ns", ylabel="output phase, ps",
+              title="30 ps REF step")
+    ax[0].legend(fontsize=7)
+    fig.suptitle(f"whole transistor loop ({label})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "whole_loop.png")
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--whole":
+        if len(argv) < 3:
+            raise SystemExit(USAGE)
+        OUT.mkdir(parents=True, exist_ok=True)
+        whole(Path(argv[3]) if len(argv) > 3 else ROOT / "build", argv[2])
+        return
     if len(argv) < 2:
         raise SystemExit(USAGE)
     label = argv[1]

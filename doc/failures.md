@@ -162,6 +162,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **A single-point run and a sweep disagree on the oscillator's frequency.** At slow the loop_tran bench's lock-level search took Kvco from the sweep point nearest the crossing (0.600 V, 3201.27 MHz) and a single-point run 12 mV away (about 3213.9 MHz): −1053 MHz/V, and the bench stopped before its ten cycles; at tt the band search read 3202.8 MHz at 0.6 V for b = 15 where the lock-level sweep read 3185.4 MHz. The first point of a run starts from the operating point, and its frequency differs from a point reached within a sweep by more than the tuning over 12 mV. Not seen again in this round: the lock-level searches of the whole-loop runs at tt, slow and fast read 150.2, 117.8 and 361.0 MHz/V between the sweep point and the single point (clean clone of f442843). The cause was not found.
 - **The line codes inject with the wrong sign at tt.** CAL's sweep at tt (b = 15): d = 0 gives +64.8 MHz, d = 1 to 28 give −31.4 to −72.3 MHz; at slow the line adds only +1.4 to +3.0 MHz (d = 1 to 12); at fast +139.4 MHz at d = 1. The first-cut line's code-1 delay is about a period (306 ps at tt) and its span 51 ps, so its codes cannot reach lead at tt. CAL keeps d = 0 at tt and slow.
 - **The whole loop missed lock at tt on the first injection path.** `make loop` at tt (b = 14, d = 4, 50 steps a cycle) gave lock_ps 11.0 ps: in the window the phase ramped 1.3 ps a REF cycle after the pump's kicks had alternated ±9 mV about −5 ps. The path has since been redrawn; on the current cells (`make loop` on a clean clone of f442843) the same run locks within 4.02 ps at tt (d = 0) and 4.34 ps at fast (d = 1).
+- **The whole loop slipped a carrier cycle while acquiring at fast.** `make loop CORNER=fast` (clean clone of f442843, b = 25, d = 1) started 127° from lock and overshot beyond half a period at 0.12 µs, so it locked one carrier cycle (312.5 ps) away from the cycle it started on; it then locked within 4.34 ps. The loop gain at fast is the largest of the corners (phase margin 41.4°, see bandwidth and phase_margin); the slip costs time, not the lock, because every carrier cycle is a lock point of the sampler.
 - **The whole loop had not settled at slow within its window.** `make loop CORNER=slow` (clean clone of f442843, b = 6, d = 0) started 150° from lock, where the sampled sine gives little charge, overshot to −50 ps and was still on the filter zero's tail (R·C1 about 0.47 µs) at the 75th REF cycle: acquisition ended at 747 ns, inside the lock window, and lock_ps read 16.4 ps. The 30 ps step then moved the output by 38.7 ps over the following 40 cycles for the same reason (the tail went on). Not a row of the specification (tran_lock comes from the settling run, 3.20 ps at slow); the run keeps its window, and a longer acquisition is the way to read the whole loop's lock at slow.
 - **No spur figure at slow with the first injection path.** At slow CAL at b = 2 found at most 9.7 MHz of gain and kept d = 28 (7.5 MHz over 0.3 to 0.9 V), narrower than a bank step, so 3.2 GHz fell between bands. Cause: the code-0 path's injection phase at slow. Fix: the CML reset path with the injector's bypass pair; d = 0 then gives 45.5 MHz at slow and −50.7 dBc.
 - **Standby power with the first limiting buffer** was 2.35 mW at tt (1.33 mW at f = 0), because its stages rested mid-rail with en low (R17). Fix: the new buffer parks its outputs at a rail: 0.48 mW at f = 0, 1.50 mW at f = 21; the rest of the spread over f is the preset ladder, which stays powered in standby.
