@@ -73,8 +73,24 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 CI prints each bench's time. In the runs above they were, a corner: bank 15, inj 12 to
 13, spur 9 to 15 (and each of the five mismatch samples 12 to 15), power 6, loop 12 to
 15, loop_tran 26 to 28 and lpf and logic about 1 minute, on 8 cores; a whole CI takes
-about an hour. The whole transistor loop (`make loop`) was not run on the current cells;
-on the first injection path it gave lock_ps 11.0 ps at tt in 79 minutes.
+about an hour.
+
+The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
+corner on a clean clone of commit f442843, with the codes that the logic's rules found
+in the same run. It starts 20 mV above the lock level with the first sample about 90°
+off, reads lock_ps over the 20 REF cycles before the 75th, then steps REF by 30 ps and
+runs 40 more cycles (doc/plots/whole_loop.png).
+
+| corner | codes b, d | Kvco at lock | start | acquisition | lock_ps | output after the step | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 14, 0 | 150.2 MHz/V | 131.0° | 488 ns | 4.02 ps | 38.2 ps | 52.5 min |
+| slow | 6, 0 | 117.8 MHz/V | 150.1° | 747 ns | **16.44 ps** (not settled) | 50.5 ps | 47.0 min |
+| fast | 25, 1 | 361.0 MHz/V | 126.7° | 469 ns (one carrier cycle slipped) | 4.34 ps | 35.1 ps | 60.7 min |
+
+At slow the acquisition from 150° was still on the filter zero's tail (R·C1 about
+0.47 µs) when the lock window began, and the step's response went on with that tail; at
+fast the acquisition overshot beyond half a period and locked one carrier cycle on
+(doc/failures.md, section Whole loop).
 
 The crossings (ss at 1.14 V and −40 °C, ff at 1.14 V and 85 °C, ss with bcs passives,
 ff with wcs passives) were run once outside CI, on each block's shortest bench; the
