@@ -309,7 +309,9 @@ def measure_bank():
 def shape_jobs(b, d_cal, vmid):
     """The shift against vctrl at d = 0 and at d_cal, band b."""
     vdd = spice.corner()["vdd"]
-    volts = np.unique(np.round([0.0, VMIN, 0.45, vmid, 0.75, VMAX, vdd * 63 / 64], 4))
+    # 50 mV apart where the loop locks: a coarser table misses the slope there
+    volts = np.unique(np.round([0.0, VMIN, 0.45, 0.5, 0.55, vmid, 0.65, 0.7, 0.75, VMAX,
+                                vdd * 63 / 64], 4))
     jobs = []
     for d in sorted({0, d_cal}):
         job = sweep_job(f"shape_d{d}", [dict(b=b, d=d, vctrl=v) for v in volts])
@@ -1047,8 +1049,10 @@ def main(argv=None):
             failed.append("loop_tran not run: the model's cold start gave no codes to run at")
         else:
             import loop_tran
+            _, lock = locked_ic(model, cold)
             loop_tran.run(model, cold, lambda step=STEP, cycles=STEP_CYCLES:
-                          step_response(model, cold, osdi, step, cycles))
+                          step_response(model, cold, osdi, step, cycles),
+                          ref_delta=(lock["phase"] - 0.5) / F_C)
 
     minutes = (time.time() - t_start) / 60
     log(f"blocks {t_blocks / 60:.1f} min, all {minutes:.1f} min")

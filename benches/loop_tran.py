@@ -317,14 +317,20 @@ def count_errors(*runs):
 # ------------------------------------------------------------------------------
 # Ten REF cycles of the whole chip
 # ------------------------------------------------------------------------------
-def ten_cycles(bench, codes, model=None, pool=None):
+def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None):
     """Two whole-chip runs from one start in lock, without and with the REF step.
+    ref_delta places REF's edge after the tank's falling zero crossing where the
+    model's pump gives no charge; without it the sample falls on the crossing.
     Returns the figures as a dict."""
     vdd = spice.corner()["vdd"]
     start = time.time()
     vlock, kvco = lock_level(bench, codes["b"], codes["d"])
     fall, period, delay = prerun(bench, codes, vlock)
-    t0 = first_edge(fall, period, delay)
+    if ref_delta is None:
+        t0 = first_edge(fall, period, delay)
+    else:
+        # the detector's fit times REF by the middle of its edge
+        t0 = first_edge(fall, period, 0.0, offset=ref_delta - T_EDGE / 2)
     log(f"REF to sample {delay * 1e12:.1f} ps, first REF edge {t0 * 1e9:.4f} ns, "
         f"setup {time.time() - start:.0f} s")
 
@@ -557,7 +563,7 @@ def model_curve(step_response, cycles=N_CYCLES):
     return curve
 
 
-def run(model, start, step_response):
+def run(model, start, step_response, ref_delta=None):
     """Settling run and ten transistor cycles at the codes of `start`, two ngspice
     processes at most.  Prints the figures."""
     began = time.time()
@@ -579,7 +585,8 @@ def run(model, start, step_response):
                       if JOBS > 1 else None)
         if settle_job is None:
             settle = guarded(failed, "settling run", settling_run, side, model, codes, osdi)
-        cycles = guarded(failed, "ten cycles", ten_cycles, BENCH, codes, curve, pool)
+        cycles = guarded(failed, "ten cycles", ten_cycles, BENCH, codes, curve, pool,
+                         ref_delta)
         if settle_job is not None:
             settle = guarded(failed, "settling run", settle_job.result)
 
