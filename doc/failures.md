@@ -86,6 +86,12 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Fine steps as switched MIM loads ahead of the first tap** give about 2 ps a unit at tt on a 4/2 µm stage, so about 24 units are needed for a 16 ps step, and the loaded nodes died at slow. Open.
 - **An unstarved line cannot meet the code map over the corners.** With 8 coarse taps and 2-bit fine steps the span at fast needs a coarse step of at least 43 ps and the 19.5 ps step limit at slow needs at most 78 ps, a slow/fast ratio of 1.8; plain stage pairs measured 45 ps at fast and about 85 to 90 ps at slow.
 
+- **A Miller capacitor from the replica's gate to its output overshot every vctrl step** by about 100 % in the tails, because the pass device carried the capacitor's charging current and the copy did not. Fix: the compensation from the gate to vdd with a series resistor (bandwidth attempt 3).
+- **The replica's copy ran at another Vds than its pass device,** so the tail slope rose 25 % (tt) to 40 % (slow) from vctrl 0.35 to 0.85 V. Fix: a drain resistor of 0.4 × R in series with the copy.
+- **An offset taken at the mirror's diode (attempt 2) left almost no current at vctrl 0.3 V,** where the mirror then settled too slowly for the loop bench's windows. Fix: no offset; the tails follow vctrl from 0 V and small sinks keep the pass device conducting.
+- **The benches' calibration reads the injector-off frequency at 0.3 V, the logic at f = 0.** With the degenerated tails there is almost no current at 0.3 V, so both agree; with a V-to-I that conducts from 0 V the benches' gains would be f(d, 0.9 V) − f(0, 0.3 V), not the gain of the code. The reference moves to vctrl 0 before such a V-to-I is taken.
+- **A linear V-to-I alone does not bring the loop gain within the bandwidth row.** With the replica V-to-I the gain still spread 8.7-fold (K_PD·Kvco 3.78 / 2.11 / 18.27), because CAL keeps d = 0 at tt and slow and d = 1 at fast, where the first-cut line's code 1 gives three times the gain of d = 0. Open: the full-period line, so that CAL finds θ near 90° at every corner, and a pump gain code chosen from CAL's measured gain.
+
 ## Detector and filter
 
 - **Sampler body effect (design review R5).** With the sampled side biased at 0.48 V the
