@@ -86,6 +86,12 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Fine steps as switched MIM loads ahead of the first tap** give about 2 ps a unit at tt on a 4/2 µm stage, so about 24 units are needed for a 16 ps step, and the loaded nodes died at slow. Open.
 - **An unstarved line cannot meet the code map over the corners.** With 8 coarse taps and 2-bit fine steps the span at fast needs a coarse step of at least 43 ps and the 19.5 ps step limit at slow needs at most 78 ps, a slow/fast ratio of 1.8; plain stage pairs measured 45 ps at fast and about 85 to 90 ps at slow.
 
+- **A CML stage carrying two MIM units gains too little at 3.2 GHz.** With 16 stages of two units the swing decayed along the line and the output stopped at slow (code 29): the stages run near ωRC ≈ 1, where a unit adds only about R·C/2 and the gain falls with every unit. Fix: 31 stages of one unit each at 200 µA (line_span attempts 8 to 11).
+- **A CML chain with more gain at low frequency than at the carrier amplifies duty error.** Without degeneration the gain was about 2.7 at low frequency against 1.3 to 1.4 at 3.2 GHz: input duty error and the units' switching kicks grew along the line, outputs stuck for 3 to 5 cycles after a code change and a left-out input cycle came out as three. Fix: split tails with an RC degeneration (about 2.3 kΩ and 120 fF), which brings the low-frequency gain near one.
+- **Switching on a MIM unit kicks its node,** because the floating bottom plate follows its top plate and closing the switch shares the unit's charge with the node's swing, in every stage of the bit at once. A weak turn-on driver reduced it; leaks on the bottom plates and a decoupling capacitor on the tail gates did not help.
+- **The degenerated line shortens a left-out input cycle** to about 1.6 periods, so the cell bench cannot find its code-1 mark at the four crossings. Open; the crossings' spans were read without the mark (line_span attempt 11).
+- **The line's delay exceeded the benches' settling windows.** At slow, code 31 takes about 1.37 ns (4.4 carrier cycles), longer than the injection bench's two settling cycles a line point, so each step after a carry read the previous code's delay in part (steps of 2.9 then 24.4 ps about code 8 at tt). Fix: six settling cycles a line point.
+
 - **A Miller capacitor from the replica's gate to its output overshot every vctrl step** by about 100 % in the tails, because the pass device carried the capacitor's charging current and the copy did not. Fix: the compensation from the gate to vdd with a series resistor (bandwidth attempt 3).
 - **The replica's copy ran at another Vds than its pass device,** so the tail slope rose 25 % (tt) to 40 % (slow) from vctrl 0.35 to 0.85 V. Fix: a drain resistor of 0.4 × R in series with the copy.
 - **An offset taken at the mirror's diode (attempt 2) left almost no current at vctrl 0.3 V,** where the mirror then settled too slowly for the loop bench's windows. Fix: no offset; the tails follow vctrl from 0 V and small sinks keep the pass device conducting.
@@ -203,3 +209,5 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Sweep points still moving in their window** with the first injection path (0.65 MHz at 12 settling cycles, 1.06 MHz at 20); with the new reset path the worst was 0.24 MHz at 16 cycles. Fix: each point is held until it moves less than 1 MHz, below the logic's M = 128 reading.
 - **A shared include file was rewritten under a running deck.** Outside signoff `spice.includes` rewrote the run's `cells.spice` with each caller's cell list ("unknown subckt osc_core"). Fix: every loop deck includes every cell, and the decks that run beside `osc.calibrate` read their own copies.
 - **The first relock figure (0.94 µs at tt) rested on one arbitrary phase sample**, because the model's phase keeps integrating through standby. Fix: the phase is pulled to ±0.45 cycle from the lock place until the pump starts, with two wakes a run (1.51 / 1.09 µs at tt).
+- **The ten transistor cycles started out of lock.** Their first REF edge put the sample on the tank's falling zero crossing, while the loop locks where the pump gives no charge; the unstepped run drifted −31 ps in ten cycles and pumped about 5 mV a cycle, so the difference of the two runs was taken about another operating point than the model's (step_agree_pct 23.1 / 21.8 / 32.5). Fix: REF placed at the model's lock place; 12.1 / 13.6 / 21.5.
+- **The model's gain at the lock level read 12 % low.** The injection shape had points at 0.45, 0.6 and 0.75 V, and the curve is steepest near 0.6 V: the model gave 132 MHz/V where the transistor runs' phase and vctrl give 150.8. Fix: shape points 50 mV apart from 0.45 to 0.75 V; the model now gives 147.8 MHz/V at tt, and its bandwidth and margin read closer to the transistors' (5.74 MHz and 59.1° at tt).
