@@ -121,7 +121,10 @@ the bench and corner that showed them (run folders under `build/`, not committed
   dynamic node, q reached only 0.84 V high at 3.8 GHz and 0.25 V low at 3.2 GHz at
   slow: that node carried 4.5 µm of gate and its single inverter was too weak for
   40 to 50 fF. Fix: stage devices about twice as wide and a tapered output chain; it
-  then toggles from 2.0 to 4.4 GHz at slow.
+  then toggled from 2.0 to 4.4 GHz at slow from a square clock (not from the limiting
+  buffer's copy, see below).
+
+- **div2 from the limiting buffer's copy at ss with bcs passives** reached only 0.78 V on q at 3.8 GHz: the copy peaked at 1.05 V there and the flop's clock put 8.4 µm of gate on cp. Fix: two inverters (1u/1u, then 4u/2u) ahead of the flop, so cp sees 2 µm of gate and the flop a full-swing clock; it then toggles to 3.8 GHz at every corner and crossing run (own deck with lbuf, dly, inj, sspd and div16 from a 0.22 V-a-side tank source, build/h14/dv6). With a 2.5u or 1.5u NMOS in the first inverter its trip point fell and the flop counted wrong (÷4 at slow from 3.6 GHz; 15 of 40 edges at ss, −40 °C, 3.8 GHz).
 
 ## Output buffer
 
@@ -181,7 +184,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Clock lost at slow on a wrong-phase delay code.** At b = 16, d = 16 and vctrl 0.9 V the tank fell from 0.385 V to 0.20 V peak differential once the injector came on, and clk_out stopped: at d = 16 the line's gain has the wrong sign, so the full injector current opposes the tank. The power bench now runs at the reset code d = 0.
 - **The slow oscillator start was longer than the power bench's wake schedule** (the tank settles about 23 ns after en_osc at slow, 11.9 at tt, 7.1 at fast, after the first en_inj time of 20 ns). Fix: en_inj at 30 ns in that bench.
 - **Spur bench over its CI budget.** Two 15-code band searches and CAL took 12 of 15 to 16 minutes. Fix: a bracket band search about the predicted code and 4 REF cycles in the closed run; still 557 to 695 s of CPU, about 40 % of it CAL.
-- **Output duty 69.8 % at slow on the running chip.** The tank swings only 0.446 V peak differential at slow, b = 16, while the output buffer's own bench drives 0.7 V differential, so its duty figure (50.3 %) does not show it. Open.
+- **Output duty 69.8 % at slow on the running chip.** The tank swings only 0.446 V peak differential at slow, b = 16, while the output buffer's own bench drives 0.7 V differential, so its duty figure (50.3 %) does not show it. Cause: at ss, 1.14 V, 85 °C an inverter gains only 1.2 to 1.3 at 3.2 GHz at fan-out 1.5 to 2, so the offsets between DC-coupled stages set the duty (70.7 % at 3.057 GHz and 0.223 V a side on obuf alone, no edges at 3.2 GHz with 0.22 V). Pseudo-differential chains with cross-coupled pairs blocked small signals by their hysteresis, self-biasing every early stage gave 27.8 %, and duty loops with an integrating amplifier hunted or had not settled in 150 ns (best 59.3 % at 0.30 V) (own obuf decks, build/h14/v2 to v13). Open: a differential pre-amplifier like the limiting buffer's ahead of the chain, which does not fit 2.5 mW with the present chain.
 - **The model lost the logic in a clone whose path held capitals.** ngspice lowercases the string arguments of a d_cosim model card, so the compiled logic's absolute path no longer named a file ("Unable to open input file"); CTRL stayed in reset, the cold start never locked and the loop and loop_tran rows failed (CI of d3fa40c). Fix: the deck runs in the folder of the compiled logic and names it without a path.
 - **The benches' delay calibration and the logic's differed.** osc.calibrate took the best coarse code's window, while CAL in the logic searches the line's first coarse peak first (the shorter path, design review R22), so a bench could keep a code one period longer than the logic would. Fix: osc.calibrate follows the logic's rule (first peak, then the best one's window where the first reads low by more than the reading error), with tests of both orders.
 
