@@ -19,8 +19,9 @@ LINE_CODES = list(range(1, 32))
 SETTLE = 16
 MEASURE = 12
 # line points run at the least injector current, where the carrier hardly moves
-# with d; the settling check needs four cycles a half window
-LINE_SETTLE = 2
+# with d; the settling check needs four cycles a half window, and a new code reaches
+# the output only after the line's own delay (up to 4.4 carrier cycles at slow)
+LINE_SETTLE = 6
 LINE_MEASURE = 8
 DRIFT_K = 40.0
 TEMP_RANGE = (-40.0, 85.0)

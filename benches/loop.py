@@ -41,9 +41,11 @@ COARSE_BANK    = list(range(0, 32, 4)) + [31]
 # ngspice runs side by side
 LANES = 2
 
-# drift runs
-T_RATED = (-40.0, 85.0)
-DRIFT_K = 40.0
+# drift runs; a line code at full current pulls the tank to about half its swing,
+# and the step from VMIN to VMAX then takes about 25 carrier cycles to settle
+T_RATED      = (-40.0, 85.0)
+DRIFT_K      = 40.0
+DRIFT_SETTLE = 40
 
 # detector run; the tank takes the sampler's constant load into its tuning, so the
 # sampler sees the tank voltage, and 5 Ohm carries the kick
@@ -177,13 +179,13 @@ def run_jobs(jobs, folder=None, lanes=None):
     return out
 
 
-def sweep_job(tag, points, temp=None):
+def sweep_job(tag, points, temp=None, settle=SETTLE_CYCLES):
     """Open-loop frequency at points [{'b','d','vctrl'}] from one transient, each point
-    held SETTLE_CYCLES and then measured over MEASURE_CYCLES (the first point also lets
+    held `settle` cycles and then measured over MEASURE_CYCLES (the first point also lets
     the tank start).  A point whose frequency still moves between the halves of its
     window by more than SETTLED fails."""
     vdd = spice.corner()["vdd"]
-    hold = [(START_CYCLES if k == 0 else SETTLE_CYCLES) + MEASURE_CYCLES
+    hold = [(START_CYCLES if k == 0 else settle) + MEASURE_CYCLES
             for k in range(len(points))]
     ends = np.cumsum(hold) * T_C
     starts = np.concatenate([[0.0], ends[:-1]])
@@ -340,7 +342,8 @@ def drift_jobs(b, d):
     for sign in (+1, -1):
         t = temp + sign * DRIFT_K
         if rated(t):
-            job = sweep_job(f"drift_{'hot' if sign > 0 else 'cold'}", points, temp=t)
+            job = sweep_job(f"drift_{'hot' if sign > 0 else 'cold'}", points, temp=t,
+                            settle=DRIFT_SETTLE)
             job.temp = t
             out.append(job)
     return out
