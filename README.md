@@ -106,10 +106,11 @@ table below gives their figures and runs.
 | bias output current | 31.6 µA | 71.0 µA | 66.5 µA | 36.6 µA | power bench's bias deck (build/h4/bias) |
 | detector gain / kick | 10.92 mV/ps / 2.27 fC | 8.86 mV/ps / 1.91 fC | 9.71 mV/ps / 2.03 fC | 9.91 mV/ps / 2.29 fC | `make sspd` (build/h4/cross/sspd_*) |
 | counter: largest count error | 1 | 1 | 1 | 1 | `make div16` (build/h4/cross/div16_*) |
-| div2 from the limiting buffer's copy, toggles | 2.6 to 3.8 GHz | 2.6 to 4.0 GHz | 2.6 to 3.6 GHz (misses 3.8) | 2.6 to 4.0 GHz | own deck (build/h4/div2x) |
-| output buffer, 0.35 V a side | duty 50.1 to 53.2 %, 1.22 to 1.78 mW at every crossing; no edges at ss −40 °C with 0.30 V a side or less | | | | obuf deck with the tank's impedance (build/h4/obufx) |
+| div2 from the limiting buffer's copy (0.22 V a side), toggles | 2.8 to 4.0 GHz | 2.8 and 3.8 GHz | 2.8 to 3.8 GHz (4.0 fails) | 2.8 and 3.8 GHz | own deck with lbuf, dly, inj, sspd, div16 (build/h14/dv6, script not committed) |
+| output buffer alone, duty at 0.22 / 0.30 / 0.55 V a side | no edges / no edges / 48.0 % | 51.1 / 50.8 / 50.1 % | no edges / 53.5 / 47.4 % | 50.9 / 50.8 / 50.3 % | own obuf deck, 120 fF (build/h14/obase, script not committed) |
 | delay line (first cut) | no output | span 50.5 ps | no output | span 49.4 ps | dly bench (build/h2/dly_*) |
 | core peak node voltage, 1.26 V and 85 °C | 1.504 to 1.587 V (ff and tt, with the clamp; limit 1.65 V) | | | | build/h3/sw/r21_* |
+
 ## On a fresh machine
 
 The machine needs ngspice 45, xschem, Icarus Verilog, Verilator, OpenVAF, Yosys and the
