@@ -92,6 +92,8 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **The degenerated line shortens a left-out input cycle** to about 1.6 periods, so the cell bench cannot find its code-1 mark at the four crossings. Open; the crossings' spans were read without the mark (line_span attempt 11).
 - **The line's delay exceeded the benches' settling windows.** At slow, code 31 takes about 1.37 ns (4.4 carrier cycles), longer than the injection bench's two settling cycles a line point, so each step after a carry read the previous code's delay in part (steps of 2.9 then 24.4 ps about code 8 at tt). Fix: six settling cycles a line point.
 
+- **A line code moved the slow lock onto the flat foot of the tuning curve.** With the 31-stage CML line, CAL kept d = 8 at slow, the second BAND b = 5 and FINE f = 29, so the loop locked at vctrl 0.49 V, where the line code's S-shaped curve gives 39 MHz/V: relock took 5.05 µs (limit 2) and TRACK with the drifted gain wandered 40.65 ps (loop bench at slow on 4ba25f1). Not fixed; the line was not taken (line_span attempt 11). A line code needs the lock placed on the curve's steep part, or a V-to-I without the soft knee (bandwidth attempt 3).
+
 - **A Miller capacitor from the replica's gate to its output overshot every vctrl step** by about 100 % in the tails, because the pass device carried the capacitor's charging current and the copy did not. Fix: the compensation from the gate to vdd with a series resistor (bandwidth attempt 3).
 - **The replica's copy ran at another Vds than its pass device,** so the tail slope rose 25 % (tt) to 40 % (slow) from vctrl 0.35 to 0.85 V. Fix: a drain resistor of 0.4 × R in series with the copy.
 - **An offset taken at the mirror's diode (attempt 2) left almost no current at vctrl 0.3 V,** where the mirror then settled too slowly for the loop bench's windows. Fix: no offset; the tails follow vctrl from 0 V and small sinks keep the pass device conducting.

@@ -1,4 +1,4 @@
-# line_span, attempt 11: the 31-stage CML line with degenerated tails (taken)
+# line_span, attempt 11: the 31-stage CML line with degenerated tails (not taken)
 
 What was tried: 31 CML stages, each an NMOS pair (4u/0.13u) with rppd loads of about
 2.0 kΩ and split tails of 2 × 100 µA with an RC degeneration between them (about 2.3 kΩ
@@ -20,3 +20,15 @@ second and third. The line draws 6.9 mA at tt.
 Run: injection bench `SIGNOFF_DIR=build/h12/inj_CORNER CORNER=CORNER python3
 benches/inj.py` and cell bench `benches/dly.py` (run folders build/h12/f_*) on commit
 d9e594b.
+
+In the loop bench with this line (`SIGNOFF_DIR=... CORNER=... python3 benches/loop.py
+--tran` on a clone of commit 4ba25f1 with the benches of 25015b6, run folders
+/work/runs/pre/build/loop_{tt,slow,fast}), the logic's cold start in the model kept
+b = 5, d = 8, f = 29 at slow, where the loop locks at vctrl 0.49 V on the flat foot of
+the line code's tuning curve (Kvco 39 MHz/V on transistors, 75.5 in the model):
+relock_us 5.049 against 2, track_drift_ps 40.65, bw_mhz 2.409 / 5.842 / 13.428 and
+pm_deg 64.3 / 58.9 / 43.0 (slow / tt / fast). With the line's 225 transistors every
+bench of the assembly ran about 1.5 times longer (injection bench 18.7 against 12.5
+minutes at tt, spur 18 minutes a corner), about 78 minutes for a whole CI. The line was
+therefore not taken (commit 4e0c179 restores the first cut): relock was met with the
+first cut, and the lock point on a line code and the line's size come first.
