@@ -53,7 +53,7 @@ and low where only a figure or a run suffers.
      - high
      - Span of one period and steps of T/16 at every corner; the peak code interior.
      - injection bench ``line_span_ps``, ``line_step_max_ps``, ``peak_interior``
-     - **open**: the line still spans 38 to 51 ps and does not toggle at slow (line_span pending after seven attempts, doc/attempts/line_span-1 to 7); CAL keeps the bypass where no line code reaches lead
+     - **open**: the product keeps the first-cut line (38 to 51 ps, no output at slow; line_span pending after eleven attempts, doc/attempts/line_span-1 to 11); a 31-stage CML line spans 387.8 / 414.3 / 335.1 ps (tt / slow / fast, injection bench on d9e594b, build/h12/inj_*) but was not taken (see R13); CAL keeps the bypass where no line code reaches lead
    * - R4
      - The sampler switches 50 to 100 fF on the tank: a −28 to −34 dBc spur and a 15 to
        30 fC kick.
@@ -74,7 +74,7 @@ and low where only a figure or a run suffers.
      - Closed-loop bandwidth as the specification defines it; R ≈ 8 kΩ, C1 ≈ 50 pF,
        C2 ≈ 2 pF.
      - loop bench ``bw_mhz``, ``pm_deg`` at every corner
-     - **open**: the filter gives 60° at tt and slow, but the loop gain's spread puts fast at 41° (loop bench, README)
+     - **open**: the filter gives 59° to 62° at tt and slow, but the loop gain's spread puts fast at 34.4° with the model's finer injection shape (loop bench in the sign-off run, README)
    * - R7
      - Scaling the pump gain by the measured Kvco puts the amplitude spread back into
        the loop gain.
@@ -82,7 +82,7 @@ and low where only a figure or a run suffers.
      - Loop gain PVT-free by construction (pump gm and filter R from the constant-gm
        bias, window counted in carrier periods, injector V-to-I from the bias).
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: K_PD·Kvco spreads 5.4 to 25.4 over the corners because the injector's V-to-I follows the transistor, not the rppd (bandwidth attempt 1)
+     - **open**: K_PD·Kvco spreads 5.8 to 32.0 over the corners (loop bench with the finer shape, /work/runs/agree); a replica-loop V-to-I holds its slope within ±13 % but the spread stays 8.7-fold, because CAL keeps d = 0 at tt and slow and d = 1 at fast (bandwidth attempt 3)
    * - R8
      - Capturing the count on the first falling ck after REF rise gives mixed bits and
        errors of up to 8 counts; a parked phase makes cnt dither.
@@ -103,7 +103,7 @@ and low where only a figure or a run suffers.
      - medium
      - CI takes the specification's two runs; the whole loop is ``make loop``.
      - CI's time and each bench's time
-     - partly: CI takes the two runs (tran_lock 1.41 / 3.20 / 0.24 ps); ``make loop`` keeps the whole loop, not yet run on the current cells (79 min and lock_ps 11.0 ps at tt on the first injection path)
+     - met: CI takes the two runs; ``make loop`` ran once at each corner on f442843 (lock_ps 4.02 / 16.44 / 4.34 at tt / slow / fast, 52.5 / 47.0 / 60.7 minutes; at slow the window began on the filter zero's tail, README and doc/plots/whole_loop.png)
    * - R11
      - With cap ±10 % the bank's ends keep one to three steps of margin.
      - medium
@@ -125,7 +125,7 @@ and low where only a figure or a run suffers.
      - A current-starved line whose codes 1 to 31 span a period with steps of at most
        T/16; the locked row ``line_span``.
      - injection bench ``line_span_ps`` at every corner
-     - **open**: the starved line is not built (seven attempts); line_span pending
+     - **open**: no starved line held its swing (attempts 1 to 7); the R·C-set CML line of attempt 11 meets the row at tt, slow and fast but locks the slow loop at vctrl 0.49 V, where relock takes 5.05 µs, and draws 6.9 mA; the product keeps the first cut and line_span stays pending
    * - R14
      - The transistor loop ran 25 steps a carrier cycle, 0.53 % slow against the
        benches' 0.13 %.
@@ -157,7 +157,7 @@ and low where only a figure or a run suffers.
      - high
      - θ trimmed within one step of 90° at every corner.
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: crossover 2.2 / 3.0 / 7.5 MHz (slow / tt / fast), K_PD·Kvco in the README; θ is trimmed (d = 0 or 1) but the V-to-I spreads
+     - **open**: crossover 2.36 / 3.27 / 8.96 MHz (slow / tt / fast) with the model's finer shape; θ is trimmed (d = 0 or 1) but the first-cut line cannot place it near 90° at tt and slow, and the V-to-I spreads
    * - R19
      - CAL's gain from two M = 64 readings picks a neighbour of the peak.
      - high
@@ -171,7 +171,7 @@ and low where only a figure or a run suffers.
      - Two runs from one start, with and without the step; their difference is the
        response.
      - loop_tran ``step_agree_pct`` with ``drift_ps`` beside it
-     - **open**: step_agree_pct 23.1 / 21.8 / 32.5 % (tt / slow / fast) with the unstepped run's drift −31.2 / −32.0 / −24.3 ps beside it; count_errors 0 and correction_sign +1 at every corner (loop_tran run of 859a9db, README)
+     - **open** at fast: with the ten cycles started at the model's lock place and the injection shape sampled 50 mV apart, step_agree_pct 12.1 / 13.6 / 21.5 % (tt / slow / fast), the unstepped run drifting 11.0 / 9.1 / 3.4 ps; count_errors 0 and correction_sign +1 at every corner (loop --tran on /work/runs/agree, doc/attempts/model_agreement-2)
    * - R21
      - A constant-gm starved line runs the wrong way over the crossings; the core's
        gate voltage is highest hot.
@@ -180,7 +180,7 @@ and low where only a figure or a run suffers.
        at 1.26 V and 85 °C.
      - injection bench at the crossings; cgm_bias's current at −40, 27 and 85 °C;
        osc_core's peak node voltage at 1.26 V and 85 °C
-     - partly: lbuf, lpf, sspd, div16 and the bank hold at the crossings; cgm_bias gives 31.6 to 74.9 µA over them (build/h4/bias); with the clamp the core peaks at 1.50 to 1.59 V at 1.26 V, 85 °C (build/h3/sw/r21_*); the line is not built
+     - partly: lbuf, lpf, sspd, div16, div2 (after its input inverters) and the bank hold at the crossings; cgm_bias gives 31.6 to 74.9 µA over them (build/h4/bias); with the clamp the core peaks at 1.50 to 1.59 V at 1.26 V, 85 °C (build/h3/sw/r21_*); the first-cut line has no output at two crossings, and the CML line of line_span attempt 11 spans 325.6 to 439.8 ps over them with swings down to 0.17 V (not taken)
    * - R22
      - θ drifts with temperature after calibration and nothing re-trims it.
      - high
