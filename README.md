@@ -26,15 +26,8 @@ its second pair takes the delay line's output.
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is
-the sign-off run of `.ci/run` on a clean clone of commit d3fa40c (`signoff run
-signoff/apasilo.toml`, 38 minutes). In that run the model lost the logic (ngspice
-lowercased the path of the compiled logic, which held capitals in that clone), so the
-loop and loop_tran rows failed there and its loop_tran runs were stopped; the path was
-mended in commit 859a9db, and "loop_tran run" is `signoff sim signoff/apasilo.toml
-loop_tran --corner tt,slow,fast` on a clean clone of that commit (26 to 28 minutes a
-corner), whose model part prints the loop figures as well; `signoff sim signoff/apasilo.toml
-loop --corner tt,slow,fast` on a clean clone of commit 11d9cd1 gave the same loop figures
-(10 to 12 minutes a corner). Every figure comes from the
+the sign-off run of `.ci/run` on a clean clone of commit 684a925 (`signoff run
+signoff/apasilo.toml`, SIGNOFF OPEN, 53 minutes on 8 cores). Every figure comes from the
 IHP SG13G2 models and schematic netlists with estimated wire loads (nothing is drawn
 yet); transistor rows come from the leaf cells, model rows from the behavioural model
 fitted in the same bench run at that corner. Frequencies measured at 50 time steps a
@@ -43,37 +36,38 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
-| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2929.0 | 2800.3 | 3071.3 | met | CI, bank |
-| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3492.0 | 3339.9 | 3650.9 | met | CI, bank |
+| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2929.0 | 2800.2 | 3071.3 | met | CI, bank |
+| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3492.0 | 3340.0 | 3650.8 | met | CI, bank |
 | bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.8 | 25.3 | 66.9 | met | CI, bank |
-| bank.step_pct_min to max | about 0.45 % | 0.439 to 0.587 | 0.453 to 0.611 | 0.419 to 0.555 | measured | CI, bank |
-| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.5 (d = 0) | **no figure** (45.5 printed, bench stopped at the line) | 148.4 (d = 1) | open (slow) | CI, inj |
-| line_span: inj.line_span_ps | ≥ 312.5 ps | **51.1** | **line does not toggle** | **38.2** | open | CI, inj |
-| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +75.9 | +136.0 | met | CI, inj |
-| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | **no figure** (1.076 printed) | 0.893 | open (slow) | CI, inj |
-| ref_spur: spur.ref_spur_dbc (schematic) | ≤ −40 dBc | −50.15 | −52.22 | −46.65 | met on the schematic | CI, spur |
-| ref_spur_mismatch: five samples at tt (schematic) | ≤ −40 dBc | −49.41 to −49.90 | – | – | met on the schematic | CI, spur |
-| power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.49 | 13.73 | 20.33 | met | CI, power |
+| bank.step_pct_min to max | about 0.45 % | 0.439 to 0.587 | 0.453 to 0.611 | 0.419 to 0.554 | measured | CI, bank |
+| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.56 (d = 0) | 153.27 (d = 1) | met | CI, inj |
+| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.45** | **line does not toggle** | **38.37** | open | CI, inj |
+| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +75.9 | +135.9 | met | CI, inj |
+| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.077 | 0.880 | met | CI, inj |
+| ref_spur: spur.ref_spur_dbc (schematic) | ≤ −40 dBc | −50.29 | −52.26 | −47.77 | met on the schematic | CI, spur |
+| ref_spur_mismatch: five samples at tt (schematic) | ≤ −40 dBc | −49.59 to −49.98 | – | – | met on the schematic | CI, spur |
+| power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.61 | 13.82 | 20.48 | met | CI, power |
 | power.standby_mw (R17) | – | 1.50 | 1.29 | 1.75 | measured | CI, power |
+| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.83 | **70.07** | 51.85 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **5.23** | 3.68 | **14.01** | open (tt, fast) | loop_tran run |
-| phase_margin: loop.pm_deg | ≥ 55° | 60.2 | 62.3 | **41.4** | open (fast) | loop_tran run |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.03, 8.28 | 2.23, 5.43 | 7.48, 25.42 | measured | loop_tran run |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.33 | 41.05 | 42.26 | met | loop_tran run |
-| relock: loop.relock_us | ≤ 2 µs | 1.51 | 1.86 | 1.04 | met | loop_tran run |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **5.74** | 3.94 | **17.36** | open (tt, fast) | CI, loop |
+| phase_margin: loop.pm_deg | ≥ 55° | 59.1 | 61.7 | **31.5** | open (fast) | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.27, 9.01 | 2.36, 5.77 | 9.59, 35.04 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.36 | 39.85 | 42.35 | met | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.50 | 1.54 | 0.99 | met | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.41 | 3.20 | 0.24 | met | loop_tran run |
-| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | loop_tran run |
-| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | loop_tran run |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | **23.1** | **21.8** | **32.5** | open | loop_tran run |
-| loop_tran.drift_ps (unstepped run, beside the agreement) | – | −31.2 | −32.0 | −24.3 | measured | loop_tran run |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 0.13 | 0.29 | 0.10 | met | CI, loop_tran |
+| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
+| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 12.0 | 13.1 | **23.5** | open (fast) | CI, loop_tran |
+| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.13 | 9.03 | 3.14 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
 
-CI prints each bench's time. In the runs above they were, a corner: bank 15, inj 12 to
-13, spur 9 to 15 (and each of the five mismatch samples 12 to 15), power 6, loop 12 to
-15, loop_tran 26 to 28 and lpf and logic about 1 minute, on 8 cores; a whole CI takes
-about an hour.
+CI prints each bench's time. In that run they were, a corner: bank 12.6 to 14.0, inj
+11.3 to 13.2, spur 9.7 to 10.9 (and each of the five mismatch samples 10.6 to 12.3),
+power 4.2 to 4.6, loop 14.1 to 17.1, loop_tran 24.3 to 27.4, lpf and logic under a
+minute; the whole CI took 53 minutes on 8 cores.
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit f442843, with the codes that the logic's rules found
