@@ -13,7 +13,7 @@ import meas  # noqa: E402
 import spice  # noqa: E402
 from loop_tran import N_DIV, STEP, T_OUT, T_REF  # noqa: E402
 
-BENCH      = "loop"
+BENCH      = "whole"      # own run folder, apart from the loop bench's
 DV_START   = 0.020       # vctrl above the lock level at the start
 N_ACQUIRE  = 75          # REF cycles before the step
 N_WINDOW   = 20          # lock window, the last cycles before the step

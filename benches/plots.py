@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
 CORNERS = (("slow", "tab:blue"), ("tt", "tab:green"), ("fast", "tab:red"))
 USAGE = ("usage: plots.py RUN_LABEL [BUILD_DIR]   (BUILD_DIR: build/signoff/apasilo or build)\n"
-         "       plots.py --whole RUN_LABEL [BUILD_DIR]   (make loop's folders, BUILD_DIR/loop/CORNER)")
+         "       plots.py --whole RUN_LABEL [BUILD_DIR]   (make loop's folders, BUILD_DIR/whole/CORNER)")
 
 
 def find(build, bench, corner, name):
@@ -69,8 +69,8 @@ def trace(build, name, title, label, out):
 def whole(build, label):
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), dpi=80)
     for corner, colour in CORNERS:
-        lock = table(find(build, "loop", corner, "lock_transient.csv"))
-        step = table(find(build, "loop", corner, "step_response.csv"))
+        lock = table(find(build, "whole", corner, "lock_transient.csv"))
+        step = table(find(build, "whole", corner, "step_response.csv"))
         ax[0].plot((lock["t_ns"] - lock["t_ns"][0]) / 1e3, lock["phase_error_ps"], lw=0.6,
                    color=colour, label=corner)
         ax[1].plot(step["t_after_step_ns"], step["phase_ps"], lw=0.6, color=colour,
