@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := osc_core bank lbuf dly inj sspd lpf div2 div16 cgm_bias obuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rebuilt test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean
+.PHONY: all netlists rebuilt layout test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean
 all: netlists test
 
 # xschem netlists
@@ -25,6 +25,13 @@ cells/%.spice: cells/%.sch cells/%.sym
 rebuilt: $(CELLS:%=build/netlists/%.spice)
 build/netlists/%.spice: cells/%.sch cells/%.sym
 	$(xschem_netlist)
+
+# the drawn sspd cell, build/layout/sspd.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/sspd.gds
+build/layout/sspd.gds: layout/sspd.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null
 
 test:
 	$(PYTHON) -m pytest -q tests
