@@ -1,0 +1,503 @@
+# ==============================================================================
+# sspd.tcl            layout of the detector and pump
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# Coordinates are in um (the kit's magicrc sets microns). Every net that joins
+# transistors runs on one Metal3 track of its row pair's channel. Gates reach the
+# track on Metal2, sources and drains on Metal4, so the three pins of a device
+# never meet on one layer.
+
+drc off
+load sspd
+box values 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+               [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# 0.2 um via with 0.3 um of metal along a vertical wire
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x-0.1}]  [expr {$y-0.15}] [expr {$x+0.1}]  [expr {$y+0.15}]
+    rect $upper [expr {$x-0.1}]  [expr {$y-0.15}] [expr {$x+0.1}]  [expr {$y+0.15}]
+    rect $cut   [expr {$x-0.1}]  [expr {$y-0.1}]  [expr {$x+0.1}]  [expr {$y+0.1}]
+}
+
+# via stack from metal lo to metal hi with 0.4 um pads
+proc stack {x y lo hi} {
+    set cuts {- via1 via2 via3 via4}
+    for {set m $lo} {$m <= $hi} {incr m} {
+        rect metal$m [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        rect [lindex $cuts $m] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    }
+}
+
+# TopVia1 landing: TopMetal1 above, Metal5 pad below
+proc topvia {x y} {
+    rect metal5 [expr {$x-0.4}]  [expr {$y-0.4}]  [expr {$x+0.4}]  [expr {$y+0.4}]
+    rect metal6 [expr {$x-0.82}] [expr {$y-0.65}] [expr {$x+0.82}] [expr {$y+0.65}]
+    rect via5   [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+}
+
+# kit generators, one cell per parameter set
+array set gen {}
+proc kitcell {device args} {
+    global gen
+    set key "$device $args"
+    if {![info exists gen($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$device scratch {*}$args
+        set def [instance list celldef scratch]
+        select cell scratch
+        delete
+
+        # gencell names a cell by a hash that two parameter sets can share
+        set gen($key) ${device}_[array size gen]
+        cellname rename $def $gen($key)
+    }
+    return $gen($key)
+}
+
+proc place {def name x y {orient 0}} {
+    select clear
+    if {$orient eq "0"} {
+        getcell $def child 0 0 parent $x $y
+    } else {
+        getcell $def $orient child 0 0 parent $x $y
+    }
+    identify $name
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Rows and channel tracks
+# ------------------------------------------------------------------------------
+# row: gate contact line, side of the channel (+1 above), supply rail
+array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -27.0}
+array set rowSide  {PA -1     NA  1     NL -1     PL  1}
+array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -30.7}
+
+array set track {}
+array set span  {}
+
+proc channel {base pitch nets} {
+    global track
+    set k 0
+    foreach group $nets {
+        foreach net $group { set track($net) [expr {$base + $pitch*$k}] }
+        incr k
+    }
+}
+
+proc reach {net x} {
+    global span
+    if {![info exists span($net)]} { set span($net) [list $x $x]; return }
+    lassign $span($net) a b
+    set span($net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+
+# gate pin to its track on Metal2
+proc gatewire {net x y} {
+    global track
+    set t $track($net)
+    set s [expr {$t > $y ? 1 : -1}]
+    rect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$t+$s*0.15}]
+    via via2 metal2 metal3 $x $t
+    reach $net $x
+}
+
+# source or drain pin to its track on Metal4, or to the row's rail on Metal1
+proc sdwire {net x yc wf row} {
+    global track rowSide rowRail
+    set s    $rowSide($row)
+    set near [expr {$yc + $s*($wf/2.0 - 0.135)}]
+    set far  [expr {$near - $s*0.76}]
+    rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
+    rect metal2 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
+    rect metal3 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
+    if {$net eq "vdd" || $net eq "vss"} {
+        rect metal1 [expr {$x-0.1}] $yc [expr {$x+0.1}] $rowRail($row)
+        return
+    }
+    set vc [expr {$near - $s*0.15}]
+    set t  $track($net)
+    rect via2   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
+    rect via3   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
+    rect metal4 [expr {$x-0.1}] [expr {$vc-$s*0.15}] [expr {$x+0.1}] [expr {$t+$s*0.15}]
+    via via3 metal3 metal4 $x $t
+    reach $net $x
+}
+
+# one transistor: nets {left gate right}, or {outer gate middle} for two fingers
+# The generator centres its cell on the box of diffusion and gate contact, so
+# the diffusion sits (reach - 0.18)/2 off the origin, away from the contact.
+# Under 1.5 um the gate contact moves 0.1 um out: the generator puts Via1 near
+# the diffusion ends there, too close to the gate contact (V1.b, M2.b).
+proc mos {name type w l nf x row nets {orient 0}} {
+    global rowGate rowSide
+    set s  $rowSide($row)
+    set wf [expr {$w/double($nf)}]
+    set topc [expr {$s > 0}]
+    set botc [expr {$s < 0}]
+    set reach [expr {$wf < 0.5 ? 0.36 : ($wf < 1.5 ? 0.32 : 0.22)}]
+    set def [kitcell sg13_lv_${type}mos w $wf l $l nf $nf m 1 topc $topc botc $botc \
+                 gate_to_polycont $reach]
+    set gy [expr {$rowGate($row)}]
+    set yc [expr {$gy - $s*($wf/2.0 + $reach)}]
+    place $def $name $x [expr {$yc + $s*($reach + 0.15 - 0.18)/2.0}] $orient
+    set o [expr {$orient eq "h" ? -1 : 1}]
+    lassign $nets left gate right
+    if {$nf == 1} {
+        set c [expr {$l/2.0 + 0.19}]
+        sdwire $left  [expr {$x - $o*$c}] $yc $wf $row
+        sdwire $right [expr {$x + $o*$c}] $yc $wf $row
+        gatewire $gate $x $gy
+    } else {
+        set c [expr {$l + 0.38}]
+        set g [expr {$l/2.0 + 0.19}]
+        sdwire $left  [expr {$x - $c}] $yc $wf $row
+        sdwire $left  [expr {$x + $c}] $yc $wf $row
+        sdwire $right $x $yc $wf $row
+        rect metal1 [expr {$x-$g}]     [expr {$gy-0.105}] [expr {$x+$g}]     [expr {$gy+0.105}]
+        gatewire $gate [expr {$x - $g}] $gy
+        gatewire $gate [expr {$x + $g}] $gy
+    }
+}
+
+# MIM: top plate to the given site by TopMetal1, bottom plate is the Metal5 plate
+# Under 2 um the generator leaves no room for a Vmim cut, so one 1.14 um top
+# contact is painted over the plate's centre.
+proc mim {name w x y} {
+    set def [kitcell cap_cmim w $w l $w m 1 wmin 1.14 lmin 1.14]
+    place $def $name $x $y
+    if {$w < 2} {
+        rect mimcapcontact [expr {$x-0.57}] [expr {$y-0.57}] [expr {$x+0.57}] [expr {$y+0.57}]
+    }
+}
+proc mimtop {x y sx sy} {
+    rect metal6 [expr {min($x,$sx)-0.82}] [expr {min($y,$sy)-0.65}] \
+                [expr {max($x,$sx)+0.82}] [expr {max($y,$sy)+0.65}]
+    topvia $sx $sy
+}
+
+# vertical Metal4 from a stack down or up to a track
+proc drop4 {net x y} {
+    global track
+    set t $track($net)
+    set s [expr {$t > $y ? 1 : -1}]
+    rect metal4 [expr {$x-0.1}] [expr {$y-$s*0.2}] [expr {$x+0.1}] [expr {$t+$s*0.15}]
+    via via3 metal3 metal4 $x $t
+    reach $net $x
+}
+
+# vertical Metal2 feed between tracks or pads
+proc feed {net x y1 y2} {
+    rect metal2 [expr {$x-0.1}] [expr {min($y1,$y2)-0.15}] [expr {$x+0.1}] [expr {max($y1,$y2)+0.15}]
+}
+
+# substrate or nwell tie strip under a rail
+proc rail {kind y x1 x2} {
+    rect metal1 $x1 [expr {$y-0.5}] $x2 [expr {$y+0.5}]
+    if {$kind eq "p"} {
+        rect psubdiff     $x1 [expr {$y-0.3}]  $x2 [expr {$y+0.3}]
+        rect psubdiffcont [expr {$x1+0.2}] [expr {$y-0.08}] [expr {$x2-0.2}] [expr {$y+0.08}]
+    } else {
+        rect nsubdiff     [expr {$x1+0.5}] [expr {$y-0.5}]  [expr {$x2-0.5}] [expr {$y+0.5}]
+        rect nsubdiffcont [expr {$x1+0.7}] [expr {$y-0.08}] [expr {$x2-0.7}] [expr {$y+0.08}]
+    }
+}
+
+# rppd bar along x; ends at x -/+ (l/2 + 0.28)
+array set extblock {}
+proc bar {name l x y} {
+    global extblock
+    set def [kitcell rppd w 0.5 l $l m 1 bar 0]
+    place $def $name $x $y 90
+    set extblock($name) [list [expr {$x-$l/2.0-0.61}] [expr {$y-0.43}] \
+                              [expr {$x+$l/2.0+0.61}] [expr {$y+0.43}]]
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# channel A between the pump's PMOS row and the sampler's NMOS row
+channel 6.5 0.6 {
+    ibias pb d1 d2 pm {xnA xnB xnC} {xpA xpB xpC} out
+    wa wab wb wbb wc wcb trk trkb {hp hn} {dp dn} {ap an} {s1 s2}
+}
+
+# channel L between the logic's NMOS row and PMOS row
+channel -4.5 -0.6 {
+    ref r1 r2 rd trkb_l ND1_s0 trk_l h0 h1 h
+    F1n1 F1x ck2 F1y F1n2 q1b F1n3
+    F2n1 F2x F2y F2n2 q2b F2n3 q1
+    ND2_s0 wab_l ND2_s1 en wa_l wbb_l ND3_s0 g0 wb_l wcb_l ND4_s0 g1 wc_l
+}
+
+# ------------------------------------------------------------------------------
+# Sampler
+# ------------------------------------------------------------------------------
+# tp side at -x, tn side its mirror at +x
+mos MSP   n 2   0.13 1  -3.45  NA {ap trk  hp}
+mos MSN   n 2   0.13 1   3.45  NA {an trk  hn} h
+mos MDP   n 2   0.13 1  -5.3   NA {ap trkb dp}
+mos MDN   n 2   0.13 1   5.3   NA {an trkb dn} h
+
+# hold and dummy capacitors straddle the vss rail
+mim CSP 1.2  -4.375 0.9
+mim CSN 1.2   4.375 0.9
+mim CDP 2.1  -8.4   0.9
+mim CDN 2.1   8.4   0.9
+foreach {x y net} {-4.375 2.9 hp  4.375 2.9 hn  -8.4 3.35 dp  8.4 3.35 dn} {
+    mimtop $x 0.9 $x $y
+    stack  $x $y 4 5
+    drop4  $net $x $y
+    stack  $x 0.0 1 5
+}
+
+# coupling capacitors and bias resistors
+mim CCP 8 -36 45.0
+mim CCN 8  36 45.0
+bar RBP 38 -21 34.5
+bar RBN 38  21 34.5
+foreach {x net} {-40.28 ap  40.28 an} {
+    feed  $net $x $track($net) 41.0
+    via   via2 metal2 metal3 $x $track($net)
+    reach $net $x
+    stack $x 41.0 2 5
+}
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+mos MT1   p 4   0.5  2 -12.45  PA {s1 pb vdd}
+mos MT2   p 4   0.5  2  12.45  PA {s2 pb vdd} h
+mos M1    p 4   0.2  2  -9.65  PA {d1 hp s1}
+mos M2    p 4   0.2  2   9.65  PA {d2 hn s2} h
+mos MD1   n 2   0.5  1  -7.3   NA {d1 d1 vss}
+mos MD2   n 2   0.5  1   7.3   NA {d2 d2 vss} h
+mos MM2   n 2   0.5  1  15.1   NA {pm d2 vss}
+mos MPD   p 4   0.5  1  17.3   PA {pm pm vdd}
+
+# degeneration resistor, ends carried to gaps between M1 and MT1
+bar RDG 24 0 31.5
+foreach {x xg net} {-12.28 -10.9 s1  12.28 10.9 s2} {
+    rect  metal2 [expr {min($x,$xg)-0.1}] 31.4 [expr {max($x,$xg)+0.1}] 31.6
+    feed  $net $xg $track($net) 31.5
+    via   via2 metal2 metal3 $xg $track($net)
+    reach $net $xg
+}
+
+# output legs A (left), C and B (right)
+mos MNA   n 2   0.5  1 -24.4   NA {xnA d1 vss}
+mos MSNA  n 2   0.13 1 -26.4   NA {out wa xnA}
+mos MPA   p 4   0.5  1 -28.4   PA {xpA pm vdd}
+mos MSPA  p 4   0.13 1 -30.4   PA {out wab xpA}
+mos MNC   n 4   0.5  1  19.5   NA {xnC d1 vss}
+mos MSNC  n 4   0.13 1  21.5   NA {out wc xnC}
+mos MPC   p 8   0.5  1  23.5   PA {xpC pm vdd}
+mos MSPC  p 8   0.13 1  25.5   PA {out wcb xpC}
+mos MNB   n 2   0.5  1  27.5   NA {xnB d1 vss}
+mos MSNB  n 2   0.13 1  29.5   NA {out wb xnB}
+mos MPB   p 4   0.5  1  31.5   PA {xpB pm vdd}
+mos MSPB  p 4   0.13 1  33.5   PA {out wbb xpB}
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+# one column every 1.45 um; a PMOS and an NMOS share a column only where their
+# channel-side pins carry the same nets
+set columns {
+    {I1p   0.6 {r1 ref vdd}        I1n   0.3 {r1 ref vss}}
+    {I2p   0.6 {r2 r1 vdd}         I2n   0.3 {r2 r1 vss}}
+    {I3p   1   {rd r2 vdd}         I3n   0.5 {rd r2 vss}}
+    {ND1p0 2   {trkb_l ref vdd}    ND1n0 2   {trkb_l ref ND1_s0}}
+    {ND1p1 2   {trkb_l rd vdd}     ND1n1 2   {vss rd ND1_s0}}
+    {I4p   2   {trk_l trkb_l vdd}  I4n   1   {trk_l trkb_l vss}}
+    {I5p   0.6 {h0 rd vdd}         I5n   0.3 {h0 rd vss}}
+    {I5bp  0.6 {h1 h0 vdd}         I5bn  0.3 {h1 h0 vss}}
+    {I5cp  1   {h h1 vdd}          I5cn  0.5 {h h1 vss}}
+    {F1P1  1   {F1n1 h vdd}        F1N1  0.5 {vss h F1x}}
+    {F1P2  1   {F1x ck2 F1n1}      -     -   -}
+    {F1P3  1   {F1y ck2 vdd}       F1N3  1   {vss ck2 F1n2}}
+    {-     -   -                   F1N2  1   {F1y F1x F1n2}}
+    {F1P4  1   {q1b F1y vdd}       F1N4  1   {q1b F1y F1n3}}
+    {-     -   -                   F1N5  1   {F1n3 ck2 vss}}
+    {F2P1  1   {F2n1 q1 vdd}       F2N1  0.5 {vss q1 F2x}}
+    {F2P2  1   {F2x ck2 F2n1}      -     -   -}
+    {F2P3  1   {F2y ck2 vdd}       F2N3  1   {vss ck2 F2n2}}
+    {-     -   -                   F2N2  1   {F2y F2x F2n2}}
+    {F2P4  1   {q2b F2y vdd}       F2N4  1   {q2b F2y F2n3}}
+    {-     -   -                   F2N5  1   {F2n3 ck2 vss}}
+    {I6p   1   {q1 q1b vdd}        I6n   0.5 {q1 q1b vss}}
+    {ND2p0 1   {wab_l q1 vdd}      ND2n0 1   {wab_l q1 ND2_s0}}
+    {ND2p1 1   {wab_l q2b vdd}     -     -   -}
+    {-     -   -                   ND2n1 1   {ND2_s0 q2b ND2_s1}}
+    {ND2p2 1   {wab_l en vdd}      ND2n2 1   {vss en ND2_s1}}
+    {I7p   1   {wa_l wab_l vdd}    I7n   0.5 {wa_l wab_l vss}}
+    {ND3p0 1   {wbb_l wa_l vdd}    ND3n0 1   {wbb_l wa_l ND3_s0}}
+    {ND3p1 1   {wbb_l g0 vdd}      ND3n1 1   {vss g0 ND3_s0}}
+    {I8p   1   {wb_l wbb_l vdd}    I8n   0.5 {wb_l wbb_l vss}}
+    {ND4p0 1   {wcb_l wa_l vdd}    ND4n0 1   {wcb_l wa_l ND4_s0}}
+    {ND4p1 1   {wcb_l g1 vdd}      ND4n1 1   {vss g1 ND4_s0}}
+    {I9p   1   {wc_l wcb_l vdd}    I9n   0.5 {wc_l wcb_l vss}}
+}
+set x -49.8
+foreach column $columns {
+    lassign $column pname pw pnets nname nw nnets
+    if {$pname ne "-"} { mos $pname p $pw 0.13 1 $x PL $pnets }
+    if {$nname ne "-"} { mos $nname n $nw 0.13 1 $x NL $nnets }
+    set x [expr {$x + 1.45}]
+}
+
+# delay loads straddle the vss rail, right of the axis
+mim CR1 2 12.5 -1.0
+mim CR2 2 16.5 -1.0
+mim CH0 2 20.5 -1.0
+mim CH1 2 24.5 -1.0
+foreach {x net} {12.5 r1  16.5 r2  20.5 h0  24.5 h1} {
+    mimtop $x -1.0 $x -3.4
+    stack  $x -3.4 4 5
+    drop4  $net $x -3.4
+    stack  $x 0.0 1 5
+}
+
+# trunk down the axis: trk and trkb, then the legs' switch gates
+foreach {net x} {trk -0.3 trkb 0.3 wa -0.9 wab 0.9 wb -1.5 wbb 1.5 wc -2.1 wcb 2.1} {
+    feed  $net $x $track(${net}_l) $track($net)
+    via   via2 metal2 metal3 $x $track($net)
+    via   via2 metal2 metal3 $x $track(${net}_l)
+    reach $net $x
+    reach ${net}_l $x
+}
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+mos MB1   n 4   0.5  2 -15.55  NA {pb ibias vss}
+mos MB0   n 4   0.5  2 -18.65  NA {ibias ibias vss}
+mos MB2   p 8   0.5  2 -21.75  PA {pb pb vdd}
+
+bar RV2 34.5 -33.5 31.5
+bar RV1 103   0   37.5
+mim CVB 20 0 50.2
+
+# vb bus on Metal3 above RBP and RBN
+rect metal3 -51.95 35.85 2.0 36.15
+foreach {x y} {-51.78 37.5  -51.03 31.5  -1.72 34.5  1.72 34.5} {
+    feed $x $x $y 36.0
+    via  via2 metal2 metal3 $x 36.0
+}
+mimtop 0 50.2 0 38.8
+stack  0 38.8 4 5
+rect   metal4 -0.1 35.85 0.1 39.0
+via    via3 metal3 metal4 0 36.0
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+rail p   0.0  -54 54
+rail p  40.0  -54 54
+rail n  28.5  -54 54
+rail n -30.7  -54 54
+rect nwell -54 18.4  54 29.5
+rect nwell -54 -31.7 54 -26.6
+
+# CVB to the top vss rail, RV2 down end to it, RV1 top end to vdd
+stack 5.0 40.0 1 5
+feed  vss -15.97 31.5 40.0
+via   via1 metal1 metal2 -15.97 40.0
+feed  vdd 51.78 28.5 37.5
+via   via1 metal1 metal2 51.78 28.5
+
+# rails joined at the edges
+feed  vss -53.6  0.0  40.0
+via   via1 metal1 metal2 -53.6 0.0
+via   via1 metal1 metal2 -53.6 40.0
+feed  vdd  53.6 -30.7 28.5
+via   via1 metal1 metal2 53.6 28.5
+via   via1 metal1 metal2 53.6 -30.7
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+# ports reach the cell's edge
+foreach net {ibias ref ck2 en g0 g1} { reach $net -54 }
+reach out 54
+foreach net [array names span] {
+    lassign $span($net) a b
+    set t $track($net)
+    rect metal3 [expr {$a-0.2}] [expr {$t-0.15}] [expr {$b+0.2}] [expr {$t+0.15}]
+}
+
+# tank inputs on TopMetal1 from the top edge
+rect metal6 -36.82 45.0 -35.18 61.2
+rect metal6  35.18 45.0  36.82 61.2
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin tp    metal6 -36.82 60.6  -35.18 61.2
+pin tn    metal6  35.18 60.6   36.82 61.2
+pin vss   metal1 -54    -0.5  -53.5   0.5
+pin vdd   metal1  53.5  28.0   54    29.0
+pin out   metal3  53.7 [expr {$track(out)-0.15}]   54 [expr {$track(out)+0.15}]
+foreach net {ibias ref ck2 en g0 g1} {
+    pin $net metal3 -54 [expr {$track($net)-0.15}] -53.7 [expr {$track($net)+0.15}]
+}
+foreach net {hp hn trk} {
+    lassign $span($net) a b
+    pin $net metal3 $a [expr {$track($net)-0.15}] [expr {$a+0.2}] [expr {$track($net)+0.15}]
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+# Magic has no EXTBlock layer, so its boxes over the rppd bodies come from a
+# small GDS cell written here and read back read-only.
+proc gdsrec {code type {data ""}} {
+    return [binary format Scc [expr {4 + [string length $data]}] $code $type]$data
+}
+proc gdsstr {text} {
+    if {[string length $text] % 2} { append text "\0" }
+    return $text
+}
+set stamp [binary format S12 {2025 1 1 0 0 0 2025 1 1 0 0 0}]
+set gds [gdsrec 0 2 [binary format S 600]]
+append gds [gdsrec 1 2 $stamp] [gdsrec 2 6 [gdsstr sspd_extblock]]
+append gds [gdsrec 3 5 [binary format H* 3E4189374BC6A7EF3944B82FA09B5A51]]
+append gds [gdsrec 5 2 $stamp] [gdsrec 6 6 [gdsstr sspd_extblock]]
+foreach name [lsort [array names extblock]] {
+    lassign $extblock($name) x1 y1 x2 y2
+    set points {}
+    foreach {px py} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+        lappend points [expr {round($px*1000)}] [expr {round($py*1000)}]
+    }
+    append gds [gdsrec 8 0] [gdsrec 13 2 [binary format S 111]] [gdsrec 14 2 [binary format S 0]]
+    append gds [gdsrec 16 3 [binary format I* $points]] [gdsrec 17 0]
+}
+append gds [gdsrec 7 0] [gdsrec 4 0]
+file mkdir build/layout
+set f [open build/layout/sspd_extblock.gds wb]
+puts -nonewline $f $gds
+close $f
+
+gds readonly true
+gds read build/layout/sspd_extblock.gds
+load sspd
+place sspd_extblock extblock 0 0
+
+select top cell
+gds write build/layout/sspd.gds
+quit -noprompt
