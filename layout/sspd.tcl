@@ -249,16 +249,20 @@ mos MSN   n 2   0.13 1   3.45  NA {an trk  hn} h
 mos MDP   n 2   0.13 1  -5.3   NA {ap trkb dp}
 mos MDN   n 2   0.13 1   5.3   NA {an trkb dn} h
 
-# hold and dummy capacitors straddle the vss rail
-mim CSP 1.2  -4.375 0.9
-mim CSN 1.2   4.375 0.9
-mim CDP 2.1  -8.4   0.9
-mim CDN 2.1   8.4   0.9
-foreach {x y net} {-4.375 2.9 hp  4.375 2.9 hn  -8.4 3.35 dp  8.4 3.35 dn} {
-    mimtop $x 0.9 $x $y
-    stack  $x $y 4 5
-    drop4  $net $x $y
-    stack  $x 0.0 1 5
+# hold and dummy capacitors between M1 and M2, bottom plates strapped on
+# Metal5 to the plate of CVB (vss)
+mim CSP 1.2  -4.375 21.0
+mim CSN 1.2   4.375 21.0
+mim CDP 2.1  -6.3   24.3
+mim CDN 2.1   6.3   24.3
+foreach {x y site net strap} {
+    -4.375 21.0 19.0  hp -3.6    4.375 21.0 19.0  hn  3.6
+    -6.3   24.3 26.75 dp -7.6    6.3   24.3 26.75 dn  7.6
+} {
+    mimtop $x $y $x $site
+    stack  $x $site 4 5
+    drop4  $net $x $site
+    rect   metal5 [expr {$strap-0.4}] $y [expr {$strap+0.4}] 39.8
 }
 
 # coupling capacitors and bias resistors
@@ -294,19 +298,20 @@ foreach {x xg net} {-12.28 -10.9 s1  12.28 10.9 s2} {
     reach $net $xg
 }
 
-# output legs A (left), C and B (right)
-mos MNA   n 2   0.5  1 -24.4   NA {xnA d1 vss}
-mos MSNA  n 2   0.13 1 -26.4   NA {out wa xnA}
-mos MPA   p 4   0.5  1 -28.4   PA {xpA pm vdd}
-mos MSPA  p 4   0.13 1 -30.4   PA {out wab xpA}
-mos MNC   n 4   0.5  1  19.5   NA {xnC d1 vss}
-mos MSNC  n 4   0.13 1  21.5   NA {out wc xnC}
-mos MPC   p 8   0.5  1  23.5   PA {xpC pm vdd}
-mos MSPC  p 8   0.13 1  25.5   PA {out wcb xpC}
-mos MNB   n 2   0.5  1  27.5   NA {xnB d1 vss}
-mos MSNB  n 2   0.13 1  29.5   NA {out wb xnB}
-mos MPB   p 4   0.5  1  31.5   PA {xpB pm vdd}
-mos MSPB  p 4   0.13 1  33.5   PA {out wbb xpB}
+# output legs A, C, B side by side on the out track; the an feed passes
+# between MPB and MSPB
+mos MNA   n 2   0.5  1  19.2   NA {xnA d1 vss}
+mos MSNA  n 2   0.13 1  21.2   NA {out wa xnA}
+mos MPA   p 4   0.5  1  23.2   PA {xpA pm vdd}
+mos MSPA  p 4   0.13 1  25.2   PA {out wab xpA}
+mos MNC   n 4   0.5  1  27.2   NA {xnC d1 vss}
+mos MSNC  n 4   0.13 1  29.2   NA {out wc xnC}
+mos MPC   p 8   0.5  1  31.2   PA {xpC pm vdd}
+mos MSPC  p 8   0.13 1  33.2   PA {out wcb xpC}
+mos MNB   n 2   0.5  1  35.2   NA {xnB d1 vss}
+mos MSNB  n 2   0.13 1  37.2   NA {out wb xnB}
+mos MPB   p 4   0.5  1  39.2   PA {xpB pm vdd}
+mos MSPB  p 4   0.13 1  41.2   PA {out wbb xpB}
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -368,8 +373,21 @@ foreach {x net} {12.5 r1  16.5 r2  20.5 h0  24.5 h1} {
     stack  $x 0.0 1 5
 }
 
-# trunk down the axis: trk and trkb, then the legs' switch gates
-foreach {net x} {trk -0.3 trkb 0.3 wa -0.9 wab 0.9 wb -1.5 wbb 1.5 wc -2.1 wcb 2.1} {
+# trunk on the axis: trk on Metal2 and trkb on Metal4 over it, so both reach
+# the two sides by equal branches
+feed  trk 0 $track(trk_l) $track(trk)
+via   via2 metal2 metal3 0 $track(trk)
+via   via2 metal2 metal3 0 $track(trk_l)
+rect  metal4 -0.1 [expr {$track(trkb_l)-0.15}] 0.1 [expr {$track(trkb)+0.15}]
+via   via3 metal3 metal4 0 $track(trkb)
+via   via3 metal3 metal4 0 $track(trkb_l)
+foreach net {trk trkb} {
+    reach $net 0
+    reach ${net}_l 0
+}
+
+# the legs' switch gates beside the trunk
+foreach {net x} {wa -0.6 wab 0.6 wb -1.2 wbb 1.2 wc -1.8 wcb 1.8} {
     feed  $net $x $track(${net}_l) $track($net)
     via   via2 metal2 metal3 $x $track($net)
     via   via2 metal2 metal3 $x $track(${net}_l)
