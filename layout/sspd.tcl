@@ -262,19 +262,21 @@ foreach {x y site net strap} {
     mimtop $x $y $x $site
     stack  $x $site 4 5
     drop4  $net $x $site
-    rect   metal5 [expr {$strap-0.4}] $y [expr {$strap+0.4}] 39.8
+    rect   metal5 [expr {$strap-0.4}] $y [expr {$strap+0.4}] 40.2
+    stack  $strap 40.0 1 5
 }
 
-# coupling capacitors and bias resistors
-mim CCP 8 -36 45.0
-mim CCN 8  36 45.0
+# coupling capacitors and bias resistors: the inner resistor ends carry ap
+# and an straight down past the empty middle of the PMOS row
+mim CCP 8 -5.6 45.5
+mim CCN 8  5.6 45.5
 bar RBP 38 -21 34.5
 bar RBN 38  21 34.5
-foreach {x net} {-40.28 ap  40.28 an} {
-    feed  $net $x $track($net) 41.0
+foreach {x net} {-1.72 ap  1.72 an} {
+    feed  $net $x $track($net) 41.5
     via   via2 metal2 metal3 $x $track($net)
     reach $net $x
-    stack $x 41.0 2 5
+    stack $x 41.5 2 5
 }
 
 # ------------------------------------------------------------------------------
@@ -404,18 +406,18 @@ mos MB2   p 8   0.5  2 -21.75  PA {pb pb vdd}
 
 bar RV2 34.5 -33.5 31.5
 bar RV1 103   0   37.5
-mim CVB 20 0 50.2
+mim CVB 20 -38 50.2
 
-# vb bus on Metal3 above RBP and RBN
-rect metal3 -51.95 35.85 2.0 36.15
-foreach {x y} {-51.78 37.5  -51.03 31.5  -1.72 34.5  1.72 34.5} {
+# vb bus on Metal3 between RV1 and the row of RBP and RBN
+rect metal3 -51.95 35.85 40.5 36.15
+foreach {x y} {-51.78 37.5  -51.03 31.5  -40.28 34.5  40.28 34.5} {
     feed $x $x $y 36.0
     via  via2 metal2 metal3 $x 36.0
 }
-mimtop 0 50.2 0 38.8
-stack  0 38.8 4 5
-rect   metal4 -0.1 35.85 0.1 39.0
-via    via3 metal3 metal4 0 36.0
+mimtop -38 50.2 -38 38.8
+stack  -38 38.8 4 5
+rect   metal4 -38.1 35.85 -37.9 39.0
+via    via3 metal3 metal4 -38 36.0
 
 # ------------------------------------------------------------------------------
 # Supplies
@@ -428,7 +430,7 @@ rect nwell -54 18.4  54 29.5
 rect nwell -54 -31.7 54 -26.6
 
 # CVB to the top vss rail, RV2 down end to it, RV1 top end to vdd
-stack 5.0 40.0 1 5
+stack -30.0 40.0 1 5
 feed  vss -15.97 31.5 40.0
 via   via1 metal1 metal2 -15.97 40.0
 feed  vdd 51.78 28.5 37.5
@@ -455,8 +457,8 @@ foreach net [array names span] {
 }
 
 # tank inputs on TopMetal1 from the top edge
-rect metal6 -36.82 45.0 -35.18 61.2
-rect metal6  35.18 45.0  36.82 61.2
+rect metal6 -6.42 45.5 -4.78 61.2
+rect metal6  4.78 45.5  6.42 61.2
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -466,8 +468,8 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin tp    metal6 -36.82 60.6  -35.18 61.2
-pin tn    metal6  35.18 60.6   36.82 61.2
+pin tp    metal6 -6.42  60.6  -4.78  61.2
+pin tn    metal6  4.78  60.6   6.42  61.2
 pin vss   metal1 -54    -0.5  -53.5   0.5
 pin vdd   metal1  53.5  28.0   54    29.0
 pin out   metal3  53.7 [expr {$track(out)-0.15}]   54 [expr {$track(out)+0.15}]
