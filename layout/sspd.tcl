@@ -79,9 +79,9 @@ proc place {def name x y {orient 0}} {
 # Rows and channel tracks
 # ------------------------------------------------------------------------------
 # row: gate contact line, side of the channel (+1 above), supply rail
-array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -27.0}
+array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -12.6}
 array set rowSide  {PA -1     NA  1     NL -1     PL  1}
-array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -30.7}
+array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -16.3}
 
 array set track {}
 array set span  {}
@@ -118,6 +118,8 @@ proc sdwire {net x yc wf row} {
     set s    $rowSide($row)
     set near [expr {$yc + $s*($wf/2.0 - 0.135)}]
     set far  [expr {$near - $s*0.76}]
+
+    # strips away from the gate meet the minimum areas of small fingers
     rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
     rect metal2 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     rect metal3 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
@@ -135,10 +137,10 @@ proc sdwire {net x yc wf row} {
 }
 
 # one transistor: nets {left gate right}, or {outer gate middle} for two fingers
-# The generator centres its cell on the box of diffusion and gate contact, so
-# the diffusion sits (reach - 0.18)/2 off the origin, away from the contact.
-# Under 1.5 um the gate contact moves 0.1 um out: the generator puts Via1 near
-# the diffusion ends there, too close to the gate contact (V1.b, M2.b).
+# The generator centres its cell on diffusion and gate contact together, so the
+# diffusion is placed off the origin. Under 1.5 um a finger's Via1 sits at the
+# diffusion end, so the gate contact is moved out to keep Via1 and Metal2 apart
+# (V1.b, M2.b).
 proc mos {name type w l nf x row nets {orient 0}} {
     global rowGate rowSide
     set s  $rowSide($row)
@@ -232,12 +234,15 @@ channel 6.5 0.6 {
     wa wab wb wbb wc wcb trk trkb {hp hn} {dp dn} {ap an} {s1 s2}
 }
 
-# channel L between the logic's NMOS row and PMOS row
+# channel L between the logic's NMOS row and PMOS row; nets that never meet
+# along x share a track
 channel -4.5 -0.6 {
-    ref r1 r2 rd trkb_l ND1_s0 trk_l h0 h1 h
-    F1n1 F1x ck2 F1y F1n2 q1b F1n3
-    F2n1 F2x F2y F2n2 q2b F2n3 q1
-    ND2_s0 wab_l ND2_s1 en wa_l wbb_l ND3_s0 g0 wb_l wcb_l ND4_s0 g1 wc_l
+    {ck2 h h0}  {en ND2_s0 q1b F1x h1}  {g0 wab_l}  {g1 wa_l}  ref  wc_l  wcb_l
+    {ND4_s0 wb_l}  wbb_l
+    {ND3_s0 ND2_s1 q1 F1n3 F1n2 F1n1 rd r1}
+    {q2b F2x F1y trk_l}
+    {F2n3 F2n2 F2n1 trkb_l}
+    {F2y ND1_s0 r2}
 }
 
 # ------------------------------------------------------------------------------
@@ -250,7 +255,7 @@ mos MDP   n 2   0.13 1  -5.3   NA {ap trkb dp}
 mos MDN   n 2   0.13 1   5.3   NA {an trkb dn} h
 
 # hold and dummy capacitors between M1 and M2, bottom plates strapped on
-# Metal5 to the plate of CVB (vss)
+# Metal5 to the top vss rail
 mim CSP 1.2  -4.375 21.0
 mim CSN 1.2   4.375 21.0
 mim CDP 2.1  -6.3   24.3
@@ -318,8 +323,9 @@ mos MSPB  p 4   0.13 1  41.2   PA {out wbb xpB}
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-# one column every 1.45 um; a PMOS and an NMOS share a column only where their
-# channel-side pins carry the same nets
+# one column every 1.45 um from the axis outwards, the REF edge chain first so
+# that trk and trkb stay short; a PMOS and an NMOS share a column only where
+# their channel-side pins carry the same nets
 set columns {
     {I1p   0.6 {r1 ref vdd}        I1n   0.3 {r1 ref vss}}
     {I2p   0.6 {r2 r1 vdd}         I2n   0.3 {r2 r1 vss}}
@@ -355,12 +361,12 @@ set columns {
     {ND4p1 1   {wcb_l g1 vdd}      ND4n1 1   {vss g1 ND4_s0}}
     {I9p   1   {wc_l wcb_l vdd}    I9n   0.5 {wc_l wcb_l vss}}
 }
-set x -49.8
+set x -3.4
 foreach column $columns {
     lassign $column pname pw pnets nname nw nnets
     if {$pname ne "-"} { mos $pname p $pw 0.13 1 $x PL $pnets }
     if {$nname ne "-"} { mos $nname n $nw 0.13 1 $x NL $nnets }
-    set x [expr {$x + 1.45}]
+    set x [expr {$x - 1.45}]
 }
 
 # delay loads straddle the vss rail, right of the axis
@@ -411,7 +417,7 @@ mim CVB 20 -38 50.2
 # vb bus on Metal3 between RV1 and the row of RBP and RBN
 rect metal3 -51.95 35.85 40.5 36.15
 foreach {x y} {-51.78 37.5  -51.03 31.5  -40.28 34.5  40.28 34.5} {
-    feed $x $x $y 36.0
+    feed vb $x $y 36.0
     via  via2 metal2 metal3 $x 36.0
 }
 mimtop -38 50.2 -38 38.8
@@ -425,9 +431,9 @@ via    via3 metal3 metal4 -38 36.0
 rail p   0.0  -54 54
 rail p  40.0  -54 54
 rail n  28.5  -54 54
-rail n -30.7  -54 54
+rail n -16.3  -54 54
 rect nwell -54 18.4  54 29.5
-rect nwell -54 -31.7 54 -26.6
+rect nwell -54 -17.3 54 -12.2
 
 # CVB to the top vss rail, RV2 down end to it, RV1 top end to vdd
 stack -30.0 40.0 1 5
@@ -440,9 +446,9 @@ via   via1 metal1 metal2 51.78 28.5
 feed  vss -53.6  0.0  40.0
 via   via1 metal1 metal2 -53.6 0.0
 via   via1 metal1 metal2 -53.6 40.0
-feed  vdd  53.6 -30.7 28.5
+feed  vdd  53.6 -16.3 28.5
 via   via1 metal1 metal2 53.6 28.5
-via   via1 metal1 metal2 53.6 -30.7
+via   via1 metal1 metal2 53.6 -16.3
 
 # ------------------------------------------------------------------------------
 # Tracks
