@@ -228,10 +228,13 @@ proc bar {name l x y} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# channel A between the pump's PMOS row and the sampler's NMOS row
+# channel A between the pump's PMOS row and the sampler's NMOS row; the tank
+# side (ap, an) runs next to the switches and the hold side (hp, hn) next to
+# M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
+# from the switching nets below
 channel 6.5 0.6 {
-    ibias pb d1 d2 pm {xnA xnB xnC} {xpA xpB xpC} out
-    wa wab wb wbb wc wcb trk trkb {hp hn} {dp dn} {ap an} {s1 s2}
+    {ap an} {dp dn} trkb trk wa wab wb wbb wc wcb
+    ibias d1 d2 {xnA xnB xnC} out {xpA xpB xpC} pm pb {s1 s2} {hp hn}
 }
 
 # channel L between the logic's NMOS row and PMOS row; nets that never meet
@@ -277,10 +280,12 @@ mim CCP 8 -5.6 45.5
 mim CCN 8  5.6 45.5
 bar RBP 38 -21 34.5
 bar RBN 38  21 34.5
-foreach {x net} {-1.72 ap  1.72 an} {
-    feed  $net $x $track($net) 41.5
-    via   via2 metal2 metal3 $x $track($net)
-    reach $net $x
+foreach {x xf net} {-1.72 -2.7 ap  1.72 2.7 an} {
+    rect  metal2 [expr {min($x,$xf)-0.1}] 34.4 [expr {max($x,$xf)+0.1}] 34.6
+    feed  $net $xf $track($net) 34.5
+    via   via2 metal2 metal3 $xf $track($net)
+    reach $net $xf
+    feed  $net $x 34.5 41.5
     stack $x 41.5 2 5
 }
 
