@@ -240,12 +240,9 @@ channel 6.5 0.6 {
 # channel L between the logic's NMOS row and PMOS row; nets that never meet
 # along x share a track
 channel -4.5 -0.6 {
-    {ck2 h h0}  {en ND2_s0 q1b F1x h1}  {g0 wab_l}  {g1 wa_l}  ref  wc_l  wcb_l
-    {ND4_s0 wb_l}  wbb_l
-    {ND3_s0 ND2_s1 q1 F1n3 F1n2 F1n1 rd r1}
-    {q2b F2x F1y trk_l}
-    {F2n3 F2n2 F2n1 trkb_l}
-    {F2y ND1_s0 r2}
+    {ck2 h h0 trk_l}  {en ND2_s0 q1b F1x rd r1}  {q2b F2x F1y h1 ND1_s0}
+    {F2n3 F2n2 F2n1 r2}  {ND3_s0 ND2_s1 q1 F1n3 F1n2 F1n1 trkb_l}  F2y
+    {g0 wab_l}  {g1 wa_l}  ref  wc_l  wcb_l  {ND4_s0 wb_l}  wbb_l
 }
 
 # ------------------------------------------------------------------------------
@@ -374,16 +371,18 @@ foreach column $columns {
     set x [expr {$x - 1.45}]
 }
 
-# delay loads straddle the vss rail, right of the axis
-mim CR1 2 12.5 -1.0
-mim CR2 2 16.5 -1.0
-mim CH0 2 20.5 -1.0
-mim CH1 2 24.5 -1.0
-foreach {x net} {12.5 r1  16.5 r2  20.5 h0  24.5 h1} {
-    mimtop $x -1.0 $x -3.4
-    stack  $x -3.4 4 5
-    drop4  $net $x -3.4
-    stack  $x 0.0 1 5
+# delay loads over their own stages, each dropped in the gap between the two
+# columns it joins (a bare Via4, as a 0.4 um pad does not fit); bottom plates
+# on the vss rail
+mim CR1 2  -4.125 -1.6
+mim CR2 2  -8.475 -1.6
+mim CH0 2 -12.825 -1.6
+mim CH1 2 -17.175 -1.6
+foreach {x net} {-4.125 r1  -8.475 r2  -12.825 h0  -17.175 h1} {
+    mimtop $x -1.6 $x -4.0
+    rect   via4 [expr {$x-0.1}] -4.1 [expr {$x+0.1}] -3.9
+    drop4  $net $x -4.0
+    stack  $x -0.25 1 5
 }
 
 # trunk on the axis: trk on Metal2 and trkb on Metal4 over it, so both reach
