@@ -76,13 +76,8 @@ proc place {def name x y {orient 0}} {
 }
 
 # ------------------------------------------------------------------------------
-# Rows and channel tracks
+# Channel tracks
 # ------------------------------------------------------------------------------
-# row: gate contact line, side of the channel (+1 above), supply rail
-array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -12.6}
-array set rowSide  {PA -1     NA  1     NL -1     PL  1}
-array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -16.3}
-
 array set track {}
 array set span  {}
 
@@ -228,6 +223,11 @@ proc bar {name l x y} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
+# row: gate contact line, side of the channel (+1 above), supply rail
+array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -12.6}
+array set rowSide  {PA -1     NA  1     NL -1     PL  1}
+array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -16.3}
+
 # channel A between the pump's PMOS row and the sampler's NMOS row; the tank
 # side (ap, an) runs next to the switches and the hold side (hp, hn) next to
 # M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
@@ -307,8 +307,7 @@ foreach {x xg net} {-12.28 -10.9 s1  12.28 10.9 s2} {
     reach $net $xg
 }
 
-# output legs A, C, B side by side on the out track; the an feed passes
-# between MPB and MSPB
+# output legs A, C, B side by side on the out track
 mos MNA   n 2   0.5  1  19.2   NA {xnA d1 vss}
 mos MSNA  n 2   0.13 1  21.2   NA {out wa xnA}
 mos MPA   p 4   0.5  1  23.2   PA {xpA pm vdd}
