@@ -146,37 +146,14 @@ class Job:
 
 def run_jobs(jobs, folder=None, lanes=None):
     """Decks run `lanes` at a time, one ngspice thread each; their results in order.
-    The init file is written once before a batch starts, so no run reads it while
+    The init file is written once before the runs start, so no run reads it while
     another rewrites it."""
     d = Path(folder) if folder else spice.run_dir(BENCH)
     d.mkdir(parents=True, exist_ok=True)
-    lanes = lanes or LANES
-    out = []
-    for k in range(0, len(jobs), lanes):
-        batch = jobs[k:k + lanes]
-        spice._spiceinit(d)
-        procs = []
-        for job in batch:
-            (d / f"{job.tag}.sp").write_text(job.deck)
-            fh = open(d / f"{job.tag}.log", "w")
-            procs.append((job, fh, subprocess.Popen(
-                ["ngspice", "-b", f"{job.tag}.sp"], cwd=d, stdout=fh,
-                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
-        for job, fh, proc in procs:
-            rc = proc.wait()
-            fh.close()
-            text = (d / f"{job.tag}.log").read_text(errors="replace")
-            bad = [line for line in text.splitlines()
-                   if line.lower().startswith(("error", "fatal"))
-                   or any(x in line.lower() for x in ("simulation interrupted",
-                                                      "timestep too small", "doanalyses"))]
-            if rc != 0 or bad or "APASILO_DONE" not in text:
-                tail = "\n".join(text.splitlines()[-15:])
-                raise spice.BenchError(f"ngspice run {d / job.tag}.sp failed (exit {rc}): "
-                                       f"{bad[:3]}\n{tail}")
-        for job, _, _ in procs:
-            out.append(job.read(read_once(d / f"{job.tag}.raw")))
-    return out
+    spice._spiceinit(d)
+    with ThreadPoolExecutor(max_workers=lanes or LANES) as pool:
+        done = list(pool.map(lambda job: spice.run_in(d, job.tag, job.deck), jobs))
+    return [job.read(read_once(f / f"{job.tag}.raw")) for job, f in zip(jobs, done)]
 
 
 def sweep_job(tag, points, temp=None, settle=SETTLE_CYCLES):
