@@ -117,11 +117,11 @@ proc sdwire {net x yc wf row} {
     # strips away from the gate meet the minimum areas of small fingers
     rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
     rect metal2 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
-    rect metal3 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     if {$net eq "vdd" || $net eq "vss"} {
         rect metal1 [expr {$x-0.1}] $yc [expr {$x+0.1}] $rowRail($row)
         return
     }
+    rect metal3 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     set vc [expr {$near - $s*0.15}]
     set t  $track($net)
     rect via2   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
@@ -444,6 +444,16 @@ feed  vss -15.97 31.5 40.0
 via   via1 metal1 metal2 -15.97 40.0
 feed  vdd 51.78 28.5 37.5
 via   via1 metal1 metal2 51.78 28.5
+
+# resistor guard rings chained to the top vss rail (ring bars 0.81 um off
+# each bar's axis)
+foreach {x y1 y2} {
+    -8  32.31 33.69    8  32.31 33.69   -30  32.31 33.69
+   -20  35.31 36.69   20  35.31 36.69
+   -30  38.31 39.6    30  38.31 39.6
+} {
+    rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+}
 
 # rails joined at the edges
 feed  vss -53.6  0.0  40.0
