@@ -233,7 +233,7 @@ array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -16.3}
 # M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
 # from the switching nets below
 channel 6.5 0.6 {
-    {ap an} {dp dn} trkb trk wa wab wb wbb wc wcb
+    {ap an} {dp dn} trkb trk wc wcb wb wbb wa wab
     ibias d1 d2 {xnA xnB xnC} out {xpA xpB xpC} pm pb {s1 s2} {hp hn}
 }
 
@@ -466,6 +466,10 @@ via   via1 metal1 metal2 53.6 -16.3
 # ------------------------------------------------------------------------------
 # Tracks
 # ------------------------------------------------------------------------------
+# The legs' gate tracks run on past the tp side's hold and dummy verticals, so
+# that both sides cross the same tracks.
+foreach net {wa wab wb wbb wc wcb} { reach $net -6.7 }
+
 # ports reach the cell's edge
 foreach net {ibias ref ck2 en g0 g1} { reach $net -54 }
 reach out 54
