@@ -455,13 +455,13 @@ foreach {x y1 y2} {
     rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
 }
 
-# rails joined at the edges
-feed  vss -53.6  0.0  40.0
-via   via1 metal1 metal2 -53.6 0.0
-via   via1 metal1 metal2 -53.6 40.0
-feed  vdd  53.6 -16.3 28.5
-via   via1 metal1 metal2 53.6 28.5
-via   via1 metal1 metal2 53.6 -16.3
+# rails joined at the edges by 1.2 um Metal2 straps
+rect metal2 -54.0 -0.5  -52.8 40.5
+rect via1   -53.9 -0.4  -52.9  0.4
+rect via1   -53.9 39.6  -52.9 40.4
+rect metal2  52.8 -16.8  54.0 29.0
+rect via1    52.9 28.1   53.9 28.9
+rect via1    52.9 -16.7  53.9 -15.9
 
 # ------------------------------------------------------------------------------
 # Tracks
