@@ -305,106 +305,106 @@ C {lab_pin.sym} 1220 2130 0 1 {name=l_I6p_D sig_type=std_logic lab=q1}
 C {lab_pin.sym} 1180 2100 0 0 {name=l_I6p_G sig_type=std_logic lab=q1b}
 C {lab_pin.sym} 1220 2070 0 1 {name=l_I6p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2100 0 1 {name=l_I6p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=ND2n0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=ND2n0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 1 {name=l_ND2n0_D sig_type=std_logic lab=wab}
 C {lab_pin.sym} 1580 2100 0 0 {name=l_ND2n0_G sig_type=std_logic lab=q1}
 C {lab_pin.sym} 1620 2130 0 1 {name=l_ND2n0_S sig_type=std_logic lab=ND2_s0}
 C {lab_pin.sym} 1620 2100 0 1 {name=l_ND2n0_B sig_type=std_logic lab=vss}
-T {ND2n0: window = q1 AND NOT q2 AND en: one ck2 period} 1650 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=ND2p0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ND2n0: window = q1 AND NOT q2 AND en: one ck2 period. Sized for the drawn gate track (about 30 fF): at 1u the 3-high stack fell slowly, the PMOS legs conducted shorter than the NMOS legs and the extracted pump gave +13 fC a cycle at zero input} 1650 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=ND2p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2130 0 1 {name=l_ND2p0_D sig_type=std_logic lab=wab}
 C {lab_pin.sym} 1980 2100 0 0 {name=l_ND2p0_G sig_type=std_logic lab=q1}
 C {lab_pin.sym} 2020 2070 0 1 {name=l_ND2p0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2100 0 1 {name=l_ND2p0_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=ND2n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=ND2n1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2070 0 1 {name=l_ND2n1_D sig_type=std_logic lab=ND2_s0}
 C {lab_pin.sym} 2380 2100 0 0 {name=l_ND2n1_G sig_type=std_logic lab=q2b}
 C {lab_pin.sym} 2420 2130 0 1 {name=l_ND2n1_S sig_type=std_logic lab=ND2_s1}
 C {lab_pin.sym} 2420 2100 0 1 {name=l_ND2n1_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2100 0 0 {name=ND2p1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2100 0 0 {name=ND2p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2130 0 1 {name=l_ND2p1_D sig_type=std_logic lab=wab}
 C {lab_pin.sym} 2780 2100 0 0 {name=l_ND2p1_G sig_type=std_logic lab=q2b}
 C {lab_pin.sym} 2820 2070 0 1 {name=l_ND2p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 2100 0 1 {name=l_ND2p1_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=ND2n2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=ND2n2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l_ND2n2_D sig_type=std_logic lab=ND2_s1}
 C {lab_pin.sym} -20 2400 0 0 {name=l_ND2n2_G sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 2430 0 1 {name=l_ND2n2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l_ND2n2_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=ND2p2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=ND2p2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2430 0 1 {name=l_ND2p2_D sig_type=std_logic lab=wab}
 C {lab_pin.sym} 380 2400 0 0 {name=l_ND2p2_G sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 2370 0 1 {name=l_ND2p2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 2400 0 1 {name=l_ND2p2_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=I7n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=I7n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=l_I7n_D sig_type=std_logic lab=wa}
 C {lab_pin.sym} 780 2400 0 0 {name=l_I7n_G sig_type=std_logic lab=wab}
 C {lab_pin.sym} 820 2430 0 1 {name=l_I7n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2400 0 1 {name=l_I7n_B sig_type=std_logic lab=vss}
-T {I7n: unit A on in the window} 850 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=I7p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I7n: unit A on in the window; 2u/4u, like the NANDs, for the drawn gate track} 850 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=I7p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2430 0 1 {name=l_I7p_D sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1180 2400 0 0 {name=l_I7p_G sig_type=std_logic lab=wab}
 C {lab_pin.sym} 1220 2370 0 1 {name=l_I7p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2400 0 1 {name=l_I7p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=ND3n0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=ND3n0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2370 0 1 {name=l_ND3n0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1580 2400 0 0 {name=l_ND3n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1620 2430 0 1 {name=l_ND3n0_S sig_type=std_logic lab=ND3_s0}
 C {lab_pin.sym} 1620 2400 0 1 {name=l_ND3n0_B sig_type=std_logic lab=vss}
 T {ND3n0: unit B (x0.5) adds with g0} 1650 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=ND3p0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=ND3p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 1 {name=l_ND3p0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1980 2400 0 0 {name=l_ND3p0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 2020 2370 0 1 {name=l_ND3p0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2400 0 1 {name=l_ND3p0_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=ND3n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=ND3n1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2370 0 1 {name=l_ND3n1_D sig_type=std_logic lab=ND3_s0}
 C {lab_pin.sym} 2380 2400 0 0 {name=l_ND3n1_G sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2420 2430 0 1 {name=l_ND3n1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 2400 0 1 {name=l_ND3n1_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=ND3p1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=ND3p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2430 0 1 {name=l_ND3p1_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 2780 2400 0 0 {name=l_ND3p1_G sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2820 2370 0 1 {name=l_ND3p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 2400 0 1 {name=l_ND3p1_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=I8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=I8n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=l_I8n_D sig_type=std_logic lab=wb}
 C {lab_pin.sym} -20 2700 0 0 {name=l_I8n_G sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 20 2730 0 1 {name=l_I8n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2700 0 1 {name=l_I8n_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=I8p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2700 0 0 {name=I8p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2730 0 1 {name=l_I8p_D sig_type=std_logic lab=wb}
 C {lab_pin.sym} 380 2700 0 0 {name=l_I8p_G sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 420 2670 0 1 {name=l_I8p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 2700 0 1 {name=l_I8p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=ND4n0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=ND4n0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2670 0 1 {name=l_ND4n0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 780 2700 0 0 {name=l_ND4n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 820 2730 0 1 {name=l_ND4n0_S sig_type=std_logic lab=ND4_s0}
 C {lab_pin.sym} 820 2700 0 1 {name=l_ND4n0_B sig_type=std_logic lab=vss}
 T {ND4n0: unit C (x1) adds with g1: units = 1+g} 850 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=ND4p0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=ND4p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2730 0 1 {name=l_ND4p0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 1180 2700 0 0 {name=l_ND4p0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1220 2670 0 1 {name=l_ND4p0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2700 0 1 {name=l_ND4p0_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=ND4n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=ND4n1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2670 0 1 {name=l_ND4n1_D sig_type=std_logic lab=ND4_s0}
 C {lab_pin.sym} 1580 2700 0 0 {name=l_ND4n1_G sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1620 2730 0 1 {name=l_ND4n1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2700 0 1 {name=l_ND4n1_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=ND4p1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=ND4p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2730 0 1 {name=l_ND4p1_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 1980 2700 0 0 {name=l_ND4p1_G sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2020 2670 0 1 {name=l_ND4p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2700 0 1 {name=l_ND4p1_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2700 0 0 {name=I9n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2700 0 0 {name=I9n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2670 0 1 {name=l_I9n_D sig_type=std_logic lab=wc}
 C {lab_pin.sym} 2380 2700 0 0 {name=l_I9n_G sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 2420 2730 0 1 {name=l_I9n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 2700 0 1 {name=l_I9n_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2700 0 0 {name=I9p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2700 0 0 {name=I9p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2730 0 1 {name=l_I9p_D sig_type=std_logic lab=wc}
 C {lab_pin.sym} 2780 2700 0 0 {name=l_I9p_G sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 2820 2670 0 1 {name=l_I9p_S sig_type=std_logic lab=vdd}

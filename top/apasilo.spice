@@ -2,8 +2,9 @@
 * apasilo.spice       top netlist: leaf cells, coil and wire loads
 * ==============================================================================
 * Hand-written. The benches include the leaf cells and the coil model ahead of it.
-* Wire loads stand in for layout until a block is drawn: tank nodes 50 fF, fast
-* clocks 20 fF, other nets 10 fF.
+* Wire loads stand in for the wiring between blocks that are not drawn yet: tank
+* nodes 50 fF, fast clocks 20 fF, other nets 10 fF. The sspd cell is drawn and its
+* extraction carries its own wiring, so ref and ibias_sspd (its nets alone) have none.
 *
 * apasilo_core  the tank and every block on it or on the injection path (coil,
 *               osc_core, bank, lbuf, dly, inj, sspd, div2, cgm_bias, obuf). The bank
@@ -30,7 +31,7 @@ Xdiv2 cp ck2 ck2b en_div vdd vss div2
 * bias and output buffer
 Xbias ibias_osc ibias_dly ibias_inj ibias_sspd en_bias vdd vss cgm_bias
 Xobuf tp tn clk_out en_out vdd vss obuf
-* wire loads (estimated, until the blocks are drawn)
+* wire loads (estimated, for the blocks not drawn)
 Cw_tp tp vss 50f
 Cw_tn tn vss 50f
 Cw_bp bp vss 20f
@@ -43,11 +44,9 @@ Cw_ck2 ck2 vss 20f
 Cw_ck2b ck2b vss 20f
 Cw_clk clk_out vss 20f
 Cw_vctrl vctrl vss 10f
-Cw_ref ref vss 10f
 Cw_io ibias_osc vss 10f
 Cw_id ibias_dly vss 10f
 Cw_ii ibias_inj vss 10f
-Cw_is ibias_sspd vss 10f
 .ends apasilo_core
 
 .subckt apasilo_pins ref clk_out vctrl vdd vss
