@@ -117,6 +117,14 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Ladder levels were off by up to 0.74 LSB.** A 2R drawn as one 7.6 µm rppd is 1.89 R, because the contact resistance does not double, and the single-finger drivers added their own on-resistance. Fix: 2R as two unit resistors and fingered drivers: within 0.42 LSB and monotonic at every corner and crossing.
 - **The wide switch leaked from C1.** With the ladder gated off its output sat at 0 V and the 96u NMOS leaked 0.19 µA at ff, 1.14 V, 85 °C with vctrl at 0.9 V. Fix: the ladder stays driven by f in every state, so the open switch's gate sits below both terminals (1.3 nA). The cost is the ladder's current in TRACK (0.28 mA at tt, f = 32).
 
+### Detector layout
+
+- **Wrong device drawn.** LVS found 39 PMOS against 40. Magic's generator names a cell by a hash, and a 8 µm one-finger PMOS and a 4 µm two-finger one got the same name, so generating MB2 redrew MPC. Fix: each generated cell is renamed to its own name.
+- **MIM top plates open in LVS.** Magic writes a TopVia1 cut only in a via area of at least 0.62 µm, and its generator gives the 1.2 µm hold capacitors no Vmim cut (it refuses sizes under 2 µm). Fix: 0.62 µm via areas, the kit's 1.14 µm minimum passed to the generator, and a top contact painted over CSP and CSN.
+- **Hold node coupled to the tank side.** hp ran beside ap across the channel (2.8 fF). Fix: ap and an tracks next to the switches, hp and hn next to M1 and M2 (1.0 fF).
+- **Delay loads doubled by wiring.** With the delay capacitors right of the axis, r1 had 7.6 fF of wiring and h1 13.8 fF. Fix: capacitors over their own stages (4.8 and 5.3 fF).
+- **Extracted pump gave charge at zero input.** On the first drawn cell the detector bench's pump charge ran from +4 to +21 fC over ±40 ps and never crossed zero (tt and slow; +13 fC at zero held voltage, against +1.7 fC on the schematic), so no lock point existed. The window nets wa to wcb carried 27 to 38 fF of wiring, and the 1 µm NANDs' three-high stack fell slowly, so the PMOS legs conducted for a shorter time than the NMOS legs. Removing the 1 fF hold-to-tank coupling alone did not help; the same netlist with four-times drivers gave 86 fC/V and a zero crossing (static offset −7.2 ps). Fix: NANDs and leg inverters sized for their tracks (ND2 4 µm stack, I7 to I9 2u/4u) and the window logic placed beside the legs.
+
 ## Dividers
 
 - **div2 at slow.** With 1.2 µm stage devices and the q driver hung on the flop's
