@@ -113,6 +113,7 @@ proc sdwire {net x yc wf row} {
     set s    $rowSide($row)
     set near [expr {$yc + $s*($wf/2.0 - 0.135)}]
     set far  [expr {$near - $s*0.76}]
+    set t    [expr {[info exists track($net)] ? $track($net) : 0}]
 
     # strips away from the gate meet the minimum areas of small fingers
     rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
@@ -123,8 +124,15 @@ proc sdwire {net x yc wf row} {
     }
     rect metal3 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     set vc [expr {$near - $s*0.15}]
-    set t  $track($net)
     rect via2   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
+
+    # the tank side leaves the sampler on Metal3, so that it does not run on
+    # Metal4 beside the hold side's vertical
+    if {$net eq "ap" || $net eq "an"} {
+        rect metal3 [expr {$x-0.1}] $far [expr {$x+0.1}] [expr {$t+$s*0.15}]
+        reach $net $x
+        return
+    }
     rect via3   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
     rect metal4 [expr {$x-0.1}] [expr {$vc-$s*0.15}] [expr {$x+0.1}] [expr {$t+$s*0.15}]
     via via3 metal3 metal4 $x $t
@@ -224,25 +232,26 @@ proc bar {name l x y} {
 # Placement
 # ------------------------------------------------------------------------------
 # row: gate contact line, side of the channel (+1 above), supply rail
-array set rowGate  {PA 18.8   NA  5.6   NL -3.6   PL -12.6}
-array set rowSide  {PA -1     NA  1     NL -1     PL  1}
-array set rowRail  {PA 28.5   NA  0.0   NL  0.0   PL -16.3}
+array set rowGate  {PA 18.8   NA  5.6   NL -3.6   NW -3.9   PL -10.2}
+array set rowSide  {PA -1     NA  1     NL -1     NW -1     PL  1}
+array set rowRail  {PA 28.5   NA  0.0   NL  0.0   NW  0.0   PL -13.9}
 
 # channel A between the pump's PMOS row and the sampler's NMOS row; the tank
 # side (ap, an) runs next to the switches and the hold side (hp, hn) next to
 # M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
 # from the switching nets below
 channel 6.5 0.6 {
-    {ap an} {dp dn} trkb trk wc wcb wb wbb wa wab
-    ibias d1 d2 {xnA xnB xnC} out {xpA xpB xpC} pm pb {s1 s2} {hp hn}
+    {ap an xnA xnB xnC} {dp dn wa wc wb} trkb trk {} {} {} {} {}
+    out ibias d1 d2 {} {} {} pm pb {s1 s2} {hp hn xpA xpB xpC}
 }
 
 # channel L between the logic's NMOS row and PMOS row; nets that never meet
 # along x share a track
 channel -4.5 -0.6 {
-    {ck2 h h0 trk_l}  {en ND2_s0 q1b F1x rd r1}  {q2b F2x F1y h1 ND1_s0}
-    {F2n3 F2n2 F2n1 r2}  {ND3_s0 ND2_s1 q1 F1n3 F1n2 F1n1 trkb_l}  F2y
-    {g0 wab_l}  {g1 wa_l}  ref  wc_l  wcb_l  {ND4_s0 wb_l}  wbb_l
+    {ck2 h h0 trk_l ND2_s0 ND4_s0 ND3_s0}  {q1b F1x rd r1 ND2_s1}
+    {F2x F1y h1 ND1_s0 wab}  {F2n3 F2n2 F2n1 r2 wa_l}
+    {F1n3 F1n2 F1n1 trkb_l wcb wbb}  {F2y wc_l wb_l}
+    {q1 g1}  {q2b g0}  {ref en}
 }
 
 # ------------------------------------------------------------------------------
@@ -277,12 +286,10 @@ mim CCP 8 -5.6 45.5
 mim CCN 8  5.6 45.5
 bar RBP 38 -21 34.5
 bar RBN 38  21 34.5
-foreach {x xf net} {-1.72 -2.7 ap  1.72 2.7 an} {
-    rect  metal2 [expr {min($x,$xf)-0.1}] 34.4 [expr {max($x,$xf)+0.1}] 34.6
-    feed  $net $xf $track($net) 34.5
-    via   via2 metal2 metal3 $xf $track($net)
-    reach $net $xf
-    feed  $net $x 34.5 41.5
+foreach {x net} {-1.72 ap  1.72 an} {
+    feed  $net $x $track($net) 41.5
+    via   via2 metal2 metal3 $x $track($net)
+    reach $net $x
     stack $x 41.5 2 5
 }
 
@@ -307,19 +314,22 @@ foreach {x xg net} {-12.28 -10.9 s1  12.28 10.9 s2} {
     reach $net $xg
 }
 
-# output legs A, C, B side by side on the out track
-mos MNA   n 2   0.5  1  19.2   NA {xnA d1 vss}
-mos MSNA  n 2   0.13 1  21.2   NA {out wa xnA}
-mos MPA   p 4   0.5  1  23.2   PA {xpA pm vdd}
-mos MSPA  p 4   0.13 1  25.2   PA {out wab xpA}
-mos MNC   n 4   0.5  1  27.2   NA {xnC d1 vss}
-mos MSNC  n 4   0.13 1  29.2   NA {out wc xnC}
-mos MPC   p 8   0.5  1  31.2   PA {xpC pm vdd}
-mos MSPC  p 8   0.13 1  33.2   PA {out wcb xpC}
-mos MNB   n 2   0.5  1  35.2   NA {xnB d1 vss}
-mos MSNB  n 2   0.13 1  37.2   NA {out wb xnB}
-mos MPB   p 4   0.5  1  39.2   PA {xpB pm vdd}
-mos MSPB  p 4   0.13 1  41.2   PA {out wbb xpB}
+# output legs A, C, B side by side; each mirror and its switch face each other
+# across their shared node, which runs on the track next to its own row, and
+# the out track lies halfway between the rows so that the NMOS and PMOS
+# branches are alike
+mos MNA   n 2   0.5  1  19.2   NA {vss d1 xnA}
+mos MSNA  n 2   0.13 1  21.2   NA {xnA wa out}
+mos MPA   p 4   0.5  1  23.2   PA {vdd pm xpA}
+mos MSPA  p 4   0.13 1  25.2   PA {xpA wab out}
+mos MNC   n 4   0.5  1  27.2   NA {vss d1 xnC}
+mos MSNC  n 4   0.13 1  29.2   NA {xnC wc out}
+mos MPC   p 8   0.5  1  31.2   PA {vdd pm xpC}
+mos MSPC  p 8   0.13 1  33.2   PA {xpC wcb out}
+mos MNB   n 2   0.5  1  35.2   NA {vss d1 xnB}
+mos MSNB  n 2   0.13 1  37.2   NA {xnB wb out}
+mos MPB   p 4   0.5  1  39.2   PA {vdd pm xpB}
+mos MSPB  p 4   0.13 1  41.2   PA {xpB wbb out}
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -350,17 +360,6 @@ set columns {
     {F2P4  1   {q2b F2y vdd}       F2N4  1   {q2b F2y F2n3}}
     {-     -   -                   F2N5  1   {F2n3 ck2 vss}}
     {I6p   1   {q1 q1b vdd}        I6n   0.5 {q1 q1b vss}}
-    {ND2p0 1   {wab_l q1 vdd}      ND2n0 1   {wab_l q1 ND2_s0}}
-    {ND2p1 1   {wab_l q2b vdd}     -     -   -}
-    {-     -   -                   ND2n1 1   {ND2_s0 q2b ND2_s1}}
-    {ND2p2 1   {wab_l en vdd}      ND2n2 1   {vss en ND2_s1}}
-    {I7p   1   {wa_l wab_l vdd}    I7n   0.5 {wa_l wab_l vss}}
-    {ND3p0 1   {wbb_l wa_l vdd}    ND3n0 1   {wbb_l wa_l ND3_s0}}
-    {ND3p1 1   {wbb_l g0 vdd}      ND3n1 1   {vss g0 ND3_s0}}
-    {I8p   1   {wb_l wbb_l vdd}    I8n   0.5 {wb_l wbb_l vss}}
-    {ND4p0 1   {wcb_l wa_l vdd}    ND4n0 1   {wcb_l wa_l ND4_s0}}
-    {ND4p1 1   {wcb_l g1 vdd}      ND4n1 1   {vss g1 ND4_s0}}
-    {I9p   1   {wc_l wcb_l vdd}    I9n   0.5 {wc_l wcb_l vss}}
 }
 set x -3.4
 foreach column $columns {
@@ -397,8 +396,40 @@ foreach net {trk trkb} {
     reach ${net}_l 0
 }
 
-# the legs' switch gates beside the trunk
-foreach {net x} {wa -0.6 wab 0.6 wb -1.2 wbb 1.2 wc -1.8 wcb 1.8} {
+# ------------------------------------------------------------------------------
+# Window drivers
+# ------------------------------------------------------------------------------
+# Placed under the output legs, so that each leg gate is a short vertical away
+# from its driver. The NMOS gate line sits 0.3 um lower than the rest of the
+# logic row to give the 3 um fingers room below the rail's tie strip. Every
+# vertical into the channel is kept 0.41 um from the other side's verticals
+# wherever their spans overlap.
+mos ND2n2 n 4   0.13 2  12.6   NW {vss en ND2_s1}
+mos ND2n1 n 4   0.13 2  14.8   NW {ND2_s0 q2b ND2_s1}
+mos ND2n0 n 4   0.13 2  17.0   NW {ND2_s0 q1 wab}
+mos I7n   n 2   0.13 1  19.4   NW {wa_l wab vss}
+mos I9n   n 2   0.13 1  27.6   NW {wc_l wcb vss}
+mos ND4n1 n 3   0.13 1  29.4   NW {vss g1 ND4_s0}
+mos ND4n0 n 3   0.13 1  31.8   NW {ND4_s0 wa_l wcb}
+mos I8n   n 2   0.13 1  35.6   NW {wb_l wbb vss}
+mos ND3n1 n 3   0.13 1  37.4   NW {vss g0 ND3_s0}
+mos ND3n0 n 3   0.13 1  39.8   NW {ND3_s0 wa_l wbb}
+
+mos ND2p2 p 2   0.13 1  12.345 PL {wab en vdd}
+mos ND2p1 p 2   0.13 1  14.545 PL {wab q2b vdd}
+mos ND2p0 p 2   0.13 1  16.745 PL {wab q1 vdd}
+mos I7p   p 4   0.13 2  20.6   PL {vdd wab wa_l}
+mos I9p   p 4   0.13 2  26.6   PL {vdd wcb wc_l}
+mos ND4p1 p 2   0.13 1  29.4   PL {wcb g1 vdd}
+mos ND4p0 p 2   0.13 1  31.8   PL {wcb wa_l vdd}
+mos I8p   p 4   0.13 2  34.6   PL {vdd wbb wb_l}
+mos ND3p1 p 2   0.13 1  37.4   PL {wbb g0 vdd}
+mos ND3p0 p 2   0.13 1  39.8   PL {wbb wa_l vdd}
+
+# the PMOS legs' gates run straight down to their drivers' tracks (wab, wcb,
+# wbb); the NMOS legs' gates meet a short feed through the empty columns of
+# the sampler row
+foreach {net x} {wa 22.6 wc 30.6 wb 38.6} {
     feed  $net $x $track(${net}_l) $track($net)
     via   via2 metal2 metal3 $x $track($net)
     via   via2 metal2 metal3 $x $track(${net}_l)
@@ -434,9 +465,9 @@ via    via3 metal3 metal4 -38 36.0
 rail p   0.0  -54 54
 rail p  40.0  -54 54
 rail n  28.5  -54 54
-rail n -16.3  -54 54
+rail n -13.9  -54 54
 rect nwell -54 18.4  54 29.5
-rect nwell -54 -17.3 54 -12.2
+rect nwell -54 -14.9 54 -9.8
 
 # CVB to the top vss rail, RV2 down end to it, RV1 top end to vdd
 stack -30.0 40.0 1 5
@@ -459,20 +490,16 @@ foreach {x y1 y2} {
 rect metal2 -54.0 -0.5  -52.8 40.5
 rect via1   -53.9 -0.4  -52.9  0.4
 rect via1   -53.9 39.6  -52.9 40.4
-rect metal2  52.8 -16.8  54.0 29.0
+rect metal2  52.8 -14.4  54.0 29.0
 rect via1    52.9 28.1   53.9 28.9
-rect via1    52.9 -16.7  53.9 -15.9
+rect via1    52.9 -14.3  53.9 -13.5
 
 # ------------------------------------------------------------------------------
 # Tracks
 # ------------------------------------------------------------------------------
-# The legs' gate tracks run on past the tp side's hold and dummy verticals, so
-# that both sides cross the same tracks.
-foreach net {wa wab wb wbb wc wcb} { reach $net -6.7 }
-
 # ports reach the cell's edge
-foreach net {ibias ref ck2 en g0 g1} { reach $net -54 }
-reach out 54
+foreach net {ibias ref ck2} { reach $net -54 }
+foreach net {out en g0 g1}  { reach $net 54 }
 foreach net [array names span] {
     lassign $span($net) a b
     set t $track($net)
@@ -495,8 +522,10 @@ pin tp    metal6 -6.42  60.6  -4.78  61.2
 pin tn    metal6  4.78  60.6   6.42  61.2
 pin vss   metal1 -54    -0.5  -53.5   0.5
 pin vdd   metal1  53.5  28.0   54    29.0
-pin out   metal3  53.7 [expr {$track(out)-0.15}]   54 [expr {$track(out)+0.15}]
-foreach net {ibias ref ck2 en g0 g1} {
+foreach net {out en g0 g1} {
+    pin $net metal3 53.7 [expr {$track($net)-0.15}] 54 [expr {$track($net)+0.15}]
+}
+foreach net {ibias ref ck2} {
     pin $net metal3 -54 [expr {$track($net)-0.15}] -53.7 [expr {$track($net)+0.15}]
 }
 foreach net {hp hn trk} {
