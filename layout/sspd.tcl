@@ -239,9 +239,10 @@ array set rowRail  {PA 28.5   NA  0.0   NL  0.0   NW  0.0   PL -13.9}
 # channel A between the pump's PMOS row and the sampler's NMOS row; the tank
 # side (ap, an) runs next to the switches and the hold side (hp, hn) next to
 # M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
-# from the switching nets below
+# from the switching nets below; trk and trkb are a track apart because they
+# switch in opposite directions
 channel 6.5 0.6 {
-    {ap an xnA xnB xnC} {dp dn wa wc wb} trkb trk {} {} {} {} {}
+    {ap an xnA xnB xnC} {dp dn wa wc wb} trk {} trkb {} {} {} {}
     out ibias d1 d2 {} {} {} pm pb {s1 s2} {hp hn xpA xpB xpC}
 }
 
