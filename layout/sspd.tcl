@@ -249,7 +249,7 @@ channel 6.5 0.6 {
 # channel L between the logic's NMOS row and PMOS row; nets that never meet
 # along x share a track
 channel -4.5 -0.6 {
-    {ck2 h h0 trk_l ND2_s0 ND4_s0 ND3_s0}  {q1b F1x rd r1 ND2_s1}
+    {ck2 h h0 trk_l r1 ND2_s0 ND4_s0 ND3_s0}  {q1b F1x rd ND2_s1}
     {F2x F1y h1 ND1_s0 wab}  {F2n3 F2n2 F2n1 r2 wa_l}
     {F1n3 F1n2 F1n1 trkb_l wcb wbb}  {F2y wc_l wb_l}
     {q1 g1}  {q2b g0}  {ref en}
@@ -335,16 +335,21 @@ mos MSPB  p 4   0.13 1  41.2   PA {xpB wbb out}
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-# one column every 1.45 um from the axis outwards, the REF edge chain first so
-# that trk and trkb stay short; a PMOS and an NMOS share a column only where
-# their channel-side pins carry the same nets
+# one column every 1.45 um from the axis outwards, the track pulse's gate and
+# inverter first so that trk and trkb stay short; a PMOS and an NMOS share a
+# column only where their channel-side pins carry the same nets, or where the
+# NMOS pin's track lies above the PMOS pin's. The three empty columns keep
+# every delay load one capacitor pitch (4.35 um) from the next.
 set columns {
+    {ND1p0 2   {vdd ref trkb_l}    ND1n0 2   {ND1_s0 ref trkb_l}}
+    {ND1p1 2   {vdd rd trkb_l}     ND1n1 2   {ND1_s0 rd vss}}
+    {I4p   2   {vdd trkb_l trk_l}  I4n   1   {vss trkb_l trk_l}}
     {I1p   0.6 {r1 ref vdd}        I1n   0.3 {r1 ref vss}}
     {I2p   0.6 {r2 r1 vdd}         I2n   0.3 {r2 r1 vss}}
     {I3p   1   {rd r2 vdd}         I3n   0.5 {rd r2 vss}}
-    {ND1p0 2   {trkb_l ref vdd}    ND1n0 2   {trkb_l ref ND1_s0}}
-    {ND1p1 2   {trkb_l rd vdd}     ND1n1 2   {vss rd ND1_s0}}
-    {I4p   2   {trk_l trkb_l vdd}  I4n   1   {trk_l trkb_l vss}}
+    {-     -   -                   -     -   -}
+    {-     -   -                   -     -   -}
+    {-     -   -                   -     -   -}
     {I5p   0.6 {h0 rd vdd}         I5n   0.3 {h0 rd vss}}
     {I5bp  0.6 {h1 h0 vdd}         I5bn  0.3 {h1 h0 vss}}
     {I5cp  1   {h h1 vdd}          I5cn  0.5 {h h1 vss}}
@@ -373,11 +378,11 @@ foreach column $columns {
 # delay loads over their own stages, each dropped in the gap between the two
 # columns it joins (a bare Via4, as a 0.4 um pad does not fit); bottom plates
 # on the vss rail
-mim CR1 2  -4.125 -1.6
-mim CR2 2  -8.475 -1.6
-mim CH0 2 -12.825 -1.6
-mim CH1 2 -17.175 -1.6
-foreach {x net} {-4.125 r1  -8.475 r2  -12.825 h0  -17.175 h1} {
+mim CR1 2  -8.475 -1.6
+mim CR2 2 -12.825 -1.6
+mim CH0 2 -17.175 -1.6
+mim CH1 2 -21.525 -1.6
+foreach {x net} {-8.475 r1  -12.825 r2  -17.175 h0  -21.525 h1} {
     mimtop $x -1.6 $x -4.0
     rect   via4 [expr {$x-0.1}] -4.1 [expr {$x+0.1}] -3.9
     drop4  $net $x -4.0
