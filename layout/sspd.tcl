@@ -109,7 +109,7 @@ proc gatewire {net x y} {
 
 # source or drain pin to its track on Metal4, or to the row's rail on Metal1
 proc sdwire {net x yc wf row} {
-    global track rowSide rowRail
+    global track rowSide rowRail m1only
     set s    $rowSide($row)
     set near [expr {$yc + $s*($wf/2.0 - 0.135)}]
     set far  [expr {$near - $s*0.76}]
@@ -117,6 +117,7 @@ proc sdwire {net x yc wf row} {
 
     # strips away from the gate meet the minimum areas of small fingers
     rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
+    if {[info exists m1only] && $net in $m1only} { return }
     rect metal2 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     if {$net eq "vdd" || $net eq "vss"} {
         rect metal1 [expr {$x-0.1}] $yc [expr {$x+0.1}] $rowRail($row)
@@ -259,10 +260,32 @@ channel -4.5 -0.6 {
 # Sampler
 # ------------------------------------------------------------------------------
 # tp side at -x, tn side its mirror at +x
+set m1only {ap an}
 mos MSP   n 2   0.13 1  -3.45  NA {ap trk  hp}
 mos MSN   n 2   0.13 1   3.45  NA {an trk  hn} h
+unset m1only
 mos MDP   n 2   0.13 1  -5.3   NA {ap trkb dp}
 mos MDN   n 2   0.13 1   5.3   NA {an trkb dn} h
+
+# The switch's tank side joins the dummy's below the diffusions on Metal1
+# and leaves by the dummy's pin, so that no tank-side stack stands next to the
+# hold side's.
+foreach {xs xd} {-3.705 -5.555  3.705 5.555} {
+    rect metal1 [expr {$xs-0.13}] 2.7 [expr {$xs+0.13}] 3.93
+    rect metal1 [expr {$xd-0.13}] 2.7 [expr {$xd+0.13}] 3.93
+    rect metal1 [expr {min($xs,$xd)-0.13}] 2.7 [expr {max($xs,$xd)+0.13}] 2.96
+}
+
+# grounded Metal4 between each hold side's vertical and the dummy's pin and
+# drop, tied to the bottom vss rail on Metal2 past the tank side's Metal1
+foreach x {-4.3 4.3} {
+    rect  metal4 [expr {$x-0.1}] 5.35 [expr {$x+0.1}] 17.3
+    via   via3 metal3 metal4 $x 5.5
+    via   via2 metal2 metal3 $x 5.5
+    rect  metal3 [expr {$x-0.1}] 5.2 [expr {$x+0.1}] 5.95
+    rect  metal2 [expr {$x-0.1}] -0.05 [expr {$x+0.1}] 5.65
+    rect  via1 [expr {$x-0.1}] 0.1 [expr {$x+0.1}] 0.3
+}
 
 # hold and dummy capacitors between M1 and M2, bottom plates strapped on
 # Metal5 to the top vss rail
