@@ -117,7 +117,9 @@ proc sdwire {net x yc wf row} {
 
     # strips away from the gate meet the minimum areas of small fingers
     rect metal1 [expr {$x-0.13}] $yc [expr {$x+0.13}] [expr {$yc - $s*0.45}]
-    if {[info exists m1only] && $net in $m1only} { return }
+    foreach pin $m1only {
+        if {abs($x - $pin) < 0.01} { return }
+    }
     rect metal2 [expr {$x-0.1}] $near [expr {$x+0.1}] $far
     if {$net eq "vdd" || $net eq "vss"} {
         rect metal1 [expr {$x-0.1}] $yc [expr {$x+0.1}] $rowRail($row)
@@ -259,13 +261,31 @@ channel -4.5 -0.6 {
 # ------------------------------------------------------------------------------
 # Sampler
 # ------------------------------------------------------------------------------
+# the switches' tank-side pins, which stop at Metal1 (see below)
+set m1only {-3.705 3.705}
+
 # tp side at -x, tn side its mirror at +x
-set m1only {ap an}
 mos MSP   n 2   0.13 1  -3.45  NA {ap trk  hp}
 mos MSN   n 2   0.13 1   3.45  NA {an trk  hn} h
-unset m1only
 mos MDP   n 2   0.13 1  -5.3   NA {ap trkb dp}
 mos MDN   n 2   0.13 1   5.3   NA {an trkb dn} h
+
+# hold and dummy capacitors between M1 and M2, bottom plates strapped on
+# Metal5 to the top vss rail
+mim CSP 1.2  -4.375 21.0
+mim CSN 1.2   4.375 21.0
+mim CDP 2.1  -6.3   24.3
+mim CDN 2.1   6.3   24.3
+foreach {x y site net strap} {
+    -4.375 21.0 19.0  hp -3.6    4.375 21.0 19.0  hn  3.6
+    -6.3   24.3 26.75 dp -7.6    6.3   24.3 26.75 dn  7.6
+} {
+    mimtop $x $y $x $site
+    stack  $x $site 4 5
+    drop4  $net $x $site
+    rect   metal5 [expr {$strap-0.4}] $y [expr {$strap+0.4}] 40.2
+    stack  $strap 40.0 1 5
+}
 
 # The switch's tank side joins the dummy's below the diffusions on Metal1
 # and leaves by the dummy's pin, so that no tank-side stack stands next to the
@@ -285,23 +305,6 @@ foreach x {-4.3 4.3} {
     rect  metal3 [expr {$x-0.1}] 5.2 [expr {$x+0.1}] 5.95
     rect  metal2 [expr {$x-0.1}] -0.05 [expr {$x+0.1}] 5.65
     rect  via1 [expr {$x-0.1}] 0.1 [expr {$x+0.1}] 0.3
-}
-
-# hold and dummy capacitors between M1 and M2, bottom plates strapped on
-# Metal5 to the top vss rail
-mim CSP 1.2  -4.375 21.0
-mim CSN 1.2   4.375 21.0
-mim CDP 2.1  -6.3   24.3
-mim CDN 2.1   6.3   24.3
-foreach {x y site net strap} {
-    -4.375 21.0 19.0  hp -3.6    4.375 21.0 19.0  hn  3.6
-    -6.3   24.3 26.75 dp -7.6    6.3   24.3 26.75 dn  7.6
-} {
-    mimtop $x $y $x $site
-    stack  $x $site 4 5
-    drop4  $net $x $site
-    rect   metal5 [expr {$strap-0.4}] $y [expr {$strap+0.4}] 40.2
-    stack  $strap 40.0 1 5
 }
 
 # coupling capacitors and bias resistors: the inner resistor ends carry ap
