@@ -148,14 +148,15 @@ proc sdwire {net x yc wf row} {
 # diffusion end, so the gate contact is moved out to keep Via1 and Metal2 apart
 # (V1.b, M2.b).
 proc mos {name type w l nf x row nets {orient 0}} {
-    global rowGate rowSide
+    global rowGate rowSide cover
     set s  $rowSide($row)
     set wf [expr {$w/double($nf)}]
     set topc [expr {$s > 0}]
     set botc [expr {$s < 0}]
     set reach [expr {$wf < 0.5 ? 0.36 : ($wf < 1.5 ? 0.32 : 0.22)}]
+    set cov [expr {[info exists cover($name)] ? $cover($name) : 100}]
     set def [kitcell sg13_lv_${type}mos w $wf l $l nf $nf m 1 topc $topc botc $botc \
-                 gate_to_polycont $reach]
+                 gate_to_polycont $reach diffcov $cov viasrc $cov viadrn $cov]
     set gy [expr {$rowGate($row)}]
     set yc [expr {$gy - $s*($wf/2.0 + $reach)}]
     place $def $name $x [expr {$yc + $s*($reach + 0.15 - 0.18)/2.0}] $orient
@@ -261,8 +262,10 @@ channel -4.5 -0.6 {
 # ------------------------------------------------------------------------------
 # Sampler
 # ------------------------------------------------------------------------------
-# the switches' tank-side pins, which stop at Metal1 (see below)
+# the switches' tank-side pins, which stop at Metal1, and the switches'
+# contact coverage in percent (see below)
 set m1only {-3.705 3.705}
+array set cover {MSP 25 MSN 25}
 
 # tp side at -x, tn side its mirror at +x
 mos MSP   n 2   0.13 1  -3.45  NA {ap trk  hp}
@@ -289,11 +292,14 @@ foreach {x y site net strap} {
 
 # The switch's tank side joins the dummy's below the diffusions on Metal1
 # and leaves by the dummy's pin, so that no tank-side stack stands next to the
-# hold side's.
+# hold side's. The switches' contacts cover a quarter of the finger for the
+# same reason (their contact columns face each other); the Metal2 stub
+# meets the minimum area of the shortened via column.
 foreach {xs xd} {-3.705 -5.555  3.705 5.555} {
     rect metal1 [expr {$xs-0.13}] 2.7 [expr {$xs+0.13}] 3.93
     rect metal1 [expr {$xd-0.13}] 2.7 [expr {$xd+0.13}] 3.93
     rect metal1 [expr {min($xs,$xd)-0.13}] 2.7 [expr {max($xs,$xd)+0.13}] 2.96
+    rect metal2 [expr {$xs-0.1}] 3.6 [expr {$xs+0.1}] 4.5
 }
 
 # grounded Metal4 between each hold side's vertical and the dummy's pin and
