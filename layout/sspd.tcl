@@ -129,8 +129,8 @@ proc sdwire {net x yc wf row} {
     set vc [expr {$near - $s*0.15}]
     rect via2   [expr {$x-0.1}] [expr {$vc-0.1}] [expr {$x+0.1}] [expr {$vc+0.1}]
 
-    # the tank side leaves the sampler on Metal3, so that it does not run on
-    # Metal4 beside the hold side's vertical
+    # the tank side leaves the dummy on Metal3, so that it does not run on
+    # Metal4 near the hold side's vertical
     if {$net eq "ap" || $net eq "an"} {
         rect metal3 [expr {$x-0.1}] $far [expr {$x+0.1}] [expr {$t+$s*0.15}]
         reach $net $x
