@@ -112,13 +112,16 @@ def run(offsets, vdd, name, static=False):
 
 
 def per_cycle(r, offsets, vdd):
-    """Held differential voltage (3 ns after each edge) and pump charge into the filter."""
+    """Held differential voltage and pump charge into the filter of each cycle. The
+    held voltage is the mean over two carrier periods from 3 ns after the edge, as the
+    drawn hold nodes carry a ripple at the carrier."""
     t = r["t"]
     vd = r["hp"] - r["hn"]
     vs, q = [], []
     for k, off in enumerate(offsets):
         te = T0 + k * TREF + off
-        vs.append(np.interp(te + 3e-9, t, vd))
+        tw = np.linspace(te + 3e-9, te + 3e-9 + 2 / F0, 101)
+        vs.append(np.mean(np.interp(tw, t, vd)))
         m = (t >= te) & (t < te + TREF)
         q.append(np.trapezoid(r["iout"][m], t[m]))
     return np.array(vs), np.array(q)
