@@ -101,10 +101,10 @@ C {lab_pin.sym} 1220 630 0 1 {name=l_I1p_D sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1180 600 0 0 {name=l_I1p_G sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1220 570 0 1 {name=l_I1p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 600 0 1 {name=l_I1p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CR1 w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CR1 w=1.3u l=1.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l_CR1_c0 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1600 630 0 1 {name=l_CR1_c1 sig_type=std_logic lab=vss}
-T {CR1: 7fF delay load: track ~200ps = 6-10 switch time constants} 1650 540 0 0 0.15 0.15 {}
+T {CR1: 7fF delay load with its drawn wiring (1.3u MIM about 2.7fF + 4.2fF): track ~220ps = 6-10 switch time constants. At 2u the drawn pulse ran 325ps at tt and 500ps at slow} 1650 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=I2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l_I2n_D sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1980 600 0 0 {name=l_I2n_G sig_type=std_logic lab=r1}
@@ -116,10 +116,10 @@ C {lab_pin.sym} 2420 630 0 1 {name=l_I2p_D sig_type=std_logic lab=r2}
 C {lab_pin.sym} 2380 600 0 0 {name=l_I2p_G sig_type=std_logic lab=r1}
 C {lab_pin.sym} 2420 570 0 1 {name=l_I2p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 600 0 1 {name=l_I2p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CR2 w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CR2 w=1.3u l=1.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 1 {name=l_CR2_c0 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 2800 630 0 1 {name=l_CR2_c1 sig_type=std_logic lab=vss}
-T {CR2: 7fF delay load} 2850 540 0 0 0.15 0.15 {}
+T {CR2: as CR1 (4.5fF of drawn wiring)} 2850 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=I3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l_I3n_D sig_type=std_logic lab=rd}
 C {lab_pin.sym} -20 900 0 0 {name=l_I3n_G sig_type=std_logic lab=r2}
@@ -174,10 +174,10 @@ C {lab_pin.sym} 420 1230 0 1 {name=l_I5p_D sig_type=std_logic lab=h0}
 C {lab_pin.sym} 380 1200 0 0 {name=l_I5p_G sig_type=std_logic lab=rd}
 C {lab_pin.sym} 420 1170 0 1 {name=l_I5p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1200 0 1 {name=l_I5p_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CH0 w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CH0 w=1.3u l=1.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 1 {name=l_CH0_c0 sig_type=std_logic lab=h0}
 C {lab_pin.sym} 800 1230 0 1 {name=l_CH0_c1 sig_type=std_logic lab=vss}
-T {CH0: 7fF: h lags the sample ~150ps, so a ck2 edge locked near the sample (lbuf+div2 ~50ps) is not at the DFF's setup edge} 850 1140 0 0 0.15 0.15 {}
+T {CH0: 7fF with its drawn wiring (1.3u MIM + 3.9fF): h lags the sample ~150ps, so a ck2 edge locked near the sample (lbuf+div2 ~50ps) is not at the DFF's setup edge} 850 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=I5bn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l_I5bn_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1180 1200 0 0 {name=l_I5bn_G sig_type=std_logic lab=h0}
@@ -188,10 +188,10 @@ C {lab_pin.sym} 1620 1230 0 1 {name=l_I5bp_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1580 1200 0 0 {name=l_I5bp_G sig_type=std_logic lab=h0}
 C {lab_pin.sym} 1620 1170 0 1 {name=l_I5bp_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1200 0 1 {name=l_I5bp_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CH1 w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CH1 w=1.3u l=1.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 1 {name=l_CH1_c0 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 2000 1230 0 1 {name=l_CH1_c1 sig_type=std_logic lab=vss}
-T {CH1: 7fF} 2050 1140 0 0 0.15 0.15 {}
+T {CH1: as CH0 (4.7fF of drawn wiring)} 2050 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=I5cn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l_I5cn_D sig_type=std_logic lab=h}
 C {lab_pin.sym} 2380 1200 0 0 {name=l_I5cn_G sig_type=std_logic lab=h1}
