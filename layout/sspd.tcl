@@ -410,10 +410,10 @@ foreach column $columns {
 # delay loads over their own stages, each dropped in the gap between the two
 # columns it joins (a bare Via4, as a 0.4 um pad does not fit); bottom plates
 # on the vss rail
-mim CR1 2  -8.475 -1.6
-mim CR2 2 -12.825 -1.6
-mim CH0 2 -17.175 -1.6
-mim CH1 2 -21.525 -1.6
+mim CR1 1.3  -8.475 -1.6
+mim CR2 1.3 -12.825 -1.6
+mim CH0 1.3 -17.175 -1.6
+mim CH1 1.3 -21.525 -1.6
 foreach {x net} {-8.475 r1  -12.825 r2  -17.175 h0  -21.525 h1} {
     mimtop $x -1.6 $x -4.0
     rect   via4 [expr {$x-0.1}] -4.1 [expr {$x+0.1}] -3.9
