@@ -202,9 +202,12 @@ def main():
             knet.append(abs(qrun[-1]))
 
     # tank load: fit i = C dv/dt + G v + I0 while tracking and while holding
+    # a fit over less than about a third of a carrier period is ill-conditioned, so a
+    # shorter pulse leaves the load figures out
     t, v, i = r3["t"], r3["tp"], r3["itp"]
     dv = np.gradient(v, t)
     ctr, cho = [], []
+    fit_ok = True
     for k in range(1, nk):
         te = T0 + k * TREF + offs3[k]
         m = (t > te) & (t < te + 1.5e-9)
@@ -212,7 +215,8 @@ def main():
         if len(idx) < 10:
             raise spice.BenchError("no track pulse seen on xsspd.trk")
         t_on, t_off = t[idx[0]], t[idx[-1]]
-        mt = (t > t_on + 40e-12) & (t < t_off - 5e-12)
+        mt = (t > t_on + 25e-12) & (t < t_off - 5e-12)
+        fit_ok &= (t_off - t_on - 30e-12) >= 0.35 / F0
         mh = (t > t_off + 2e-9) & (t < t_off + 4e-9)
         for mm, lst in ((mt, ctr), (mh, cho)):
             A = np.column_stack([dv[mm], v[mm] - vdd, np.ones(mm.sum())])
@@ -225,9 +229,12 @@ def main():
     spice.figure("lin_range_ps", rng * 1e12)
     spice.figure("q_per_v_fc", qv * 1e15)
     spice.figure("offset_ps", offset * 1e12)
-    spice.figure("load_track_ff", np.mean(ctr) * 1e15)
-    spice.figure("load_hold_ff", np.mean(cho) * 1e15)
-    spice.figure("load_delta_ff", (np.mean(ctr) - np.mean(cho)) * 1e15)
+    if fit_ok:
+        spice.figure("load_track_ff", np.mean(ctr) * 1e15)
+        spice.figure("load_hold_ff", np.mean(cho) * 1e15)
+        spice.figure("load_delta_ff", (np.mean(ctr) - np.mean(cho)) * 1e15)
+    else:
+        log("track pulse too short for the load fit: no load figures")
     spice.figure("kick_fc", np.max(kick) * 1e15)
     spice.figure("kick_net_fc", np.max(knet) * 1e15)
 
