@@ -215,8 +215,8 @@ def main():
         if len(idx) < 10:
             raise spice.BenchError("no track pulse seen on xsspd.trk")
         t_on, t_off = t[idx[0]], t[idx[-1]]
-        mt = (t > t_on + 25e-12) & (t < t_off - 5e-12)
-        fit_ok &= (t_off - t_on - 30e-12) >= 0.35 / F0
+        mt = (t > t_on + 40e-12) & (t < t_off - 5e-12)
+        fit_ok &= (t_off - t_on - 45e-12) >= 0.35 / F0
         mh = (t > t_off + 2e-9) & (t < t_off + 4e-9)
         for mm, lst in ((mt, ctr), (mh, cho)):
             A = np.column_stack([dv[mm], v[mm] - vdd, np.ones(mm.sum())])
