@@ -222,3 +222,177 @@ and low where only a figure or a run suffers.
        model's wake.
      - loop bench's start measurements; ``relock_us``
      - met: each block's start is measured at the corner and set in the model's wake (loop bench start_*_ns); logic case wake_order
+
+2. The drawn detector
+=====================
+
+The detector and pump (sspd) are drawn by ``layout/sspd.tcl`` in Magic with the kit's
+device generators (doc/plots/sspd_layout.png, 8249.2 µm²). The sampler and its
+antiphase dummy are a matched pair on each side of one axis, the tank inputs arrive
+mirrored on TopMetal1, trk and trkb reach the four switches from a trunk on the axis,
+and the window logic sits under the pump's output legs. ``signoff run
+signoff/sspd.toml`` finds no error in the kit's KLayout deck, matches all 101 devices
+and 11 ports, and extracts the cell with capacitance only; every bench of
+``signoff/apasilo.toml`` simulates that extraction.
+
+The detector bench drives the cell from a tank-like source (the coil model tuned to
+3.2 GHz and driven by a current, 0.3 V a side), with REF and ck2 through two inverters
+each and the loop filter as its load. The table below compares the schematic (bench run
+with ``--schematic`` on commit c2a7168) with the extraction (sign-off run of the CI of
+1374896, build/signoff/sspd). The static offset is the tank's phase, in ps, where the
+pump's charge per cycle is zero, less the sampler's own offset; the kick is the largest
+charge into a tank node during the track pulse.
+
+.. list-table:: Detector bench before and after extraction
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - figure
+     - tt, schematic
+     - tt, drawn
+     - slow, schematic
+     - slow, drawn
+     - fast, schematic
+     - fast, drawn
+   * - gain ``kpd_mv_per_ps`` (sspd_gain, ≥ 5)
+     - 9.74
+     - 9.89
+     - 8.77
+     - 9.58
+     - 10.90
+     - 10.40
+   * - sampled amplitude, mV
+     - 433.4
+     - 410.0
+     - 369.2
+     - 371.1
+     - 496.0
+     - 456.9
+   * - static offset, ps
+     - +0.08
+     - −4.26
+     - −0.02
+     - −0.51
+     - −2.13
+     - −3.09
+   * - kick, fC (target 2)
+     - 2.08
+     - 3.49
+     - 4.08
+     - 4.01
+     - 2.81
+     - 2.47
+   * - tank load, track less hold, fF (target 1)
+     - −1.87
+     - +2.49
+     - +1.15
+     - +0.12
+     - not measured (pulse too short for the fit)
+     - −1.12
+   * - tank-side load in hold, fF
+     - 13.8
+     - 22.8
+     - 14.2
+     - 23.2
+     - 13.2
+     - 22.1
+   * - track pulse, ps
+     - 156
+     - 254
+     - 237
+     - 381
+     - 100
+     - 169
+   * - pump charge per held volt, fC/V
+     - 97.6
+     - 86.5
+     - 79.0
+     - 87.9
+     - 120.0
+     - 114.4
+
+The schematic's delay loads are sized for the drawn wiring, so its pulse is short; the
+drawn cell is what every sign-off bench simulates. The findings of the drawing, each with
+the run that showed it, are listed below.
+
+.. list-table:: Layout findings
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - fix
+     - status and figure
+   * - L1
+     - The first drawn cell's pump gave +4 to +21 fC a cycle over ±40 ps and never
+       crossed zero at tt and slow: no lock point. The window nets carried 27 to 38 fF
+       and the 1 µm NANDs' slow stacks made the PMOS legs conduct for less time than the
+       NMOS legs.
+     - Window drivers sized for their tracks (ND2 4 µm stack, I7 to I9 2u/4u) and placed
+       under the legs (6 to 11 fF a net).
+     - met: the pump's charge crosses zero at every corner (sspd bench, CI of 1374896)
+   * - L2
+     - The hold nodes rippled 85 mV peak to peak at the carrier: hp coupled 1.0 fF to
+       the tank side ap.
+     - Tank side off the switch on Metal1, contacts on a quarter of the finger, grounded
+       Metal4 between hold and dummy wires (0.28 fF).
+     - partly: 34.5 mV ripple remains; the static offset is −4.26 ps at tt; the bench
+       averages the held voltage over two carrier periods, as the pump does
+   * - L3
+     - The drawn wiring on r1, r2, h0, h1 (3.8 to 4.6 fF) made the track pulse 45 %
+       longer and the slow kick 4.9 fC.
+     - Delay MIMs at 1.3 µm, so MIM and wiring give the 7 fF the timing was set with.
+     - partly: 254 / 381 / 169 ps at tt / slow / fast (13 % over the intended width at
+       tt)
+   * - L4
+     - The kick depends on the track pulse's width against the carrier period (2.17 fC
+       at tt with a 325 ps pulse, 3.49 fC with 254 ps), and the pulse spreads 169 to
+       381 ps over the corners.
+     - None taken yet: a pulse of one carrier period at every corner needs a different
+       pulse generator.
+     - **open**: 2.47 to 4.01 fC against 2 fC (pending sspd_kick); ref_spur is met
+       after extraction at every corner, −49.06 / −46.86 / −46.12 dBc, and −48.19 to
+       −50.51 dBc over the five mismatch samples (spur bench, CI of 1374896)
+   * - L5
+     - The tank sees about 9 fF more through the coupling capacitors (ap and an carry
+       8.3 fF of wiring, half of it the 8 µm MIM's bottom plate and its feed).
+     - Equal on both sides; constant between track and hold within 2.5 fF.
+     - measured: the bank and injection benches run with it (bank_low, bank_high and
+       overlap met, CI of 1374896)
+   * - L6
+     - With the drawn detector the loop's gain rose: K_PD 0.061 to 0.076 µA/ps at tt,
+       0.049 to 0.061 at slow (loop bench).
+     - None taken yet: the pump's gain would have to fall by about a fifth (degeneration
+       resistor) for the slow corner's bandwidth.
+     - **open**: bandwidth 7.28 / 5.06 / 18.93 MHz, model agreement 11.4 / 25.9 / 35.2 %
+       (pending rows)
+
+3. Planted faults
+=================
+
+Each fault below is a patch that signoff applies to a copy of the project; its first
+lines say that it is a deliberate test bug. Every one turned its item from passing to
+failing in the CI of 1374896.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - patch
+     - fault
+     - caught by
+   * - ``logic_band_last_code``
+     - BAND keeps the code at which its binary search ends.
+     - ``spec:logic_bench`` (apasilo)
+   * - ``lpf_r1_quarter``
+     - The filter resistor at a quarter of its length (a circuit fault that moves a
+       model row). At half its length relock at slow stayed at 1.91 µs, within its
+       2 µs, so the fault is the quarter (2.40 µs at slow).
+     - ``spec:relock`` (apasilo, loop bench)
+   * - ``lpf_ladder_long``
+     - Every preset ladder resistor at twice its length: 521.7 / 645.7 / 421.4 ns at
+       tt / slow / fast.
+     - ``spec:lpf_preset`` (apasilo, lpf bench)
+   * - ``sspd_dummy_gate``
+     - The tp side's dummy sampler with its gate on trk, the sampler's own phase.
+     - ``lvs`` (sspd)

@@ -26,51 +26,65 @@ its second pair takes the delay line's output.
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is
-the sign-off run of `.ci/run` on a clean clone of commit 684a925 (`signoff run
-signoff/apasilo.toml`, SIGNOFF OPEN, 53 minutes on 8 cores). Every figure comes from the
-IHP SG13G2 models and schematic netlists with estimated wire loads (nothing is drawn
-yet); transistor rows come from the leaf cells, model rows from the behavioural model
-fitted in the same bench run at that corner. Frequencies measured at 50 time steps a
-carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank
-(ωh)²/12 low. Rows marked open are on `signoff/pending` with their reason.
+the sign-off run of `.ci/run` on a clean clone of commit 1374896 (`signoff run
+signoff/apasilo.toml`, SIGNOFF OPEN, and `signoff run signoff/sspd.toml`, SIGNOFF PASS;
+50 minutes on 8 cores). Every figure comes from the IHP SG13G2 models. The detector and
+pump (sspd) are drawn, and every bench simulates their extraction (capacitance only);
+the other cells are schematic netlists with estimated wire loads between them.
+Transistor rows come from the leaf cells, model rows from the behavioural model fitted
+in the same bench run at that corner. Frequencies measured at 50 time steps a carrier
+cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank (ωh)²/12
+low. Rows marked open are on `signoff/pending` with their reason.
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
-| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2929.0 | 2800.2 | 3071.3 | met | CI, bank |
-| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3492.0 | 3340.0 | 3650.8 | met | CI, bank |
-| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.8 | 25.3 | 66.9 | met | CI, bank |
-| bank.step_pct_min to max | about 0.45 % | 0.439 to 0.587 | 0.453 to 0.611 | 0.419 to 0.554 | measured | CI, bank |
-| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.56 (d = 0) | 153.27 (d = 1) | met | CI, inj |
-| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.45** | **line does not toggle** | **38.37** | open | CI, inj |
-| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +75.9 | +135.9 | met | CI, inj |
-| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.077 | 0.880 | met | CI, inj |
-| ref_spur: spur.ref_spur_dbc (schematic) | ≤ −40 dBc | −50.29 | −52.26 | −47.77 | met on the schematic | CI, spur |
-| ref_spur_mismatch: five samples at tt (schematic) | ≤ −40 dBc | −49.59 to −49.98 | – | – | met on the schematic | CI, spur |
-| power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.61 | 13.82 | 20.48 | met | CI, power |
+| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2926.2 | 2797.8 | 3068.2 | met | CI, bank |
+| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3487.6 | 3336.1 | 3646.0 | met | CI, bank |
+| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.95 | 25.42 | 67.09 | met | CI, bank |
+| bank.step_pct_min to max | about 0.45 % | 0.438 to 0.585 | 0.451 to 0.610 | 0.418 to 0.552 | measured | CI, bank |
+| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.59 (d = 0) | 154.54 (d = 1) | met | CI, inj |
+| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.64** | **line does not toggle** | **38.40** | open | CI, inj |
+| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +76.0 | +135.9 | met | CI, inj |
+| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.077 | 0.878 | met | CI, inj |
+| ref_spur: spur.ref_spur_dbc (extracted detector) | ≤ −40 dBc | −49.06 | −46.86 | −46.12 | met | CI, spur |
+| ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −48.19 to −50.51 | – | – | met | CI, spur |
+| sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.89 | 9.58 | 10.40 | met | CI, sspd |
+| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **3.49**, **2.49** | **4.01**, 0.12 | **2.47**, −1.12 | open (kick) | CI, sspd |
+| sspd.offset_ps (static offset, drawn cell) | – | −4.26 | −0.51 | −3.09 | measured | CI, sspd |
+| sspd DRC, LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
+| power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.64 | 13.84 | 20.52 | met | CI, power |
 | power.standby_mw (R17) | – | 1.50 | 1.29 | 1.75 | measured | CI, power |
-| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.83 | **70.07** | 51.85 | open (slow) | CI, power |
+| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.85 | **70.82** | 51.84 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **5.74** | 3.94 | **17.36** | open (tt, fast) | CI, loop |
-| phase_margin: loop.pm_deg | ≥ 55° | 59.1 | 61.7 | **31.5** | open (fast) | CI, loop |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.27, 9.01 | 2.36, 5.77 | 9.59, 35.04 | measured | CI, loop |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.36 | 39.85 | 42.35 | met | CI, loop |
-| relock: loop.relock_us | ≤ 2 µs | 1.50 | 1.54 | 0.99 | met | CI, loop |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **7.28** | **5.06** | **18.93** | open | CI, loop |
+| phase_margin: loop.pm_deg | ≥ 55° | 55.5 | 58.8 | **27.4** | open (fast) | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 4.01, 11.29 | 2.89, 7.23 | 10.67, 40.53 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.23 | 42.25 | 42.28 | met | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.37 | 1.42 | 1.11 | met | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 0.13 | 0.29 | 0.10 | met | CI, loop_tran |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.11 | 0.85 | 0.46 | met | CI, loop_tran |
 | tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
 | tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 12.0 | 13.1 | **23.5** | open (fast) | CI, loop_tran |
-| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.13 | 9.03 | 3.14 | measured | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 11.4 | **25.9** | **35.2** | open (slow, fast) | CI, loop_tran |
+| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 9.53 | 13.78 | 4.44 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
 
-CI prints each bench's time. In that run they were, a corner: bank 12.6 to 14.0, inj
-11.3 to 13.2, spur 9.7 to 10.9 (and each of the five mismatch samples 10.6 to 12.3),
-power 4.2 to 4.6, loop 14.1 to 17.1, loop_tran 24.3 to 27.4, lpf and logic under a
-minute; the whole CI took 53 minutes on 8 cores.
+The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
+by `layout/sspd_png.py` from the GDS of `make layout`). With the drawn detector the
+loop's gain rose (K_PD 0.061 to 0.076 µA/ps at tt), so the bandwidth now misses at slow
+as well; doc/design_review.rst, section 2, gives the drawn detector's findings.
+
+CI prints each bench's time. In that run they were, a corner: bank 14.7 to 16.6, inj
+12.8 to 14.9, spur 6.0 to 10.8 (and each of the five mismatch samples 10.4 to 11.4),
+power 3.6 to 3.9, loop 12.9 to 18.1, loop_tran 12.4 to 15.8, sspd 5.1 to 5.6, lpf and
+logic under a minute; the whole CI took 50 minutes on 8 cores. Identical ngspice runs
+(the loop bench's block runs, which the transistor-cycle bench repeats, and the runs a
+fault's copy repeats) are kept under `build/runs` and copied rather than rerun
+(`benches/spice.py`, Run memo).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
-corner on a clean clone of commit f442843, with the codes that the logic's rules found
+corner on a clean clone of commit f442843 (before the detector was drawn), with the codes that the logic's rules found
 in the same run. It starts 20 mV above the lock level with the first sample about 90°
 off, reads lock_ps over the 20 REF cycles before the 75th, then steps REF by 30 ps and
 runs 40 more cycles (doc/plots/whole_loop.png).
