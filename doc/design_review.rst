@@ -386,12 +386,13 @@ failing in the CI of 1374896.
      - ``spec:logic_bench`` (apasilo)
    * - ``lpf_r1_quarter``
      - The filter resistor at a quarter of its length (a circuit fault that moves a
-       model row). At half its length relock at slow stayed at 1.91 µs, within its
-       2 µs, so the fault is the quarter (2.40 µs at slow).
+       model row): relock 2.098 µs at slow, over 2 µs at two corners. At half its
+       length relock at slow stayed at 1.91 µs (loop bench on a patched copy with the
+       schematic detector), so the fault is the quarter.
      - ``spec:relock`` (apasilo, loop bench)
    * - ``lpf_ladder_long``
-     - Every preset ladder resistor at twice its length: 521.7 / 645.7 / 421.4 ns at
-       tt / slow / fast.
+     - Every preset ladder resistor at twice its length: preset 645.7 ns at slow, over
+       500 ns at two corners.
      - ``spec:lpf_preset`` (apasilo, lpf bench)
    * - ``sspd_dummy_gate``
      - The tp side's dummy sampler with its gate on trk, the sampler's own phase.
