@@ -59,15 +59,15 @@ and low where only a figure or a run suffers.
        30 fC kick.
      - high
      - AC-coupled sampler with an antiphase dummy (constant tank load), Cs about 10 fF.
-     - spur bench on the live transistor tank; ``make sspd`` (load change, kick)
-     - partly: spur measured on the live tank (README); the kick stays above its 2 fC target (2.3 to 2.55 fC, 1.9 to 2.3 fC at the crossings, build/h4/cross/sspd_*)
+     - spur bench on the live transistor tank; the sspd bench (load change, kick)
+     - partly: with the drawn detector the spur on the live tank is −49.06 / −46.86 / −46.12 dBc (spur bench, CI of 1374896); the drawn sampler's kick is 2.47 to 4.01 fC against its 2 fC target (section 2, L4)
    * - R5
      - The sampler at the tank's common mode of VDD never conducts (NMOS) or leaks at
        every crest (PMOS).
      - high
      - AC coupling, the sampled side biased at vdd/4.
-     - ``make sspd``: sampled voltage against timing error at every corner
-     - met: 8.9 to 10.9 mV/ps at the corners and crossings (``make sspd``, build/h4/cross/sspd_*)
+     - sspd bench: sampled voltage against timing error at every corner (row sspd_gain)
+     - met: 9.58 to 10.40 mV/ps on the drawn cell (sspd bench of ``signoff/sspd.toml``, CI of 1374896); 8.9 to 10.9 mV/ps on the schematic at the crossings (``make sspd``, build/h4/cross/sspd_*)
    * - R6
      - R 5 kΩ, C1 30 pF, C2 C1/20 give 51° to 56° of margin with the sampling delay.
      - high
