@@ -74,7 +74,7 @@ and low where only a figure or a run suffers.
      - Closed-loop bandwidth as the specification defines it; R ≈ 8 kΩ, C1 ≈ 50 pF,
        C2 ≈ 2 pF.
      - loop bench ``bw_mhz``, ``pm_deg`` at every corner
-     - **open**: the filter gives 59° to 62° at tt and slow, but the loop gain's spread puts fast at 31.5° with the model's finer injection shape (loop bench of the sign-off run of 684a925, README)
+     - **open**: the filter gives 55.5° and 58.8° at tt and slow, but the loop gain's spread puts fast at 27.4° (loop bench of the CI of 1374896, with the drawn detector; 31.5° on the schematic detector, CI of 684a925)
    * - R7
      - Scaling the pump gain by the measured Kvco puts the amplitude spread back into
        the loop gain.
@@ -82,7 +82,7 @@ and low where only a figure or a run suffers.
      - Loop gain PVT-free by construction (pump gm and filter R from the constant-gm
        bias, window counted in carrier periods, injector V-to-I from the bias).
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: K_PD·Kvco spreads 5.8 to 35.0 over the corners (loop bench of the sign-off run of 684a925); a replica-loop V-to-I holds its slope within ±13 % but the spread stays 8.7-fold, because CAL keeps d = 0 at tt and slow and d = 1 at fast (bandwidth attempt 3)
+     - **open**: K_PD·Kvco spreads 7.2 to 40.5 over the corners (loop bench of the CI of 1374896, drawn detector; 5.8 to 35.0 on the schematic detector); a replica-loop V-to-I holds its slope within ±13 % but the spread stays 8.7-fold, because CAL keeps d = 0 at tt and slow and d = 1 at fast (bandwidth attempt 3)
    * - R8
      - Capturing the count on the first falling ck after REF rise gives mixed bits and
        errors of up to 8 counts; a parked phase makes cnt dither.
@@ -145,7 +145,7 @@ and low where only a figure or a run suffers.
      - medium
      - Two-run form in CI, faults aimed at short benches, 60 minutes at most.
      - CI's time; each bench's time from the sign-off report
-     - met: CI prints each bench's time; the sign-off run of 684a925 took 53 minutes on 8 cores (bank 12.6 to 14.0, inj 11.3 to 13.2, spur 9.7 to 12.3 a run with five mismatch samples, power 4.2 to 4.6, loop 14.1 to 17.1 and loop_tran 24.3 to 27.4 minutes a corner)
+     - met: CI prints each bench's time; the CI of 1374896 took 50 minutes on 8 cores with both configurations run at once and four faults (bank 14.7 to 16.6, inj 12.8 to 14.9, spur 6.0 to 11.4 a run with five mismatch samples, power 3.6 to 3.9, loop 12.9 to 18.1, loop_tran 12.4 to 15.8 and sspd 5.1 to 5.6 minutes a corner); identical ngspice runs are kept and copied (Run memo in benches/spice.py), so the transistor-cycle bench and the faults' copies skip the block runs the loop bench made
    * - R17
      - With en low the limiting buffer's outputs rest mid-rail (0.61 V, 0.58 mA).
      - medium
@@ -157,7 +157,7 @@ and low where only a figure or a run suffers.
      - high
      - θ trimmed within one step of 90° at every corner.
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: crossover 2.36 / 3.27 / 9.59 MHz (slow / tt / fast) with the model's finer shape (sign-off run of 684a925); θ is trimmed (d = 0 or 1) but the first-cut line cannot place it near 90° at tt and slow, and the V-to-I spreads
+     - **open**: crossover 2.89 / 4.01 / 10.67 MHz (slow / tt / fast) with the drawn detector (CI of 1374896; 2.36 / 3.27 / 9.59 MHz on the schematic detector, CI of 684a925); θ is trimmed (d = 0 or 1) but the first-cut line cannot place it near 90° at tt and slow, and the V-to-I spreads
    * - R19
      - CAL's gain from two M = 64 readings picks a neighbour of the peak.
      - high
@@ -171,7 +171,7 @@ and low where only a figure or a run suffers.
      - Two runs from one start, with and without the step; their difference is the
        response.
      - loop_tran ``step_agree_pct`` with ``drift_ps`` beside it
-     - **open** at fast: with the ten cycles started at the model's lock place and the injection shape sampled 50 mV apart, step_agree_pct 12.0 / 13.1 / 23.5 % (tt / slow / fast), the unstepped run drifting 11.1 / 9.0 / 3.1 ps; count_errors 0 and correction_sign +1 at every corner (sign-off run of 684a925; doc/attempts/model_agreement-2)
+     - **open** at slow and fast: step_agree_pct 11.4 / 25.9 / 35.2 % (tt / slow / fast) with the drawn detector, the unstepped run drifting 9.5 / 13.8 / 4.4 ps; count_errors 0 and correction_sign +1 at every corner (CI of 1374896); 12.0 / 13.1 / 23.5 % on the schematic detector (CI of 684a925; doc/attempts/model_agreement-2)
    * - R21
      - A constant-gm starved line runs the wrong way over the crossings; the core's
        gate voltage is highest hot.
