@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := osc_core bank lbuf dly inj sspd lpf div2 div16 cgm_bias obuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rebuilt layout test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean
+.PHONY: all netlists rebuilt layout layout-drc test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean
 all: netlists test
 
 # xschem netlists
@@ -32,6 +32,10 @@ layout: build/layout/sspd.gds
 build/layout/sspd.gds: layout/sspd.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null
+
+# Magic's own rules on it (the sign-off runs Magic's rules on sky130 only)
+layout-drc: build/layout/sspd.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd_drc.tcl < /dev/null | grep '^MAGIC_DRC'
 
 test:
 	$(PYTHON) -m pytest -q tests
