@@ -181,7 +181,9 @@ proc mos {name type w l nf x row nets {orient 0}} {
 
 # MIM: top plate to the given site by TopMetal1, bottom plate is the Metal5 plate
 # Under 2 um the generator leaves no room for a Vmim cut, so one 1.14 um top
-# contact is painted over the plate's centre.
+# contact is painted over the plate's centre. A Via4 onto a bottom plate must
+# stay 0.81 um outside the MIM (MIM.i in Magic's rules), so each plate is
+# extended to a stack beside its capacitor.
 proc mim {name w x y} {
     set def [kitcell cap_cmim w $w l $w m 1 wmin 1.14 lmin 1.14]
     place $def $name $x $y
@@ -320,10 +322,11 @@ mim CCN 8  5.6 45.5
 bar RBP 38 -21 34.5
 bar RBN 38  21 34.5
 foreach {x net} {-1.72 ap  1.72 an} {
-    feed  $net $x $track($net) 41.5
+    feed  $net $x $track($net) 40.55
     via   via2 metal2 metal3 $x $track($net)
     reach $net $x
-    stack $x 41.5 2 5
+    rect  metal5 [expr {$x-0.2}] 40.55 [expr {$x+0.2}] 41.0
+    stack $x 40.55 2 5
 }
 
 # ------------------------------------------------------------------------------
@@ -418,7 +421,8 @@ foreach {x net} {-8.475 r1  -12.825 r2  -17.175 h0  -21.525 h1} {
     mimtop $x -1.6 $x -4.0
     rect   via4 [expr {$x-0.1}] -4.1 [expr {$x+0.1}] -3.9
     drop4  $net $x -4.0
-    stack  $x -0.25 1 5
+    rect   metal5 [expr {$x-0.2}] -0.4 [expr {$x+0.2}] 0.1
+    stack  $x 0.1 1 5
 }
 
 # trunk on the axis: trk on Metal2 and trkb on Metal4 over it, so both reach
@@ -508,7 +512,8 @@ rect nwell -54 18.4  54 29.5
 rect nwell -54 -14.9 54 -9.8
 
 # CVB to the top vss rail, RV2 down end to it, RV1 top end to vdd
-stack -30.0 40.0 1 5
+rect  metal5 -27.5 39.8 -27.0 40.2
+stack -27.0 40.0 1 5
 feed  vss -15.97 31.5 40.0
 via   via1 metal1 metal2 -15.97 40.0
 feed  vdd 51.78 28.5 37.5
