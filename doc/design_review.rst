@@ -367,6 +367,12 @@ the run that showed it, are listed below.
      - **open**: bandwidth 7.28 / 5.06 / 18.93 MHz, model agreement 11.4 / 25.9 / 35.2 %
        (pending rows)
 
+Magic's own full rules (``make layout-drc``; signoff runs them on sky130 only) read the
+drawn GDS back and find 44 boxes, all MIM.e (TopMetal1 within 0.6 µm of a MIM): one
+ring inside each of the 11 capacitors, from the kit's capacitor cells as Magic rebuilds
+their contacts. Clearing them needs MIM sizes of 1.14 + 1.26·k µm; the item is open on
+``signoff/pending`` (sspd_magic_drc) and CI prints the count.
+
 3. Planted faults
 =================
 

@@ -51,7 +51,8 @@ low. Rows marked open are on `signoff/pending` with their reason.
 | sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.89 | 9.58 | 10.40 | met | CI, sspd |
 | sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **3.49**, **2.49** | **4.01**, 0.12 | **2.47**, −1.12 | open (kick) | CI, sspd |
 | sspd.offset_ps (static offset, drawn cell) | – | −4.26 | −0.51 | −3.09 | measured | CI, sspd |
-| sspd DRC, LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
+| sspd DRC (kit's KLayout deck), LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
+| sspd, Magic's full rules (`make layout-drc`) | 0 errors | **44** (MIM.e rings in the kit's capacitor cells) | – | – | open | CI |
 | power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.64 | 13.84 | 20.52 | met | CI, power |
 | power.standby_mw (R17) | – | 1.50 | 1.29 | 1.75 | measured | CI, power |
 | power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.85 | **70.82** | 51.84 | open (slow) | CI, power |
