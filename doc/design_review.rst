@@ -60,21 +60,21 @@ and low where only a figure or a run suffers.
      - high
      - AC-coupled sampler with an antiphase dummy (constant tank load), Cs about 10 fF.
      - spur bench on the live transistor tank; the sspd bench (load change, kick)
-     - partly: with the drawn detector the spur on the live tank is −49.06 / −46.86 / −46.12 dBc (spur bench, CI of 1374896); the drawn sampler's kick is 2.47 to 4.01 fC against its 2 fC target (section 2, L4)
+     - partly: with the drawn detector the spur on the live tank is −49.06 / −46.86 / −46.12 dBc (spur bench, CI of 8c2745d); the drawn sampler's kick is 2.47 to 4.01 fC against its 2 fC target (section 2, L4)
    * - R5
      - The sampler at the tank's common mode of VDD never conducts (NMOS) or leaks at
        every crest (PMOS).
      - high
      - AC coupling, the sampled side biased at vdd/4.
      - sspd bench: sampled voltage against timing error at every corner (row sspd_gain)
-     - met: 9.58 to 10.40 mV/ps on the drawn cell (sspd bench of ``signoff/sspd.toml``, CI of 1374896); 8.9 to 10.9 mV/ps on the schematic at the crossings (``make sspd``, build/h4/cross/sspd_*)
+     - met: 9.57 to 10.37 mV/ps on the drawn cell (sspd bench of ``signoff/sspd.toml``, CI of 8c2745d); 8.9 to 10.9 mV/ps on the schematic at the crossings (``make sspd``, build/h4/cross/sspd_*)
    * - R6
      - R 5 kΩ, C1 30 pF, C2 C1/20 give 51° to 56° of margin with the sampling delay.
      - high
      - Closed-loop bandwidth as the specification defines it; R ≈ 8 kΩ, C1 ≈ 50 pF,
        C2 ≈ 2 pF.
      - loop bench ``bw_mhz``, ``pm_deg`` at every corner
-     - **open**: the filter gives 55.5° and 58.8° at tt and slow, but the loop gain's spread puts fast at 27.4° (loop bench of the CI of 1374896, with the drawn detector; 31.5° on the schematic detector, CI of 684a925)
+     - **open**: the filter gives 56.4° and 58.8° at tt and slow, but the loop gain's spread puts fast at 27.4° (loop bench of the CI of 8c2745d, with the drawn detector; 31.5° on the schematic detector, CI of 684a925)
    * - R7
      - Scaling the pump gain by the measured Kvco puts the amplitude spread back into
        the loop gain.
@@ -82,7 +82,7 @@ and low where only a figure or a run suffers.
      - Loop gain PVT-free by construction (pump gm and filter R from the constant-gm
        bias, window counted in carrier periods, injector V-to-I from the bias).
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: K_PD·Kvco spreads 7.2 to 40.5 over the corners (loop bench of the CI of 1374896, drawn detector; 5.8 to 35.0 on the schematic detector); a replica-loop V-to-I holds its slope within ±13 % but the spread stays 8.7-fold, because CAL keeps d = 0 at tt and slow and d = 1 at fast (bandwidth attempt 3)
+     - **open**: K_PD·Kvco spreads 7.2 to 40.5 over the corners (loop bench of the CI of 8c2745d, drawn detector; 5.8 to 35.0 on the schematic detector); a replica-loop V-to-I holds its slope within ±13 % but the spread stays 8.7-fold, because CAL keeps d = 0 at tt and slow and d = 1 at fast (bandwidth attempt 3)
    * - R8
      - Capturing the count on the first falling ck after REF rise gives mixed bits and
        errors of up to 8 counts; a parked phase makes cnt dither.
@@ -145,7 +145,7 @@ and low where only a figure or a run suffers.
      - medium
      - Two-run form in CI, faults aimed at short benches, 60 minutes at most.
      - CI's time; each bench's time from the sign-off report
-     - met: CI prints each bench's time; the CI of 1374896 took 50 minutes on 8 cores with both configurations run at once and four faults (bank 14.7 to 16.6, inj 12.8 to 14.9, spur 6.0 to 11.4 a run with five mismatch samples, power 3.6 to 3.9, loop 12.9 to 18.1, loop_tran 12.4 to 15.8 and sspd 5.1 to 5.6 minutes a corner); identical ngspice runs are kept and copied (Run memo in benches/spice.py), so the transistor-cycle bench and the faults' copies skip the block runs the loop bench made
+     - met: CI prints each bench's time; the CI of 8c2745d took 56 minutes on 8 cores with both configurations run at once and four faults (bank 14.8 to 17.3, inj 13.2 to 15.8, spur 7.8 to 12.8 a run with five mismatch samples, power 3.1 to 4.3, loop 15.2 to 19.6, loop_tran 13.8 to 17.0 and sspd 5.4 to 5.6 minutes a corner); identical ngspice runs are kept and copied (Run memo in benches/spice.py), so the transistor-cycle bench and the faults' copies skip the block runs the loop bench made
    * - R17
      - With en low the limiting buffer's outputs rest mid-rail (0.61 V, 0.58 mA).
      - medium
@@ -157,7 +157,7 @@ and low where only a figure or a run suffers.
      - high
      - θ trimmed within one step of 90° at every corner.
      - loop bench ``crossover_mhz``, ``kpd_kvco`` at every corner
-     - **open**: crossover 2.89 / 4.01 / 10.67 MHz (slow / tt / fast) with the drawn detector (CI of 1374896; 2.36 / 3.27 / 9.59 MHz on the schematic detector, CI of 684a925); θ is trimmed (d = 0 or 1) but the first-cut line cannot place it near 90° at tt and slow, and the V-to-I spreads
+     - **open**: crossover 2.89 / 3.84 / 10.67 MHz (slow / tt / fast) with the drawn detector (CI of 8c2745d; 2.36 / 3.27 / 9.59 MHz on the schematic detector, CI of 684a925); θ is trimmed (d = 0 or 1) but the first-cut line cannot place it near 90° at tt and slow, and the V-to-I spreads
    * - R19
      - CAL's gain from two M = 64 readings picks a neighbour of the peak.
      - high
@@ -171,7 +171,7 @@ and low where only a figure or a run suffers.
      - Two runs from one start, with and without the step; their difference is the
        response.
      - loop_tran ``step_agree_pct`` with ``drift_ps`` beside it
-     - **open** at slow and fast: step_agree_pct 11.4 / 25.9 / 35.2 % (tt / slow / fast) with the drawn detector, the unstepped run drifting 9.5 / 13.8 / 4.4 ps; count_errors 0 and correction_sign +1 at every corner (CI of 1374896); 12.0 / 13.1 / 23.5 % on the schematic detector (CI of 684a925; doc/attempts/model_agreement-2)
+     - **open** at slow and fast: step_agree_pct 13.6 / 25.9 / 35.2 % (tt / slow / fast) with the drawn detector, the unstepped run drifting 10.6 / 13.8 / 4.4 ps; count_errors 0 and correction_sign +1 at every corner (CI of 8c2745d); 12.0 / 13.1 / 23.5 % on the schematic detector (CI of 684a925; doc/attempts/model_agreement-2)
    * - R21
      - A constant-gm starved line runs the wrong way over the crossings; the core's
        gate voltage is highest hot.
@@ -239,7 +239,7 @@ The detector bench drives the cell from a tank-like source (the coil model tuned
 3.2 GHz and driven by a current, 0.3 V a side), with REF and ck2 through two inverters
 each and the loop filter as its load. The table below compares the schematic (bench run
 with ``--schematic`` on commit c2a7168) with the extraction (sign-off run of the CI of
-1374896, build/signoff/sspd). The static offset is the tank's phase, in ps, where the
+8c2745d, build/signoff/sspd). The static offset is the tank's phase, in ps, where the
 pump's charge per cycle is zero, less the sampler's own offset; the kick is the largest
 charge into a tank node during the track pulse.
 
@@ -256,18 +256,18 @@ charge into a tank node during the track pulse.
      - fast, drawn
    * - gain ``kpd_mv_per_ps`` (sspd_gain, ≥ 5)
      - 9.74
-     - 9.89
+     - 9.88
      - 8.77
-     - 9.58
+     - 9.57
      - 10.90
-     - 10.40
+     - 10.37
    * - sampled amplitude, mV
      - 433.4
-     - 410.0
+     - 410.1
      - 369.2
      - 371.1
      - 496.0
-     - 456.9
+     - 457.0
    * - static offset, ps
      - +0.08
      - −4.26
@@ -284,7 +284,7 @@ charge into a tank node during the track pulse.
      - 2.47
    * - tank load, track less hold, fF (target 1)
      - −1.87
-     - +2.49
+     - +2.50
      - +1.15
      - +0.12
      - not measured (pulse too short for the fit)
@@ -309,7 +309,7 @@ charge into a tank node during the track pulse.
      - 79.0
      - 87.9
      - 120.0
-     - 114.4
+     - 114.5
 
 The schematic's delay loads are sized for the drawn wiring, so its pulse is short; the
 drawn cell is what every sign-off bench simulates. The findings of the drawing, each with
@@ -330,7 +330,7 @@ the run that showed it, are listed below.
        NMOS legs.
      - Window drivers sized for their tracks (ND2 4 µm stack, I7 to I9 2u/4u) and placed
        under the legs (6 to 11 fF a net).
-     - met: the pump's charge crosses zero at every corner (sspd bench, CI of 1374896)
+     - met: the pump's charge crosses zero at every corner (sspd bench, CI of 8c2745d)
    * - L2
      - The hold nodes rippled 85 mV peak to peak at the carrier: hp coupled 1.0 fF to
        the tank side ap.
@@ -352,19 +352,19 @@ the run that showed it, are listed below.
        pulse generator.
      - **open**: 2.47 to 4.01 fC against 2 fC (pending sspd_kick); ref_spur is met
        after extraction at every corner, −49.06 / −46.86 / −46.12 dBc, and −48.19 to
-       −50.51 dBc over the five mismatch samples (spur bench, CI of 1374896)
+       −50.51 dBc over the five mismatch samples (spur bench, CI of 8c2745d)
    * - L5
      - The tank sees about 9 fF more through the coupling capacitors (ap and an carry
        8.3 fF of wiring, half of it the 8 µm MIM's bottom plate and its feed).
      - Equal on both sides; constant between track and hold within 2.5 fF.
      - measured: the bank and injection benches run with it (bank_low, bank_high and
-       overlap met, CI of 1374896)
+       overlap met, CI of 8c2745d)
    * - L6
-     - With the drawn detector the loop's gain rose: K_PD 0.061 to 0.076 µA/ps at tt,
+     - With the drawn detector the loop's gain rose: K_PD 0.061 to 0.072 µA/ps at tt,
        0.049 to 0.061 at slow (loop bench).
      - None taken yet: the pump's gain would have to fall by about a fifth (degeneration
        resistor) for the slow corner's bandwidth.
-     - **open**: bandwidth 7.28 / 5.06 / 18.93 MHz, model agreement 11.4 / 25.9 / 35.2 %
+     - **open**: bandwidth 6.92 / 5.06 / 18.93 MHz, model agreement 13.6 / 25.9 / 35.2 %
        (pending rows)
 
 Magic's own full rules (``make layout-drc``; signoff runs them on sky130 only) read the
@@ -378,7 +378,7 @@ their contacts. Clearing them needs MIM sizes of 1.14 + 1.26·k µm; the item is
 
 Each fault below is a patch that signoff applies to a copy of the project; its first
 lines say that it is a deliberate test bug. Every one turned its item from passing to
-failing in the CI of 1374896.
+failing in the CI of 8c2745d.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -392,7 +392,7 @@ failing in the CI of 1374896.
      - ``spec:logic_bench`` (apasilo)
    * - ``lpf_r1_quarter``
      - The filter resistor at a quarter of its length (a circuit fault that moves a
-       model row): relock 2.098 µs at slow, over 2 µs at two corners. At half its
+       model row): relock 2.098 µs at slow (1.31 µs at tt and fast). At half its
        length relock at slow stayed at 1.91 µs (loop bench on a patched copy with the
        schematic detector), so the fault is the quarter.
      - ``spec:relock`` (apasilo, loop bench)

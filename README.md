@@ -26,9 +26,9 @@ its second pair takes the delay line's output.
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is
-the sign-off run of `.ci/run` on a clean clone of commit 1374896 (`signoff run
+the sign-off run of `.ci/run` on a clean clone of commit 8c2745d (`signoff run
 signoff/apasilo.toml`, SIGNOFF OPEN, and `signoff run signoff/sspd.toml`, SIGNOFF PASS;
-50 minutes on 8 cores). Every figure comes from the IHP SG13G2 models. The detector and
+56 minutes on 8 cores). Every figure comes from the IHP SG13G2 models. The detector and
 pump (sspd) are drawn, and every bench simulates their extraction (capacitance only);
 the other cells are schematic netlists with estimated wire loads between them.
 Transistor rows come from the leaf cells, model rows from the behavioural model fitted
@@ -40,16 +40,16 @@ low. Rows marked open are on `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|
 | bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2926.2 | 2797.8 | 3068.2 | met | CI, bank |
 | bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3487.6 | 3336.1 | 3646.0 | met | CI, bank |
-| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.95 | 25.42 | 67.09 | met | CI, bank |
+| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.95 | 25.42 | 67.08 | met | CI, bank |
 | bank.step_pct_min to max | about 0.45 % | 0.438 to 0.585 | 0.451 to 0.610 | 0.418 to 0.552 | measured | CI, bank |
-| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.59 (d = 0) | 154.54 (d = 1) | met | CI, inj |
-| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.64** | **line does not toggle** | **38.40** | open | CI, inj |
+| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.58 (d = 0) | 154.54 (d = 1) | met | CI, inj |
+| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.64** | **line does not toggle** | **38.41** | open | CI, inj |
 | inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +76.0 | +135.9 | met | CI, inj |
 | inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.077 | 0.878 | met | CI, inj |
 | ref_spur: spur.ref_spur_dbc (extracted detector) | ≤ −40 dBc | −49.06 | −46.86 | −46.12 | met | CI, spur |
 | ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −48.19 to −50.51 | – | – | met | CI, spur |
-| sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.89 | 9.58 | 10.40 | met | CI, sspd |
-| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **3.49**, **2.49** | **4.01**, 0.12 | **2.47**, −1.12 | open (kick) | CI, sspd |
+| sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.88 | 9.57 | 10.37 | met | CI, sspd |
+| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **3.49**, **2.50** | **4.01**, 0.12 | **2.47**, −1.12 | open (kick) | CI, sspd |
 | sspd.offset_ps (static offset, drawn cell) | – | −4.26 | −0.51 | −3.09 | measured | CI, sspd |
 | sspd DRC (kit's KLayout deck), LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
 | sspd, Magic's full rules (`make layout-drc`) | 0 errors | **44** (MIM.e rings in the kit's capacitor cells) | – | – | open | CI |
@@ -57,29 +57,29 @@ low. Rows marked open are on `signoff/pending` with their reason.
 | power.standby_mw (R17) | – | 1.50 | 1.29 | 1.75 | measured | CI, power |
 | power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.85 | **70.82** | 51.84 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **7.28** | **5.06** | **18.93** | open | CI, loop |
-| phase_margin: loop.pm_deg | ≥ 55° | 55.5 | 58.8 | **27.4** | open (fast) | CI, loop |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 4.01, 11.29 | 2.89, 7.23 | 10.67, 40.53 | measured | CI, loop |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.23 | 42.25 | 42.28 | met | CI, loop |
-| relock: loop.relock_us | ≤ 2 µs | 1.37 | 1.42 | 1.11 | met | CI, loop |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.92** | **5.06** | **18.93** | open | CI, loop |
+| phase_margin: loop.pm_deg | ≥ 55° | 56.4 | 58.8 | **27.4** | open (fast) | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.84, 10.75 | 2.89, 7.23 | 10.67, 40.52 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.21 | 39.75 | 42.40 | met | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.37 | 1.43 | 1.12 | met | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.11 | 0.85 | 0.46 | met | CI, loop_tran |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.11 | 0.86 | 0.46 | met | CI, loop_tran |
 | tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
 | tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 11.4 | **25.9** | **35.2** | open (slow, fast) | CI, loop_tran |
-| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 9.53 | 13.78 | 4.44 | measured | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 13.6 | **25.9** | **35.2** | open (slow, fast) | CI, loop_tran |
+| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 10.62 | 13.78 | 4.44 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
 
 The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
 by `layout/sspd_png.py` from the GDS of `make layout`). With the drawn detector the
-loop's gain rose (K_PD 0.061 to 0.076 µA/ps at tt), so the bandwidth now misses at slow
+loop's gain rose (K_PD 0.061 to 0.072 µA/ps at tt), so the bandwidth now misses at slow
 as well; doc/design_review.rst, section 2, gives the drawn detector's findings.
 
-CI prints each bench's time. In that run they were, a corner: bank 14.7 to 16.6, inj
-12.8 to 14.9, spur 6.0 to 10.8 (and each of the five mismatch samples 10.4 to 11.4),
-power 3.6 to 3.9, loop 12.9 to 18.1, loop_tran 12.4 to 15.8, sspd 5.1 to 5.6, lpf and
-logic under a minute; the whole CI took 50 minutes on 8 cores. Identical ngspice runs
+CI prints each bench's time. In that run they were, a corner: bank 14.8 to 17.3, inj
+13.2 to 15.8, spur 7.8 to 12.7 (and each of the five mismatch samples 11.6 to 12.8),
+power 3.1 to 4.3, loop 15.2 to 19.6, loop_tran 13.8 to 17.0, sspd 5.4 to 5.6, lpf and
+logic under a minute; the whole CI took 56 minutes on 8 cores. Identical ngspice runs
 (the loop bench's block runs, which the transistor-cycle bench repeats, and the runs a
 fault's copy repeats) are kept under `build/runs` and copied rather than rerun
 (`benches/spice.py`, Run memo).

@@ -127,7 +127,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **The legs' shared nodes on distant tracks.** xp carried more wiring than xn, and each window opening dumped the difference onto out. Fix: each mirror faces its switch across the shared node, on the track next to its own row (xp 2.7 to 4.7 fF, xn 1.7 to 2.7 fF).
 - **trk and trkb on adjacent tracks.** They switch in opposite directions, so their 1.8 fF counted twice, and the gate driving them sat 8 to 11 µm from the trunk. Fix: one track apart, ND1 and I4 beside the axis (trk 11.4 to 5.8 fF, trkb 12.4 to 8.7 fF; the tt kick fell from 3.5 to 2.2 fC).
 - **Carrier ripple on the hold nodes.** The switch's tank-side pin stack stood 0.3 µm from the hold side and the contact columns faced each other over the whole finger: 85 mV peak to peak of 3.2 GHz on hp − hn in hold (0.3 mV on the schematic). Fix: the tank side leaves the switch on Metal1 under the diffusion, contacts cover a quarter of the finger, and grounded Metal4 separates each hold wire from the dummy (hp to ap 1.0 to 0.28 fF, ripple 34.5 mV). The detector bench now averages the held voltage over two carrier periods, as the pump does.
-- **Delay loads lengthened by their wiring.** r1, r2, h0 and h1 each cross the logic channel twice and carry the capacitor's strap (3.9 to 4.7 fF on top of 7 fF), so the drawn track pulse ran 325 ps at tt and 500 ps at slow (224 and 350 ps on the schematic), and the slow kick rose to 4.9 fC. Fix: the four delay capacitors at 1.3 µm instead of 2 µm, so capacitor and wiring together are the 7 fF the timing was set with: 254 / 381 / 169 ps at tt / slow / fast, slow kick 4.01 fC (sspd bench, CI of 1374896). The rest of the excess comes from wiring on rd, trk and trkb and from coupling between neighbouring stages, which switch in opposite directions.
+- **Delay loads lengthened by their wiring.** r1, r2, h0 and h1 each cross the logic channel twice and carry the capacitor's strap (3.9 to 4.7 fF on top of 7 fF), so the drawn track pulse ran 325 ps at tt and 500 ps at slow (224 and 350 ps on the schematic), and the slow kick rose to 4.9 fC. Fix: the four delay capacitors at 1.3 µm instead of 2 µm, so capacitor and wiring together are the 7 fF the timing was set with: 254 / 381 / 169 ps at tt / slow / fast, slow kick 4.01 fC (sspd bench, CI of 8c2745d). The rest of the excess comes from wiring on rd, trk and trkb and from coupling between neighbouring stages, which switch in opposite directions.
 - **Magic's rules found Via4 on MIM bottom plates (MIM.i).** 16 boxes where a Via4 sat within 0.81 µm of a MIM: the ap and an drops at the corners of CCP and CCN, under CVB and on the delay capacitors' plate-to-vss stacks; the kit's KLayout deck has no such rule. Fix: each stack 0.85 to 0.95 µm outside its MIM, with the Metal5 plate extended to it (ap and an 0.03 fF lower).
 - **Magic's MIM.e rings, open.** Read back from the GDS, every capacitor shows a ring of MIM.e boxes inside its edge (44 in all). Magic rebuilds each Vmim contact as its cut plus 0.36 µm, the kit's generator draws TopMetal1 0.2 µm inside the MIM edge, and Magic counts TopMetal1 that touches the contact as unrelated, so the band between is flagged in the kit's own cells. Not fixed: it needs MIM sizes of 1.14 + 1.26·k µm, a schematic change (signoff/pending, sspd_magic_drc).
 
