@@ -127,9 +127,11 @@ def run(bench, name, deck):
 # ------------------------------------------------------------------------------
 # The loop and transistor-cycle benches, and a fault's copy of them, repeat the same
 # block runs. A run is kept under build/runs/KEY, where KEY hashes what ngspice reads:
-# the deck without comments, each included or named file's content, and of the subckt
-# files only the subckts that the deck reaches. A run whose key is kept is not run
-# again; its output files are copied back instead.
+# the deck without comments, the content of each file that the deck itself includes
+# or names, and of the subckt files only the subckts that the deck reaches. Files
+# named inside an included file (the kit's model libraries in the corner header) count
+# by name only. A run whose key is kept is not run again; its output files are copied
+# back instead.
 MEMO = ROOT / "build" / "runs"
 
 
