@@ -190,31 +190,37 @@ def main():
     offs3 = np.full(nk, dt0 + x_q0)
     r3 = run(offs3, vdd, "lock")
     r4 = run(offs3, vdd, "static", static=True)
+    # each cycle's track pulse, from the track gate
+    t = r3["t"]
+    pulses = []
+    for k in range(1, nk):
+        te = T0 + k * TREF + offs3[k]
+        idx = np.where((t > te) & (t < te + 1.5e-9) & (r3["trk"] > 0.9 * vdd))[0]
+        if len(idx) < 10:
+            raise spice.BenchError("no track pulse seen on xsspd.trk")
+        pulses.append((t[idx[0]], t[idx[-1]]))
+        log(f"  track {t[idx[0]]*1e9:.3f}..{t[idx[-1]]*1e9:.3f} ns "
+            f"({(t[idx[-1]]-t[idx[0]])*1e12:.0f} ps)")
+
+    # kick over the track pulse and 50 ps after it; what is left 1 ns after it
     tg = np.arange(T0, T0 + nk * TREF, 0.5e-12)
     kick, knet = [], []
     for key in ("itp", "itn"):
-        di = np.interp(tg, r3["t"], r3[key]) - np.interp(tg, r4["t"], r4[key])
-        for k in range(1, nk - 1):
-            te = T0 + k * TREF + offs3[k]
-            m = (tg >= te - 50e-12) & (tg < te + 1e-9)
+        di = np.interp(tg, t, r3[key]) - np.interp(tg, r4["t"], r4[key])
+        for t_on, t_off in pulses[:-1]:
+            m = (tg >= t_on - 50e-12) & (tg < t_off + 1e-9)
             qrun = np.cumsum(di[m]) * 0.5e-12
-            kick.append(np.max(np.abs(qrun[tg[m] < te + 0.35e-9])))
+            kick.append(np.max(np.abs(qrun[tg[m] < t_off + 50e-12])))
             knet.append(abs(qrun[-1]))
 
     # tank load: fit i = C dv/dt + G v + I0 while tracking and while holding
     # a fit over less than about a third of a carrier period is ill-conditioned, so a
     # shorter pulse leaves the load figures out
-    t, v, i = r3["t"], r3["tp"], r3["itp"]
+    v, i = r3["tp"], r3["itp"]
     dv = np.gradient(v, t)
     ctr, cho = [], []
     fit_ok = True
-    for k in range(1, nk):
-        te = T0 + k * TREF + offs3[k]
-        m = (t > te) & (t < te + 1.5e-9)
-        idx = np.where(m & (r3["trk"] > 0.9 * vdd))[0]
-        if len(idx) < 10:
-            raise spice.BenchError("no track pulse seen on xsspd.trk")
-        t_on, t_off = t[idx[0]], t[idx[-1]]
+    for t_on, t_off in pulses:
         mt = (t > t_on + 40e-12) & (t < t_off - 5e-12)
         fit_ok &= (t_off - t_on - 45e-12) >= 0.35 / F0
         mh = (t > t_off + 2e-9) & (t < t_off + 4e-9)
@@ -222,13 +228,7 @@ def main():
             A = np.column_stack([dv[mm], v[mm] - vdd, np.ones(mm.sum())])
             sol, *_ = np.linalg.lstsq(A, i[mm], rcond=None)
             lst.append(sol[0])
-        log(f"  track {t_on*1e9:.3f}..{t_off*1e9:.3f} ns ({(t_off-t_on)*1e12:.0f} ps)")
 
-    spice.figure("kpd_mv_per_ps", kpd * 1e3 / 1e12)
-    spice.figure("sampled_amp_mv", amp * 1e3)
-    spice.figure("lin_range_ps", rng * 1e12)
-    spice.figure("q_per_v_fc", qv * 1e15)
-    spice.figure("offset_ps", offset * 1e12)
     if fit_ok:
         spice.figure("load_track_ff", np.mean(ctr) * 1e15)
         spice.figure("load_hold_ff", np.mean(cho) * 1e15)
