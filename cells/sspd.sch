@@ -104,7 +104,7 @@ C {lab_pin.sym} 1220 600 0 1 {name=l_I1p_B sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CR1 w=1.3u l=1.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l_CR1_c0 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1600 630 0 1 {name=l_CR1_c1 sig_type=std_logic lab=vss}
-T {CR1: 7fF delay load with its drawn wiring (1.3u MIM about 2.7fF + 4.2fF): track ~220ps = 6-10 switch time constants. At 2u the drawn pulse ran 325ps at tt and 500ps at slow} 1650 540 0 0 0.15 0.15 {}
+T {CR1: 7fF delay load with its drawn wiring (1.3u MIM about 2.7fF + 4.2fF): track 254ps drawn at tt (381 slow, 169 fast) = 6-10 switch time constants. At 2u the drawn pulse ran 325ps at tt and 500ps at slow} 1650 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=I2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l_I2n_D sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1980 600 0 0 {name=l_I2n_G sig_type=std_logic lab=r1}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 1620 2370 0 1 {name=l_ND3n0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1580 2400 0 0 {name=l_ND3n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1620 2430 0 1 {name=l_ND3n0_S sig_type=std_logic lab=ND3_s0}
 C {lab_pin.sym} 1620 2400 0 1 {name=l_ND3n0_B sig_type=std_logic lab=vss}
-T {ND3n0: unit B (x0.5) adds with g0} 1650 2340 0 0 0.15 0.15 {}
+T {ND3n0: unit B (x0.5) adds with g0; NMOS 3u, PMOS 2u for the drawn gate track (about 9 fF on wbb)} 1650 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=ND3p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 1 {name=l_ND3p0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1980 2400 0 0 {name=l_ND3p0_G sig_type=std_logic lab=wa}
@@ -369,6 +369,7 @@ C {lab_pin.sym} 2780 2400 0 0 {name=l_ND3p1_G sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2820 2370 0 1 {name=l_ND3p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 2400 0 1 {name=l_ND3p1_B sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=I8n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I8n: unit B's NMOS gate; 2u/4u as I7} 50 2640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2670 0 1 {name=l_I8n_D sig_type=std_logic lab=wb}
 C {lab_pin.sym} -20 2700 0 0 {name=l_I8n_G sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 20 2730 0 1 {name=l_I8n_S sig_type=std_logic lab=vss}
@@ -383,7 +384,7 @@ C {lab_pin.sym} 820 2670 0 1 {name=l_ND4n0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 780 2700 0 0 {name=l_ND4n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 820 2730 0 1 {name=l_ND4n0_S sig_type=std_logic lab=ND4_s0}
 C {lab_pin.sym} 820 2700 0 1 {name=l_ND4n0_B sig_type=std_logic lab=vss}
-T {ND4n0: unit C (x1) adds with g1: units = 1+g} 850 2640 0 0 0.15 0.15 {}
+T {ND4n0: unit C (x1) adds with g1: units = 1+g; sized as ND3} 850 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=ND4p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2730 0 1 {name=l_ND4p0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 1180 2700 0 0 {name=l_ND4p0_G sig_type=std_logic lab=wa}
@@ -400,6 +401,7 @@ C {lab_pin.sym} 1980 2700 0 0 {name=l_ND4p1_G sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2020 2670 0 1 {name=l_ND4p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2700 0 1 {name=l_ND4p1_B sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2700 0 0 {name=I9n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I9n: unit C's NMOS gate; 2u/4u as I7} 2450 2640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 2670 0 1 {name=l_I9n_D sig_type=std_logic lab=wc}
 C {lab_pin.sym} 2380 2700 0 0 {name=l_I9n_G sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 2420 2730 0 1 {name=l_I9n_S sig_type=std_logic lab=vss}
