@@ -229,6 +229,11 @@ def main():
             sol, *_ = np.linalg.lstsq(A, i[mm], rcond=None)
             lst.append(sol[0])
 
+    spice.figure("kpd_mv_per_ps", kpd * 1e3 / 1e12)
+    spice.figure("sampled_amp_mv", amp * 1e3)
+    spice.figure("lin_range_ps", rng * 1e12)
+    spice.figure("q_per_v_fc", qv * 1e15)
+    spice.figure("offset_ps", offset * 1e12)
     if fit_ok:
         spice.figure("load_track_ff", np.mean(ctr) * 1e15)
         spice.figure("load_hold_ff", np.mean(cho) * 1e15)
