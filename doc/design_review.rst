@@ -60,7 +60,7 @@ and low where only a figure or a run suffers.
      - high
      - AC-coupled sampler with an antiphase dummy (constant tank load), Cs about 10 fF.
      - spur bench on the live transistor tank; the sspd bench (load change, kick)
-     - partly: with the drawn detector the spur on the live tank is −49.06 / −46.86 / −46.12 dBc (spur bench, CI of 8c2745d); the drawn sampler's kick is 2.47 to 4.01 fC against its 2 fC target (section 2, L4)
+     - partly: with the drawn detector the spur on the live tank is −49.06 / −46.86 / −46.12 dBc (spur bench, CI of 8c2745d); the drawn sampler's kick is 2.90 to 4.24 fC against its 2 fC target (section 2, L4)
    * - R5
      - The sampler at the tank's common mode of VDD never conducts (NMOS) or leaks at
        every crest (PMOS).
@@ -241,7 +241,11 @@ each and the loop filter as its load. The table below compares the schematic (be
 with ``--schematic`` on commit c2a7168) with the extraction (sign-off run of the CI of
 8c2745d, build/signoff/sspd). The static offset is the tank's phase, in ps, where the
 pump's charge per cycle is zero, less the sampler's own offset; the kick is the largest
-charge into a tank node during the track pulse.
+charge into a tank node during each cycle's own track pulse. The kick row comes from a
+later run of ``signoff run signoff/sspd.toml`` on 4461039 (its bench reads the kick over the
+pulse, where the CI's read a fixed 350 ps after REF and missed most of the slow pulse)
+and from ``--schematic`` runs of that commit; every other figure of that run equals the
+CI's.
 
 .. list-table:: Detector bench before and after extraction
    :header-rows: 1
@@ -276,12 +280,12 @@ charge into a tank node during the track pulse.
      - −2.13
      - −3.09
    * - kick, fC (target 2)
-     - 2.08
-     - 3.49
-     - 4.08
-     - 4.01
-     - 2.81
-     - 2.47
+     - 3.76
+     - 2.90
+     - 3.66
+     - 4.24
+     - 2.26
+     - 4.10
    * - tank load, track less hold, fF (target 1)
      - −1.87
      - +2.50
@@ -340,17 +344,18 @@ the run that showed it, are listed below.
        averages the held voltage over two carrier periods, as the pump does
    * - L3
      - The drawn wiring on r1, r2, h0, h1 (3.8 to 4.6 fF) made the track pulse 45 %
-       longer and the slow kick 4.9 fC.
+       longer (325 / 500 ps at tt / slow).
      - Delay MIMs at 1.3 µm, so MIM and wiring give the 7 fF the timing was set with.
      - partly: 254 / 381 / 169 ps at tt / slow / fast (13 % over the intended width at
        tt)
    * - L4
-     - The kick depends on the track pulse's width against the carrier period (2.17 fC
-       at tt with a 325 ps pulse, 3.49 fC with 254 ps), and the pulse spreads 169 to
-       381 ps over the corners.
-     - None taken yet: a pulse of one carrier period at every corner needs a different
-       pulse generator.
-     - **open**: 2.47 to 4.01 fC against 2 fC (pending sspd_kick); ref_spur is met
+     - The kick, read over each cycle's track pulse, is above its 2 fC target on the
+       schematic and on the drawing alike. The kick figures read during the layout
+       passes (a fixed 350 ps after REF) missed most of the pulse at slow and are not
+       used here.
+     - None taken yet.
+     - **open**: 2.90 / 4.24 / 4.10 fC drawn, 3.76 / 3.66 / 2.26 fC on the schematic
+       (pending sspd_kick); ref_spur is met
        after extraction at every corner, −49.06 / −46.86 / −46.12 dBc, and −48.19 to
        −50.51 dBc over the five mismatch samples (spur bench, CI of 8c2745d)
    * - L5

@@ -34,7 +34,9 @@ the other cells are schematic netlists with estimated wire loads between them.
 Transistor rows come from the leaf cells, model rows from the behavioural model fitted
 in the same bench run at that corner. Frequencies measured at 50 time steps a carrier
 cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank (ωh)²/12
-low. Rows marked open are on `signoff/pending` with their reason.
+low. Rows marked open are on `signoff/pending` with their reason. The kick row comes from `signoff run signoff/sspd.toml` on a clean
+clone of 4461039 (SIGNOFF PASS), whose bench reads the kick over each cycle's own track
+pulse; the rest of that run equals the CI's.
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
@@ -49,7 +51,7 @@ low. Rows marked open are on `signoff/pending` with their reason.
 | ref_spur: spur.ref_spur_dbc (extracted detector) | ≤ −40 dBc | −49.06 | −46.86 | −46.12 | met | CI, spur |
 | ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −48.19 to −50.51 | – | – | met | CI, spur |
 | sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.88 | 9.57 | 10.37 | met | CI, sspd |
-| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **3.49**, **2.50** | **4.01**, 0.12 | **2.47**, −1.12 | open (kick) | CI, sspd |
+| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **2.90**, **2.50** | **4.24**, 0.12 | **4.10**, −1.12 | open (kick) | sspd run of 4461039, sspd |
 | sspd.offset_ps (static offset, drawn cell) | – | −4.26 | −0.51 | −3.09 | measured | CI, sspd |
 | sspd DRC (kit's KLayout deck), LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
 | sspd, Magic's full rules (`make layout-drc`) | 0 errors | **44** (MIM.e rings in the kit's capacitor cells) | – | – | open | CI |

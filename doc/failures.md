@@ -125,9 +125,10 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Delay loads doubled by wiring.** With the delay capacitors right of the axis, r1 had 7.6 fF of wiring and h1 13.8 fF. Fix: capacitors over their own stages (4.8 and 5.3 fF).
 - **Extracted pump gave charge at zero input.** On the first drawn cell the detector bench's pump charge ran from +4 to +21 fC over ±40 ps and never crossed zero (tt and slow; +13 fC at zero held voltage, against +1.7 fC on the schematic), so no lock point existed. The window nets wa to wcb carried 27 to 38 fF of wiring, because their drivers sat at the far end of the logic row, and the 1 µm NANDs' three-high stack fell slowly, so the PMOS legs conducted for a shorter time than the NMOS legs. Removing the 1 fF hold-to-tank coupling alone did not help; the same netlist with four-times drivers gave 86 fC/V and a zero crossing. Fix: NANDs and leg inverters sized for their tracks (ND2 4 µm stack, I7 to I9 2u/4u), and the window logic placed under the legs (6 to 11 fF a net).
 - **The legs' shared nodes on distant tracks.** xp carried more wiring than xn, and each window opening dumped the difference onto out. Fix: each mirror faces its switch across the shared node, on the track next to its own row (xp 2.7 to 4.7 fF, xn 1.7 to 2.7 fF).
-- **trk and trkb on adjacent tracks.** They switch in opposite directions, so their 1.8 fF counted twice, and the gate driving them sat 8 to 11 µm from the trunk. Fix: one track apart, ND1 and I4 beside the axis (trk 11.4 to 5.8 fF, trkb 12.4 to 8.7 fF; the tt kick fell from 3.5 to 2.2 fC).
+- **trk and trkb on adjacent tracks.** They switch in opposite directions, so their 1.8 fF counted twice, and the gate driving them sat 8 to 11 µm from the trunk. Fix: one track apart, ND1 and I4 beside the axis (trk 11.4 to 5.8 fF, trkb 12.4 to 8.7 fF).
 - **Carrier ripple on the hold nodes.** The switch's tank-side pin stack stood 0.3 µm from the hold side and the contact columns faced each other over the whole finger: 85 mV peak to peak of 3.2 GHz on hp − hn in hold (0.3 mV on the schematic). Fix: the tank side leaves the switch on Metal1 under the diffusion, contacts cover a quarter of the finger, and grounded Metal4 separates each hold wire from the dummy (hp to ap 1.0 to 0.28 fF, ripple 34.5 mV). The detector bench now averages the held voltage over two carrier periods, as the pump does.
-- **Delay loads lengthened by their wiring.** r1, r2, h0 and h1 each cross the logic channel twice and carry the capacitor's strap (3.9 to 4.7 fF on top of 7 fF), so the drawn track pulse ran 325 ps at tt and 500 ps at slow (224 and 350 ps on the schematic), and the slow kick rose to 4.9 fC. Fix: the four delay capacitors at 1.3 µm instead of 2 µm, so capacitor and wiring together are the 7 fF the timing was set with: 254 / 381 / 169 ps at tt / slow / fast, slow kick 4.01 fC (sspd bench, CI of 8c2745d). The rest of the excess comes from wiring on rd, trk and trkb and from coupling between neighbouring stages, which switch in opposite directions.
+- **Delay loads lengthened by their wiring.** r1, r2, h0 and h1 each cross the logic channel twice and carry the capacitor's strap (3.9 to 4.7 fF on top of 7 fF), so the drawn track pulse ran 325 ps at tt and 500 ps at slow (224 and 350 ps on the schematic). Fix: the four delay capacitors at 1.3 µm instead of 2 µm, so capacitor and wiring together are the 7 fF the timing was set with: 254 / 381 / 169 ps at tt / slow / fast (sspd bench, CI of 8c2745d). The rest of the excess comes from wiring on rd, trk and trkb and from coupling between neighbouring stages, which switch in opposite directions.
+- **The detector bench read the kick at the wrong time.** It integrated the tank current for a fixed 350 ps after the REF edge, but the drawn track pulse starts about 250 ps after it, so at slow it saw the first 40 ps of a 381 ps pulse. Fix: the kick is read over each cycle's own track pulse, found on the track gate (drawn 2.90 / 4.24 / 4.10 fC, where the old window gave 3.49 / 4.01 / 2.47 fC).
 - **Magic's rules found Via4 on MIM bottom plates (MIM.i).** 16 boxes where a Via4 sat within 0.81 µm of a MIM: the ap and an drops at the corners of CCP and CCN, under CVB and on the delay capacitors' plate-to-vss stacks; the kit's KLayout deck has no such rule. Fix: each stack 0.85 to 0.95 µm outside its MIM, with the Metal5 plate extended to it (ap and an 0.03 fF lower).
 - **Magic's MIM.e rings, open.** Read back from the GDS, every capacitor shows a ring of MIM.e boxes inside its edge (44 in all). Magic rebuilds each Vmim contact as its cut plus 0.36 µm, the kit's generator draws TopMetal1 0.2 µm inside the MIM edge, and Magic counts TopMetal1 that touches the contact as unrelated, so the band between is flagged in the kit's own cells. Not fixed: it needs MIM sizes of 1.14 + 1.26·k µm, a schematic change (signoff/pending, sspd_magic_drc).
 
