@@ -34,9 +34,10 @@ the other cells are schematic netlists with estimated wire loads between them.
 Transistor rows come from the leaf cells, model rows from the behavioural model fitted
 in the same bench run at that corner. Frequencies measured at 50 time steps a carrier
 cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank (ωh)²/12
-low. Rows marked open are on `signoff/pending` with their reason. The kick row comes from `signoff run signoff/sspd.toml` on a clean
-clone of 4461039 (SIGNOFF PASS), whose bench reads the kick over each cycle's own track
-pulse; the rest of that run equals the CI's.
+low. Rows marked open are on `signoff/pending` with their reason. The kick row comes
+from `signoff run signoff/sspd.toml` on a clean clone of 4461039 (SIGNOFF PASS), whose
+bench reads the kick over each cycle's own track pulse; the rest of that run equals the
+CI's.
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
