@@ -61,17 +61,11 @@ def log(msg):
 # Codes by the logic's own rules
 # ------------------------------------------------------------------------------
 def own_codes(bench):
-    """b and d as BAND, CAL and the second BAND keep them, in this bench's runs."""
-    b, _ = osc.nearest_band(bench, 0)
-    d, gains, cal_fail = osc.calibrate(bench, b)
-    if cal_fail:
+    """b and d as BAND, CAL and REBAND keep them, in this bench's runs."""
+    codes = osc.loop_codes(bench)
+    if codes["cal_fail"]:
         log("calibration found no gain of the loop's sign: d = 0 is kept")
-        d = 0
-
-    # at d = 0 the second search would repeat the first one's runs exactly
-    if d != 0:
-        b, _ = osc.nearest_band(bench, d)
-    return {"b": int(b), "d": int(d), "cal_fail": bool(cal_fail)}
+    return {"b": int(codes["b"]), "d": int(codes["d"]), "cal_fail": bool(codes["cal_fail"])}
 
 
 def lock_level(bench, b, d, steps=STEPS_PER_CYCLE):

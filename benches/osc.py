@@ -41,18 +41,21 @@ def _pwl(times, levels, vdd):
 
 
 def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(),
-         temp=None):
+         temp=None, start=None):
     """One transient through `points` [{'b','d','vctrl'}]; returns (deck, windows).
-    settle and measure override the cycles a point after the first; nets are extra
-    assembly nets to save; temp overrides the corner's temperature."""
+    settle and measure override the cycles a point after the first, start the cycles
+    before the first point's window; nets are extra assembly nets to save; temp
+    overrides the corner's temperature."""
     settle = SETTLE_CYCLES if settle is None else settle
     measure = MEASURE_CYCLES if measure is None else measure
+    start = START_CYCLES if start is None else start
+    first = MEASURE_CYCLES if start == START_CYCLES else measure
     vdd = spice.corner()["vdd"]
-    hold = [(START_CYCLES + MEASURE_CYCLES if k == 0 else settle + measure)
+    hold = [(start + first if k == 0 else settle + measure)
             for k in range(len(points))]
     starts = np.concatenate([[0.0], np.cumsum(hold)[:-1]]) * T_C
     ends = np.cumsum(hold) * T_C
-    windows = [(e - (MEASURE_CYCLES if k == 0 else measure) * T_C, e)
+    windows = [(e - (first if k == 0 else measure) * T_C, e)
                for k, e in enumerate(ends)]
     saved = " ".join(f"v(x1.{n})" for n in ("tp", "tn") + tuple(nets))
     lines = [f"* {bench}: open-loop oscillator frequency at {len(points)} points",
@@ -86,10 +89,10 @@ def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(
 
 
 def waves(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(),
-          temp=None):
+          temp=None, start=None):
     """Frequencies (Hz) at points [{'b','d','vctrl'}], in order, from one transient,
     with the saved waveforms {name: array} and the measuring windows."""
-    text, windows = deck(bench, points, steps, settle, measure, nets, temp)
+    text, windows = deck(bench, points, steps, settle, measure, nets, temp, start)
     d = spice.run(bench, tag, text)
     raw = d / "sweep.raw"
     r = spice.read_raw(raw)
@@ -112,29 +115,121 @@ def waves(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, 
     return np.array(out), r, windows
 
 
-def sweep(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, temp=None):
+def sweep(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, temp=None,
+          start=None):
     """Frequencies (Hz) at points [{'b','d','vctrl'}], in order, from one transient."""
-    return waves(bench, tag, points, steps, settle, measure, temp=temp)[0]
+    return waves(bench, tag, points, steps, settle, measure, temp=temp, start=start)[0]
 
 
-def nearest_band(bench, d, target=F_NOM, settle=None, measure=None):
-    """Bank code whose measured frequency at mid vctrl lies nearest the target, the way
-    the band search keeps its best measured code: every 4th code, then the codes
-    around the best."""
-    vm = 0.5 * (VCTRL_MIN + VCTRL_MAX)
-    coarse = list(range(0, 32, 4)) + [31]
-    f = sweep(bench, f"band_coarse_d{d}", [dict(b=b, d=d, vctrl=vm) for b in coarse],
-              settle=settle, measure=measure)
-    best = coarse[int(np.argmin(abs(f - target)))]
-    fine = [b for b in range(best - 3, best + 4) if 0 <= b <= 31 and b not in coarse]
-    ff = sweep(bench, f"band_fine_d{d}", [dict(b=b, d=d, vctrl=vm) for b in fine],
-               settle=settle, measure=measure)
-    codes = coarse + fine
-    freqs = np.concatenate([f, ff])
-    k = int(np.argmin(abs(freqs - target)))
-    print(f"[{bench}] band at d={d}: b={codes[k]} ({freqs[k] / 1e6:.1f} MHz at {vm} V)",
-          file=sys.stderr, flush=True)
-    return codes[k], freqs[k]
+# ==============================================================================
+# The logic's searches
+# ==============================================================================
+# BAND, REBAND and FINE of rtl/ctrl.sv as the benches run them: the same binary
+# search on readings of whole counts, each reading a transient of its own at the code
+# the search asks for.
+
+F_REF       = 100e6
+M_BAND      = 64            # REF cycles a BAND reading
+M_FINE      = 128           # REF cycles a FINE reading
+PRESET_CODE = 32            # f at which BAND and REBAND read
+BAND_BITS   = 5
+FINE_BITS   = 6
+# a single reading: the tank started by .ic settles to 0.1 MHz within 10 cycles
+READ_START  = 12
+READ_CYCLES = 8
+
+
+def reading(f, m, target=F_NOM):
+    """The counter's advance over m REF cycles against 16 a cycle, in whole counts
+    (one count is 200 MHz / m)."""
+    if not np.isfinite(f) or f <= 0:
+        raise ValueError(f"frequency {f!r} cannot be read")
+    return int(round(m * (f - target) / (2 * F_REF)))
+
+
+def binary_search(read, bits, lowers):
+    """The logic's binary search: from the top bit down, a tried bit is kept while the
+    reading is of the sign that asks for it (positive where a code up lowers the
+    frequency, negative where it raises it); where no try was kept, code 0 is read
+    last.  read(code) gives the reading in counts.  Returns the read code of least
+    |reading| (the first of equals) and {code: reading} in the order read."""
+    base, bit, tail = 0, bits - 1, False
+    code = 1 << bit
+    best, seen = None, {}
+    while True:
+        r = seen[code] if code in seen else read(code)
+        seen[code] = r
+        if best is None or abs(r) < abs(seen[best]):
+            best = code
+        kept = code if (r > 0 if lowers else r < 0) else base
+        base = kept
+        if tail or (bit == 0 and kept != 0):
+            return best, seen
+        if bit == 0:
+            tail, code = True, 0
+        else:
+            bit -= 1
+            code = kept | (1 << bit)
+
+
+def ladder(bench):
+    """The filter's 64 preset levels (V) at this corner, from a dc sweep of its cell
+    with pre high."""
+    import lpf
+    lines = [f"* {bench}: preset ladder levels", spice.includes(bench, ["lpf"]),
+             "Vdd vdd 0 {vdd}", "Vpre pre 0 {vdd}"]
+    lines += lpf.code_sources(0)
+    lines += ["x1 vctrl pre f5 f4 f3 f2 f1 f0 vdd 0 lpf",
+              ".control", "dc vcode 0 63 1", "wrdata ladder.txt v(vctrl)",
+              "echo APASILO_DONE", "quit", ".endc", ".end"]
+    folder = spice.run(bench, "ladder", "\n".join(lines) + "\n")
+    (levels,) = lpf.read_sweep(folder / "ladder.txt", 1)
+    return np.asarray(levels)
+
+
+def band(bench, d, level, tag="band"):
+    """BAND (d = 0) or REBAND (d held) at the preset level of f = 32: returns (b, f at
+    b, {b: f})."""
+    freqs = {}
+
+    def read(b):
+        freqs[b] = sweep(bench, f"{tag}_d{d}_b{b}", [dict(b=b, d=d, vctrl=level)],
+                         start=READ_START, measure=READ_CYCLES)[0]
+        return reading(freqs[b], M_BAND)
+
+    b, seen = binary_search(read, BAND_BITS, lowers=True)
+    print(f"[{bench}] {tag} at d={d}, vctrl {level:.4f} V: b={b} ({freqs[b] / 1e6:.2f} MHz); "
+          "read " + " ".join(f"{k}:{seen[k]:+d}" for k in seen), file=sys.stderr, flush=True)
+    return b, freqs[b], freqs
+
+
+def fine(levels, volts, freqs, lowers=False):
+    """FINE's f code on a tuning curve measured at (volts, freqs), read at the preset
+    levels; lowers where the gain has the other sign."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    order = np.argsort(volts)
+    if len(volts) < 2 or np.any(np.diff(volts[order]) <= 0):
+        raise ValueError("a tuning curve needs two distinct levels or more")
+
+    def read(code):
+        return reading(float(np.interp(levels[code], volts[order], freqs[order])), M_FINE)
+
+    return binary_search(read, FINE_BITS, lowers)[0]
+
+
+def loop_codes(bench, settle=None, measure=None):
+    """b and d as the logic's cold start finds them: BAND at d = 0, CAL at its band,
+    then REBAND at CAL's code.  With d = 0 kept, REBAND reads what BAND read."""
+    levels = ladder(bench)
+    level = float(levels[PRESET_CODE])
+    first = band(bench, 0, level)
+    b_reset = first[0]
+    d, gains, cal_fail = calibrate(bench, b_reset, settle=settle, measure=measure)
+    if cal_fail:
+        d = 0
+    b, f_band, _ = band(bench, d, level, tag="reband") if d != 0 else first
+    return dict(b_reset=b_reset, b=b, d=d, gains=gains, cal_fail=cal_fail,
+                f_band=f_band, level=level, levels=levels)
 
 
 # ==============================================================================

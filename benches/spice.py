@@ -1,19 +1,7 @@
-"""Run an ngspice deck for an apasilo bench and read back what it wrote.
-
-Under `signoff run` / `signoff sim` the corner's model header and the leaf cells come
-from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run works in $SIGNOFF_DIR.  Run from
-the Makefile (the project's own benches, or while designing), the header is made here
-from the corner table of the locked limits file and the cells are the committed
-xschem netlists; the run folder is build/<bench>/<corner>.
-
-Every failure (missing file, ngspice error, missing output) raises BenchError, and
-`main_guard` turns it into a clear message and a non-zero exit.
-"""
-import fcntl
-import hashlib
+# ==============================================================================
+# spice.py            ngspice runs, corner header, raw files
+# ==============================================================================
 import os
-import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -122,130 +110,11 @@ def run(bench, name, deck):
     return run_in(d, name, deck)
 
 
-# ------------------------------------------------------------------------------
-# Run memo
-# ------------------------------------------------------------------------------
-# The loop and transistor-cycle benches, and a fault's copy of them, repeat the same
-# block runs. A run is kept under build/runs/KEY, where KEY hashes what ngspice reads:
-# the deck without comments, the content of each file that the deck itself includes
-# or names, and of the subckt files only the subckts that the deck reaches. Files
-# named inside an included file (the kit's model libraries in the corner header) count
-# by name only. A run whose key is kept is not run again; its output files are copied
-# back instead.
-MEMO = ROOT / "build" / "runs"
-
-
-def _lines(text):
-    """Lines with continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def _subckts(lines):
-    """{name: body lines} of the subckt blocks, and the lines outside them."""
-    defs, rest, cur = {}, [], None
-    for line in lines:
-        low = line.lower()
-        if low.startswith(".subckt"):
-            cur = low.split()[1]
-            defs[cur] = [line]
-        elif cur is not None:
-            defs[cur].append(line)
-            if low.startswith(".ends"):
-                cur = None
-        else:
-            rest.append(line)
-    return defs, rest
-
-
-def _instances(lines):
-    """Subckt names instantiated by X lines."""
-    names = set()
-    for line in lines:
-        if line[0] in "xX":
-            toks = [t for t in line.split()[1:] if "=" not in t and t.lower() != "params:"]
-            if toks:
-                names.add(toks[-1].lower())
-    return names
-
-
-def run_key(folder, deck):
-    """Hash of what ngspice reads for `deck` run in `folder`."""
-    folder = Path(folder)
-    h = hashlib.sha256()
-    init = folder / ".spiceinit"
-    if init.exists():
-        h.update(init.read_bytes())
-    lib, body = {}, []
-    for line in _lines(deck):
-        low = line.lower()
-        if low.startswith((".include", ".inc ", ".lib ")) or low.startswith("pre_osdi"):
-            path = Path(line.split()[1].strip("'\""))
-            path = path if path.is_absolute() else folder / path
-            if not path.exists():
-                raise BenchError(f"deck names a missing file {path}")
-            body.append(line.split()[0] + " " + " ".join(line.split()[2:]))
-            defs, rest = ({}, []) if low.startswith("pre_osdi") else \
-                _subckts(_lines(path.read_text(errors="replace")))
-            if defs:
-                lib.update(defs)
-                body += rest
-            else:
-                h.update(hashlib.sha256(path.read_bytes()).digest())
-            continue
-        for tok in re.split(r"[\s='\"(),]+", line):
-            f = Path(tok) if tok.startswith("/") else folder / tok
-            if ("/" in tok or "." in tok) and f.is_file():
-                h.update(hashlib.sha256(f.read_bytes()).digest())
-        body.append(line.replace(str(folder), "$RUN").replace(str(ROOT), "$ROOT"))
-    h.update("\n".join(body).encode())
-    seen, todo = set(), _instances(body)
-    while todo:
-        name = todo.pop()
-        if name in seen or name not in lib:
-            continue
-        seen.add(name)
-        todo |= _instances(lib[name][1:])
-    for name in sorted(seen):
-        h.update("\n".join(lib[name]).encode())
-    return h.hexdigest()[:32]
-
-
-def _files(folder):
-    return {p.name: p.stat().st_mtime_ns for p in Path(folder).iterdir() if p.is_file()}
-
-
 def run_in(folder, name, deck):
-    """ngspice on deck `name` in `folder` (whose init file is already there), or the
-    kept outputs of the same run (Run memo).  Returns the folder."""
+    """ngspice on deck `name` in `folder`, whose init file is already there.  Returns
+    the folder."""
     folder = Path(folder)
-    key = run_key(folder, deck)
-    kept = MEMO / key
-    MEMO.mkdir(parents=True, exist_ok=True)
-    with open(MEMO / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "DONE").exists():
-            (folder / f"{name}.sp").write_text(deck)
-            for f in kept.iterdir():
-                if f.name != "DONE":
-                    shutil.copyfile(f, folder / f.name)
-            return folder
-        before = _files(folder)
-        _run_ngspice(folder, name, deck)
-        after = _files(folder)
-        kept.mkdir(exist_ok=True)
-        for f, t in after.items():
-            if f != f"{name}.sp" and before.get(f) != t:
-                shutil.copyfile(folder / f, kept / f)
-        (kept / "DONE").write_text(f"{name}\n")
+    _run_ngspice(folder, name, deck)
     return folder
 
 
