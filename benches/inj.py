@@ -44,10 +44,11 @@ def main():
     corner = spice.corner()
 
     # band and calibration by the logic's rules
-    b, _ = osc.nearest_band(BENCH, 0, settle=SETTLE, measure=MEASURE)
-    d_cal, gains, cal_fail = osc.calibrate(BENCH, b, settle=SETTLE, measure=MEASURE)
-    if cal_fail:
-        raise spice.BenchError(f"calibration found no gain of the loop's sign at b = {b}")
+    codes = osc.loop_codes(BENCH, settle=SETTLE, measure=MEASURE)
+    b, d_cal, gains = codes["b"], codes["d"], codes["gains"]
+    if codes["cal_fail"]:
+        raise spice.BenchError(f"calibration found no gain of the loop's sign at "
+                               f"b = {codes['b_reset']}")
     best = max(gains, key=gains.get)
     with open(spice.run_dir(BENCH) / "inj_gains.csv", "w") as fh:
         fh.write(f"# inj bench, corner {corner['name']}, b = {b}, d_cal = {d_cal}; MHz\n")

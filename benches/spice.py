@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -67,18 +68,30 @@ def _own_header(path):
              ".option seed=1",
              f".temp {corner()['temp']}",
              f".param vdd={corner()['vdd']}"]
-    path.write_text("\n".join(lines) + "\n")
+    write_once(path, "\n".join(lines) + "\n")
 
 
-def _own_cells(path, cells):
-    """Leaf cells for a run outside signoff: the committed xschem netlists."""
+def _own_cells(path, cells=None):
+    """Leaf cells for a run outside signoff: the committed xschem netlists, every one
+    of them whatever the deck uses, so that decks of one folder share one file."""
     text = []
-    for cell in cells:
+    for cell in CELLS:
         f = ROOT / "cells" / f"{cell}.spice"
         if not f.exists():
             raise BenchError(f"missing netlist {f.relative_to(ROOT)} (run 'make netlists')")
         text.append(f.read_text())
-    path.write_text("\n".join(text))
+    write_once(path, "\n".join(text))
+
+
+def write_once(path, text):
+    """Write text to path unless it holds it already, by a rename, so that a run
+    started beside another never reads a half-written include or init file."""
+    path = Path(path)
+    if path.exists() and path.read_text() == text:
+        return
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 def includes(bench, cells):
@@ -100,7 +113,7 @@ def includes(bench, cells):
 def _spiceinit(d):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {KIT / 'osdi' / o}" for o in OSDI]
-    (d / ".spiceinit").write_text("\n".join(lines) + "\n")
+    write_once(d / ".spiceinit", "\n".join(lines) + "\n")
 
 
 def run(bench, name, deck):
