@@ -33,7 +33,8 @@ build/layout/sspd.gds: layout/sspd.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null
 
-# Magic's own rules on it (the sign-off runs Magic's rules on sky130 only)
+# Magic's own rules on it, a designer's aid (the sign-off judges DRC with the kit's
+# KLayout decks)
 layout-drc: build/layout/sspd.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd_drc.tcl < /dev/null | grep '^MAGIC_DRC'
 

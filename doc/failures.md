@@ -130,7 +130,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Delay loads lengthened by their wiring.** r1, r2, h0 and h1 each cross the logic channel twice and carry the capacitor's strap (3.9 to 4.7 fF on top of 7 fF), so the drawn track pulse ran 325 ps at tt and 500 ps at slow (224 and 350 ps on the schematic). Fix: the four delay capacitors at 1.3 µm instead of 2 µm, so capacitor and wiring together are the 7 fF the timing was set with: 254 / 381 / 169 ps at tt / slow / fast (sspd bench, CI of 8c2745d). The rest of the excess comes from wiring on rd, trk and trkb and from coupling between neighbouring stages, which switch in opposite directions.
 - **The detector bench read the kick at the wrong time.** It integrated the tank current for a fixed 350 ps after the REF edge, but the drawn track pulse starts about 250 ps after it, so at slow it saw the first 40 ps of a 381 ps pulse. Fix: the kick is read over each cycle's own track pulse, found on the track gate (drawn 2.90 / 4.24 / 4.10 fC, where the old window gave 3.49 / 4.01 / 2.47 fC).
 - **Magic's rules found Via4 on MIM bottom plates (MIM.i).** 16 boxes where a Via4 sat within 0.81 µm of a MIM: the ap and an drops at the corners of CCP and CCN, under CVB and on the delay capacitors' plate-to-vss stacks; the kit's KLayout deck has no such rule. Fix: each stack 0.85 to 0.95 µm outside its MIM, with the Metal5 plate extended to it (ap and an 0.03 fF lower).
-- **Magic's MIM.e rings, open.** Read back from the GDS, every capacitor shows a ring of MIM.e boxes inside its edge (44 in all). Magic rebuilds each Vmim contact as its cut plus 0.36 µm, the kit's generator draws TopMetal1 0.2 µm inside the MIM edge, and Magic counts TopMetal1 that touches the contact as unrelated, so the band between is flagged in the kit's own cells. Not fixed: it needs MIM sizes of 1.14 + 1.26·k µm, a schematic change (signoff/pending, sspd_magic_drc).
+- **Magic's MIM.e rings.** Read back from the GDS, every capacitor shows a ring of MIM.e boxes inside its edge (44 in all). Magic rebuilds each Vmim contact as its cut plus 0.36 µm, the kit's generator draws TopMetal1 0.2 µm inside the MIM edge, and Magic counts TopMetal1 that touches the contact as unrelated, so the band between is flagged in the kit's own cells. The sign-off's DRC runs the kit's KLayout decks, MIM.e included, on the same GDS and finds no error, so the count is no longer a CI gate or a pending row: `make layout-drc` (Magic's drc(full) on the GDS of `make layout`) stays a designer's aid, and its MIM.e rings are read as Magic's rebuild of the contacts.
 
 ## Dividers
 
