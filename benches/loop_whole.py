@@ -24,9 +24,9 @@ N_DRIFT        = 10           # REF cycles between the two readings of a drift (
 DRIFT_LIMIT    = 1e-12        # phase drift a 100 ns before the step
 N_HOLD         = 10           # drift readings in a row under the limit that arm the step
 N_ARM_MIN      = 30           # earliest REF cycle of the step
-N_ARM_MAX      = 250          # the step is armed here whatever the drift
+N_ARM_MAX      = 200          # the step is armed here whatever the drift
 N_RESPONSE     = 40           # least REF cycles after the step
-N_RESPONSE_MAX = 120          # most REF cycles after the step
+N_RESPONSE_MAX = 100          # most REF cycles after the step
 STEP_BAND      = 2e-12        # final output phase within this of the step
 
 # top-level nets of the deck's own REF switch and phase meter
