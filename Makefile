@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := osc_core bank lbuf dly inj sspd lpf div2 div16 cgm_bias obuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rebuilt layout layout-drc test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean
+.PHONY: all netlists rebuilt layout layout-drc test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean crossings
 all: netlists test
 
 # xschem netlists
@@ -48,6 +48,10 @@ bank inj spur power sspd div16 dly lpf:
 # the whole transistor loop, outside CI
 loop:
 	CORNER=$(CORNER) $(PYTHON) benches/loop_whole.py
+
+# each block's shortest bench at the four crossings, outside CI (doc/crossings.md)
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # block runs, fit, the model with the logic
 model:
