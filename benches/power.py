@@ -2,7 +2,10 @@
 # power.py            supply power, standby power and block start times
 # ==============================================================================
 import re
+import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,40 +20,54 @@ BENCH = "power"
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
-F_REF       = 100e6
-F_CAR       = 3.2e9
-STEPS       = 50            # time steps a carrier cycle
-C_LOAD      = 100e-15       # ADC sampler's clock input
-R_REF       = 50.0          # REF source impedance
-EDGE        = 50e-12        # REF edges
+F_REF         = 100e6
+F_CAR         = 3.2e9
+STEPS         = 50            # time steps a carrier cycle
+C_LOAD        = 100e-15       # ADC sampler's clock input
+R_REF         = 50.0          # REF source impedance
+EDGE          = 50e-12        # REF edges
+JOBS          = 2             # ngspice runs side by side
 
-# mid band at the reset delay code; vctrl near VCTRL_MAX (injector at full current)
-CODE_B      = 16
-CODE_D      = 0
-CODE_G      = 1
+# b and d by BAND, CAL and REBAND, f by FINE; g at its register's reset value
+CODE_G        = 1
+# Short CAL points keep the bench within its time. Every sweep prints the frequency's
+# change within a window, which must stay well inside CAL's 3.1 MHz reading error.
+CODE_SETTLE   = 8             # carrier cycles a point of CAL's sweeps
+CODE_MEASURE  = 8
+
+# tuning curve at the loop's b and d, two lanes side by side
+CURVE_LANES   = ((0.3, 0.54, 0.78), (0.42, 0.66, 0.9))
+CURVE_START   = 12            # carrier cycles before the first window
+CURVE_SETTLE  = 12
+CURVE_MEASURE = 8
 
 # standby: every filter code class of the ladder
-STANDBY_F   = [0, 21, 32, 42, 63]
+STANDBY_F     = [0, 21, 32, 42, 63]
 
-# wake from standby: enables in the logic's order
-T_OSC       = 0.2e-9
-T_INJ       = 30e-9         # the tank takes about 20 ns to settle at slow
-T_DIV       = 35e-9
-T_OUT       = 38e-9
-T_TRACK     = 42e-9         # pre released, pump on
-T_POWER     = 50e-9         # power averaged from here over whole REF cycles
-N_POWER     = 4
-START_KICK  = 0.025e-3      # tank's initial imbalance, each side (about its kT/C)
+# wake from standby: enables in the logic's order, the run ends as pre is released
+T_OSC         = 0.2e-9
+T_INJ         = 30e-9         # the tank takes about 20 ns to settle at slow
+T_DIV         = 35e-9
+T_OUT         = 38e-9
+T_TRACK       = 42e-9         # pre released, pump on
+START_KICK    = 0.025e-3      # tank's initial imbalance, each side (about its kT/C)
+
+# The running chip needs no start from noise: its tank is kicked to about its
+# amplitude, the enables follow in the same order, and it runs beside the wake run.
+RUN_KICK      = 0.15          # each side, the assembly sweeps' kick
+RUN_ENABLES   = dict(osc=0.2e-9, inj=3e-9, div=5e-9, out=7e-9, track=10e-9)
+T_POWER       = 18e-9         # power averaged from here over whole REF cycles
+N_POWER       = 2
 
 # bias alone
-BIAS_EN_AT  = 100e-9
-BIAS_STOP   = 2e-6
+BIAS_EN_AT    = 100e-9
+BIAS_STOP     = 2e-6
 
 # obuf alone
-TANK_AMP    = 0.35          # each side, volts
-R_TANK      = 130.0         # the tank's parallel resistance, each side
-OBUF_SETTLE = 32            # carrier cycles
-OBUF_CYCLES = 32
+TANK_AMP      = 0.35          # each side, volts
+R_TANK        = 130.0         # the tank's parallel resistance, each side
+OBUF_SETTLE   = 32            # carrier cycles
+OBUF_CYCLES   = 32
 
 PINS = ("ref clk_out vctrl vdd 0 b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre "
         "en_bias en_osc en_inj en_div en_pump en_out")
@@ -152,6 +169,36 @@ def worst(values):
     return key, values[key]
 
 
+def lock_level(volts, freqs, target):
+    """vctrl at which a measured tuning curve first reaches target, by linear
+    interpolation between the two levels about it."""
+    volts = np.asarray(volts, float)
+    freqs = np.asarray(freqs, float)
+    if volts.shape != freqs.shape or len(volts) < 2:
+        raise ValueError("a tuning curve needs two levels or more, each with its frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise ValueError("a tuning curve value is not finite")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("a tuning curve needs distinct levels")
+    above = freqs >= target
+    turns = np.nonzero(above[:-1] != above[1:])[0]
+    if len(turns) == 0:
+        raise ValueError(f"{target / 1e6:.1f} MHz lies outside the tuning range "
+                         f"{freqs.min() / 1e6:.1f} to {freqs.max() / 1e6:.1f} MHz")
+    k = turns[0]
+    return float(volts[k] + (target - freqs[k]) * (volts[k + 1] - volts[k])
+                 / (freqs[k + 1] - freqs[k]))
+
+
+def cycle_powers(text, vdd, count):
+    """Supply power (W) of each REF cycle from the running log's pw_c<k> results."""
+    names = [f"pw_c{k}" for k in range(count)]
+    found = meas_values(text, names)
+    return np.array([-found[n] * vdd for n in names])
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -174,7 +221,7 @@ def enable(name, vdd, t_on):
     return f"V{name} {name} 0 PWL(0 0 {t_on:.4e} 0 {t_on + 20e-12:.4e} {vdd})"
 
 
-def standby_deck(vdd, probe):
+def standby_deck(vdd, probe, b, d):
     """Standby as the logic keeps it: bias on, pre on, the ladder at code fcode."""
     lines = ["* power: standby, every block off but the bias, pre on",
              spice.includes(BENCH, spice.CELLS),
@@ -182,7 +229,7 @@ def standby_deck(vdd, probe):
              f"Vdd vdd 0 {vdd}",
              "Vref ref 0 0",
              f"Cl clk_out 0 {C_LOAD:.4g}"]
-    lines += bits("b", CODE_B, 5, vdd) + bits("d", CODE_D, 5, vdd) + bits("g", CODE_G, 2, vdd)
+    lines += bits("b", b, 5, vdd) + bits("d", d, 5, vdd) + bits("g", CODE_G, 2, vdd)
     lines += [f"Vf{k} f{k} 0 {{{vdd}*(floor(fcode/{2 ** k})-2*floor(fcode/{2 ** (k + 1)}))}}"
               for k in range(6)]
     lines += [f"Vpre pre 0 {vdd}", f"Ven_bias en_bias 0 {vdd}"]
@@ -198,36 +245,57 @@ def standby_deck(vdd, probe):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(vdd, f_code, probe):
+def chip_deck(title, vdd, b, d, f_code, kick, enables, tstop, probes, raw, measures=()):
+    """The whole chip waking from standby: enables at enables[block], pre released
+    and the pump on at enables['track'], the tank started by a kick."""
     t_ref = 1 / F_REF
-    tstop = T_POWER + N_POWER * t_ref
     step = 1 / (STEPS * F_CAR)
-    lines = ["* power: wake from standby, then the whole chip running",
+    lines = [f"* power: {title}",
              spice.includes(BENCH, spice.CELLS),
              f"Vdd vdd 0 {vdd}",
              f"Vrefs refs 0 PULSE(0 {vdd} 1n {EDGE:.3g} {EDGE:.3g} {t_ref / 2 - EDGE:.4g} {t_ref:.4g})",
              f"Rref refs ref {R_REF}",
              f"Cl clk_out 0 {C_LOAD:.4g}"]
-    lines += bits("b", CODE_B, 5, vdd) + bits("d", CODE_D, 5, vdd) + bits("g", CODE_G, 2, vdd)
+    lines += bits("b", b, 5, vdd) + bits("d", d, 5, vdd) + bits("g", CODE_G, 2, vdd)
     lines += bits("f", f_code, 6, vdd)
-    lines += [f"Vpre pre 0 PWL(0 {vdd} {T_TRACK:.4e} {vdd} {T_TRACK + 20e-12:.4e} 0)",
+    track = enables["track"]
+    lines += [f"Vpre pre 0 PWL(0 {vdd} {track:.4e} {vdd} {track + 20e-12:.4e} 0)",
               f"Ven_bias en_bias 0 {vdd}",
-              enable("en_osc", vdd, T_OSC), enable("en_inj", vdd, T_INJ),
-              enable("en_div", vdd, T_DIV), enable("en_out", vdd, T_OUT),
-              enable("en_pump", vdd, T_TRACK),
+              enable("en_osc", vdd, enables["osc"]), enable("en_inj", vdd, enables["inj"]),
+              enable("en_div", vdd, enables["div"]), enable("en_out", vdd, enables["out"]),
+              enable("en_pump", vdd, track),
               f"x1 {PINS} apasilo_pins",
-              # the tank's own noise starts it in silicon: a kT/C-sized imbalance here
-              f".ic v({TP})={vdd + START_KICK:.6f} v({TN})={vdd - START_KICK:.6f}"]
-    probes = f"v({TP}) v({TN}) v({probe}) v({CK2}) v(clk_out) v(vctrl)"
+              f".ic v({TP})={vdd + kick:.6f} v({TN})={vdd - kick:.6f}"]
     lines += [f".save i(Vdd) {probes}",
               ".control",
               "set filetype=binary",
-              f"tran {step:.4g} {tstop:.6e} 0 {step:.4g}",
-              f"meas tran pw_idd avg i(Vdd) from={T_POWER:.6e} to={tstop:.6e}",
-              f"write wake.raw {probes}",
+              f"tran {step:.4g} {tstop:.6e} 0 {step:.4g}"]
+    lines += list(measures)
+    lines += [f"write {raw} {probes}",
               "rusage totcputime",
               "echo APASILO_DONE", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def wake_deck(vdd, b, d, f_code, probe):
+    """Wake from standby up to the release of pre; the tank's own noise starts it in
+    silicon, so the kick is kT/C-sized."""
+    enables = dict(osc=T_OSC, inj=T_INJ, div=T_DIV, out=T_OUT, track=T_TRACK)
+    probes = f"v({TP}) v({TN}) v({probe}) v({CK2}) v(clk_out)"
+    return chip_deck("wake from standby, block starts", vdd, b, d, f_code, START_KICK,
+                     enables, T_TRACK, probes, "wake.raw")
+
+
+def running_deck(vdd, b, d, f_code):
+    """The running chip: supply current over N_POWER whole REF cycles from T_POWER."""
+    t_ref = 1 / F_REF
+    tstop = T_POWER + N_POWER * t_ref
+    measures = [f"meas tran pw_idd avg i(Vdd) from={T_POWER:.6e} to={tstop:.6e}"]
+    measures += [f"meas tran pw_c{k} avg i(Vdd) from={T_POWER + k * t_ref:.6e} "
+                 f"to={T_POWER + (k + 1) * t_ref:.6e}" for k in range(N_POWER)]
+    probes = f"v({TP}) v({TN}) v(clk_out) v(vctrl)"
+    return chip_deck("the whole chip running", vdd, b, d, f_code, RUN_KICK, RUN_ENABLES,
+                     tstop, probes, "running.raw", measures)
 
 
 # ------------------------------------------------------------------------------
@@ -297,8 +365,8 @@ def obuf_run(vdd):
     return found["pwo_idd"] * vdd * 1e3, high
 
 
-def standby_run(vdd, probe):
-    folder = spice.run(BENCH, "standby", standby_deck(vdd, probe))
+def standby_run(vdd, probe, b, d):
+    folder = spice.run(BENCH, "standby", standby_deck(vdd, probe, b, d))
     powers, clock = {}, {}
     for code in STANDBY_F:
         path = folder / f"standby_{code}.txt"
@@ -312,11 +380,96 @@ def standby_run(vdd, probe):
     return powers, clock
 
 
-def wake_run(vdd, f_code, probe):
-    folder = spice.run(BENCH, "wake", wake_deck(vdd, f_code, probe))
-    total = -meas_values((folder / "wake.log").read_text(errors="replace"), ["pw_idd"])["pw_idd"] * vdd
+def blocks_alone(vdd):
+    return bias_run(vdd) + obuf_run(vdd)
+
+
+def curve_lane(b, d, volts):
+    """Frequencies (Hz) of the open-loop assembly at b, d and each level of volts,
+    from one transient of osc's sweep deck."""
+    points = [dict(b=b, d=d, vctrl=v) for v in volts]
+    text, windows = osc.deck(BENCH, points, settle=CURVE_SETTLE, measure=CURVE_MEASURE,
+                             start=CURVE_START)
+
+    # every osc sweep writes sweep.raw, so a lane beside another writes its own
+    tag = f"curve_b{b}_d{d}_{volts[0]:.2f}"
+    if text.count("write sweep.raw") != 1:
+        raise spice.BenchError("osc.deck changed: no single 'write sweep.raw' line")
+    folder = spice.run(BENCH, tag, text.replace("write sweep.raw", f"write {tag}.raw"))
+    raw = spice.read_raw(folder / f"{tag}.raw")
+    (folder / f"{tag}.raw").unlink()
+    t, v = raw["time"], raw["v(x1.tp)"] - raw["v(x1.tn)"]
+
+    freqs, drift = [], []
+    for level, (start, end) in zip(volts, windows):
+        middle = 0.5 * (start + end)
+        try:
+            freqs.append(meas.frequency(t, v, t_from=start, t_to=end))
+            drift.append(meas.frequency(t, v, t_from=middle, t_to=end)
+                         - meas.frequency(t, v, t_from=start, t_to=middle))
+        except ValueError as e:
+            raise spice.BenchError(f"{tag} at {level} V: {e} (no oscillation?)")
+    k = int(np.argmax(np.abs(drift)))
+    log(f"{tag}: largest change within a window {drift[k] / 1e6:+.3f} MHz at {volts[k]} V")
+    return freqs
+
+
+def preset(codes, pool=None):
+    """Lock level and FINE's f code on a tuning curve of the open-loop assembly at the
+    loop's b and d."""
+    b, d = int(codes["b"]), int(codes["d"])
+    if pool is None:
+        lanes = [curve_lane(b, d, volts) for volts in CURVE_LANES]
+    else:
+        jobs = [pool.submit(curve_lane, b, d, volts) for volts in CURVE_LANES]
+        lanes = [job.result() for job in jobs]
+    volts = np.concatenate(CURVE_LANES)
+    freqs = np.concatenate(lanes)
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    log(f"tuning at b = {b}, d = {d}: " + ", ".join(
+        f"{v:.2f} V {f / 1e6:.2f} MHz" for v, f in zip(volts, freqs)))
+
+    # FINE reads the other way where CAL failed on a gain of the other sign
+    lowers = bool(codes["cal_fail"]) and codes["gains"][0] < 0
+    try:
+        level = lock_level(volts, freqs, F_CAR)
+        f_code = osc.fine(codes["levels"], volts, freqs, lowers)
+    except ValueError as e:
+        raise spice.BenchError(f"tuning at b = {b}, d = {d}: {e}")
+    return level, int(f_code)
+
+
+def wake_run(vdd, b, d, f_code, probe):
+    """Start times of the tank, the line, the divider and the output from their own
+    enables."""
+    folder = spice.run(BENCH, "wake", wake_deck(vdd, b, d, f_code, probe))
     raw = spice.read_raw(folder / "wake.raw")
     (folder / "wake.raw").unlink()
+    t = raw["time"]
+    tank = raw[f"v({TP})"] - raw[f"v({TN})"]
+    settled = (t >= T_INJ - 5e-9) & (t <= T_INJ)
+    try:
+        f_tank = meas.frequency(t[settled], tank[settled])
+        starts = {"osc": envelope_start(t, tank, 1 / f_tank, T_OSC, T_INJ)[0],
+                  "inj": full_swing_start(t, raw[f"v({probe})"], 0.1 * vdd, 0.9 * vdd, T_INJ),
+                  "div": full_swing_start(t, raw[f"v({CK2})"], 0.1 * vdd, 0.9 * vdd, T_DIV),
+                  "out": full_swing_start(t, raw["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, T_OUT)}
+    except ValueError as e:
+        raise spice.BenchError(f"wake run: {e}")
+    log("wake: " + ", ".join(f"{k} {v * 1e9:.3f} ns" for k, v in starts.items()))
+    return starts
+
+
+def running_run(vdd, b, d, f_code):
+    """Supply power, clk_out's duty, carrier, tank amplitude and vctrl of the running
+    chip."""
+    folder = spice.run(BENCH, "running", running_deck(vdd, b, d, f_code))
+    text = (folder / "running.log").read_text(errors="replace")
+    total = -meas_values(text, ["pw_idd"])["pw_idd"] * vdd
+    cycles = cycle_powers(text, vdd, N_POWER)
+    raw = spice.read_raw(folder / "running.raw")
+    (folder / "running.raw").unlink()
     t = raw["time"]
     tank = raw[f"v({TP})"] - raw[f"v({TN})"]
     window = t >= T_POWER
@@ -324,52 +477,60 @@ def wake_run(vdd, f_code, probe):
     try:
         f_tank = meas.frequency(t[window], tank[window])
     except ValueError as e:
-        raise spice.BenchError(f"wake run: the tank does not oscillate ({e})")
+        raise spice.BenchError(f"running chip: the tank does not oscillate ({e})")
     try:
         f_clk = meas.frequency(t[window], raw["v(clk_out)"][window], level=vdd / 2)
-    except ValueError as e:
-        raise spice.BenchError(f"wake run: clk_out does not toggle with the tank at "
-                               f"{f_tank / 1e6:.1f} MHz ({e})")
-    try:
-        starts = {"osc": envelope_start(t, tank, 1 / f_tank, T_OSC, T_INJ)[0],
-                  "inj": full_swing_start(t, raw[f"v({probe})"], 0.1 * vdd, 0.9 * vdd, T_INJ),
-                  "div": full_swing_start(t, raw[f"v({CK2})"], 0.1 * vdd, 0.9 * vdd, T_DIV),
-                  "out": full_swing_start(t, raw["v(clk_out)"], 0.1 * vdd, 0.9 * vdd, T_OUT)}
         clk_duty = duty(t[window], raw["v(clk_out)"][window], vdd / 2)
     except ValueError as e:
-        raise spice.BenchError(f"wake run: {e}")
+        raise spice.BenchError(f"running chip: clk_out does not toggle with the tank at "
+                               f"{f_tank / 1e6:.1f} MHz ({e})")
     amplitude = (tank[window].max() - tank[window].min()) / 2
     if abs(f_clk - f_tank) > 0.01 * f_tank or amplitude < 0.2:
-        raise spice.BenchError(f"wake run: tank {f_tank / 1e6:.1f} MHz, {amplitude:.3f} V, "
+        raise spice.BenchError(f"running chip: tank {f_tank / 1e6:.1f} MHz, {amplitude:.3f} V, "
                                f"clk_out {f_clk / 1e6:.1f} MHz: not running")
-    log(f"running: tank {f_tank / 1e6:.1f} MHz, {amplitude:.3f} V peak differential, clk_out duty "
-        f"{clk_duty:.2f} %, vctrl {raw['v(vctrl)'][window].mean():.3f} V")
-    return total * 1e3, starts, clk_duty
+    vctrl = float(raw["v(vctrl)"][window].mean())
+    log(f"running: tank {f_tank / 1e6:.2f} MHz, {amplitude:.3f} V peak differential, clk_out "
+        f"duty {clk_duty:.2f} %, vctrl {vctrl:.4f} V; power by REF cycle "
+        + ", ".join(f"{p * 1e3:.3f}" for p in cycles) + " mW")
+    return dict(total_mw=total * 1e3, duty=clk_duty, carrier=f_tank, amplitude=amplitude,
+                vctrl=vctrl)
 
 
 def main():
+    wall = time.time()
     corner = spice.corner()
     vdd = corner["vdd"]
-    f_code = min(63, round(64 * osc.VCTRL_MAX / vdd))
-    log(f"{corner['name']}: vdd {vdd} V, {corner['temp']} C; b {CODE_B}, d {CODE_D}, "
-        f"f {f_code} (vctrl near {osc.VCTRL_MAX} V)")
-    bias_mw, bias_start = bias_run(vdd)
-    obuf_mw, obuf_duty = obuf_run(vdd)
+    log(f"{corner['name']}: vdd {vdd} V, {corner['temp']} C")
     try:
         probe = line_input(spice.TOP.read_text())
     except ValueError as e:
         raise spice.BenchError(str(e))
-    standby, clock = standby_run(vdd, probe)
-    total_mw, starts, clk_duty = wake_run(vdd, f_code, probe)
 
-    print(f"codes: b {CODE_B} (mid band), d {CODE_D} (reset code), f {f_code} (vctrl near "
-          f"{osc.VCTRL_MAX} V, the injector at full current), g {CODE_G}; the loop's own codes "
-          "are not searched here, as the band and delay searches alone take about ten minutes",
-          flush=True)
-    spice.figure("total_mw", total_mw, "{:.3f}")
+    # the blocks alone beside the searches; standby, wake and running side by side
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        alone = pool.submit(blocks_alone, vdd)
+        codes = osc.loop_codes(BENCH, settle=CODE_SETTLE, measure=CODE_MEASURE)
+        b, d = int(codes["b"]), int(codes["d"])
+        if codes["cal_fail"]:
+            log(f"CAL found no gain of the loop's sign at b = {codes['b_reset']}: d = 0 is kept")
+        level, f_code = preset(codes, pool)
+        standby_job = pool.submit(standby_run, vdd, probe, b, d)
+        wake_job = pool.submit(wake_run, vdd, b, d, f_code, probe)
+        running_job = pool.submit(running_run, vdd, b, d, f_code)
+        starts = wake_job.result()
+        running = running_job.result()
+        standby, clock = standby_job.result()
+        bias_mw, bias_start, obuf_mw, obuf_duty = alone.result()
+    preset_level = float(codes["levels"][f_code])
+
+    print(f"codes by the logic's rules: BAND at d 0 gives b {codes['b_reset']}, CAL gives d {d}, "
+          f"REBAND gives b {b}, FINE gives f {f_code} (preset {preset_level:.4f} V), g "
+          f"{CODE_G}; lock level {level:.4f} V; the running chip at "
+          f"{running['carrier'] / 1e6:.2f} MHz, vctrl {running['vctrl']:.4f} V", flush=True)
+    spice.figure("total_mw", running["total_mw"], "{:.3f}")
     spice.figure("obuf_mw", obuf_mw, "{:.3f}")
     spice.figure("obuf_duty_pct", obuf_duty, "{:.2f}")
-    spice.figure("chip_duty_pct", clk_duty, "{:.2f}")
+    spice.figure("chip_duty_pct", running["duty"], "{:.2f}")
     spice.figure("bias_mw", bias_mw, "{:.4f}")
     standby_code, standby_mw = worst(standby)
     spice.figure("standby_mw", standby_mw, "{:.4f}")
@@ -378,6 +539,19 @@ def main():
     spice.figure("bias_start_ns", bias_start, "{:.1f}")
     for block in ("osc", "inj", "div", "out"):
         spice.figure(f"{block}_start_ns", starts[block] * 1e9, "{:.3f}")
+    spice.figure("b_reset_code", int(codes["b_reset"]), "{:d}")
+    spice.figure("bank_code", b, "{:d}")
+    spice.figure("cal_code", d, "{:d}")
+    spice.figure("fine_code", f_code, "{:d}")
+    spice.figure("lock_level_v", level, "{:.4f}")
+    spice.figure("preset_level_v", preset_level, "{:.4f}")
+    spice.figure("carrier_mhz", running["carrier"] / 1e6, "{:.2f}")
+    spice.figure("chip_amplitude_v", running["amplitude"], "{:.3f}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    log(f"{time.time() - wall:.0f} s wall, {children.ru_utime + children.ru_stime:.0f} s CPU "
+        f"in ngspice, {own.ru_utime + own.ru_stime:.0f} s in Python")
 
 
 if __name__ == "__main__":

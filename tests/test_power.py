@@ -134,6 +134,106 @@ def test_line_input_follows_the_top_netlist():
 
 
 # ------------------------------------------------------------------------------
+# Lock level, preset code and the decks at the loop's codes
+# ------------------------------------------------------------------------------
+
+def line(volts, f_at_half, gain):
+    return [f_at_half + gain * (v - 0.5) for v in volts]
+
+
+def test_lock_level_known():
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    assert power.lock_level(volts, line(volts, F_CAR, 100e6), F_CAR) == pytest.approx(0.5)
+    assert power.lock_level(volts, line(volts, F_CAR + 10e6, 100e6), F_CAR) == pytest.approx(0.4)
+    assert power.lock_level(volts, line(volts, F_CAR, -100e6), F_CAR) == pytest.approx(0.5)
+
+
+def test_lock_level_in_either_order():
+    volts = [0.9, 0.3, 0.6, 0.45, 0.75]
+    assert power.lock_level(volts, line(volts, F_CAR + 10e6, 100e6), F_CAR) == pytest.approx(0.4)
+
+
+def test_lock_level_outside_or_garbled():
+    volts = [0.3, 0.6, 0.9]
+    with pytest.raises(ValueError):
+        power.lock_level(volts, line(volts, F_CAR + 50e6, 100e6), F_CAR)
+    with pytest.raises(ValueError):
+        power.lock_level(volts, line(volts, F_CAR, 100e6)[:2], F_CAR)
+    with pytest.raises(ValueError):
+        power.lock_level(volts, [3.1e9, float("nan"), 3.3e9], F_CAR)
+    with pytest.raises(ValueError):
+        power.lock_level([0.3, 0.3, 0.9], [3.1e9, 3.15e9, 3.3e9], F_CAR)
+
+
+def codes_for(cal_fail=False, gain_d0=60e6):
+    return {"b_reset": 6, "b": 6, "d": 0, "cal_fail": cal_fail, "gains": {0: gain_d0},
+            "levels": np.arange(64) * VDD / 64}
+
+
+def test_preset_known(monkeypatch):
+    # lock at 0.5 V; the level of f = 27 (0.50625 V) reads 0.6 MHz high, zero counts
+    monkeypatch.setattr(power, "curve_lane", lambda b, d, volts: line(volts, F_CAR, 100e6))
+    level, f_code = power.preset(codes_for())
+    assert level == pytest.approx(0.5)
+    assert f_code == 27
+
+
+def test_preset_reads_the_sign_of_a_failed_cal(monkeypatch):
+    monkeypatch.setattr(power, "curve_lane", lambda b, d, volts: line(volts, F_CAR, -100e6))
+    level, f_code = power.preset(codes_for(cal_fail=True, gain_d0=-20e6))
+    assert level == pytest.approx(0.5)
+    assert f_code == 27
+
+
+def test_preset_without_lock_level(monkeypatch):
+    monkeypatch.setattr(power, "curve_lane", lambda b, d, volts: line(volts, F_CAR + 200e6, 100e6))
+    with pytest.raises(spice.BenchError):
+        power.preset(codes_for())
+
+
+def test_curve_lane_needs_its_own_raw_file(monkeypatch):
+    monkeypatch.setattr(power.osc, "deck", lambda *a, **kw: ("* deck\n.end\n", [(0.0, 1e-9)]))
+    with pytest.raises(spice.BenchError):
+        power.curve_lane(6, 0, (0.3, 0.6))
+
+
+def test_cycle_powers_read_and_missing():
+    log = "pw_c0 = -1.000000e-02 from= 5e-08 to= 6e-08\npw_c1 = -1.200000e-02 from= 6e-08 to= 7e-08\n"
+    assert power.cycle_powers(log, VDD, 2) == pytest.approx([0.012, 0.0144])
+    with pytest.raises(spice.BenchError):
+        power.cycle_powers(log, VDD, 3)
+
+
+def pin_levels(deck):
+    levels = {}
+    for line in deck.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0][0] == "V" and parts[2] == "0":
+            try:
+                levels[parts[1]] = float(parts[3])
+            except ValueError:
+                pass
+    return levels
+
+
+def test_decks_hold_the_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("CORNER", "tt")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    for deck in (power.wake_deck(VDD, 6, 1, 41, "x1.xcore.cp"), power.running_deck(VDD, 6, 1, 41)):
+        pins = pin_levels(deck)
+        assert [pins[f"b{k}"] for k in range(5)] == [0, VDD, VDD, 0, 0]
+        assert [pins[f"d{k}"] for k in range(5)] == [VDD, 0, 0, 0, 0]
+        assert [pins[f"f{k}"] for k in range(6)] == [VDD, 0, 0, VDD, 0, VDD]
+    running = power.running_deck(VDD, 6, 1, 41).splitlines()
+    assert sum(l.startswith("meas tran pw_c") for l in running) == power.N_POWER
+    pins = pin_levels(power.standby_deck(VDD, "x1.xcore.cp", 17, 2))
+    assert [pins[f"b{k}"] for k in range(5)] == [VDD, 0, 0, 0, VDD]
+    assert [pins[f"d{k}"] for k in range(5)] == [0, VDD, 0, 0, 0]
+
+
+# ------------------------------------------------------------------------------
 # Failed simulation
 # ------------------------------------------------------------------------------
 
