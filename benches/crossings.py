@@ -111,20 +111,32 @@ def fundamental(t, x, f, t_from, t_to):
     return 2 * np.mean(xx * np.exp(-2j * np.pi * f * tt))
 
 
-def injection_phase(t, tank, sink, f, t_from, t_to):
-    """theta = 180 deg - 360 deg * tau / T, tau the delay (0 to T) of the current drawn
-    from the tank behind the tank voltage, both as their fundamentals; the injector is
-    inverting, so the injected current is the drawn one turned over.  Returns (theta in
-    degrees within (-180, 180], tau in seconds)."""
+def admittance(t, tank, sink, f, t_from, t_to):
+    """Current drawn from the tank over the tank voltage, both as their fundamentals."""
     cv = fundamental(t, tank, f, t_from, t_to)
     ci = fundamental(t, sink, f, t_from, t_to)
     if abs(cv) == 0 or abs(ci) == 0:
-        raise ValueError("injection_phase: no tank voltage or no injected current")
-    lag = np.angle(cv / ci) % (2 * np.pi)
+        raise ValueError("admittance: no tank voltage or no injected current")
+    return ci / cv
+
+
+def phase(y, f):
+    """theta = 180 deg - 360 deg * tau / T of a drawn current y (over the tank voltage),
+    tau its delay (0 to T) behind the tank; the injector is inverting, so the injected
+    current is the drawn one turned over.  Returns (theta in degrees within
+    (-180, 180], tau in seconds)."""
+    if not np.isfinite(y) or y == 0:
+        raise ValueError(f"phase: no current ({y})")
+    lag = (-np.angle(y)) % (2 * np.pi)
     tau = lag / (2 * np.pi * f)
     theta = 180.0 - 360.0 * tau * f
     theta = -((-theta + 180.0) % 360.0 - 180.0)
     return float(theta), float(tau)
+
+
+def injection_phase(t, tank, sink, f, t_from, t_to):
+    """theta and tau (see phase) of the current drawn from the tank."""
+    return phase(admittance(t, tank, sink, f, t_from, t_to), f)
 
 
 def bank_figures(freqs, band_low, band_high):
@@ -307,21 +319,33 @@ def job_osc():
     tank = r["v(x1.tp)"] - r["v(x1.tn)"]
     sink = r["i(v.x1.vinjp)"] - r["i(v.x1.vinjn)"]
 
-    freqs, theta = {}, {}
+    freqs, drawn = {}, {}
     for p, (a, b) in zip(points, windows):
         try:
             f = meas.frequency(t, tank, t_from=a, t_to=b)
             freqs[(p["b"], p["vctrl"])] = f / 1e6
-            if p["vctrl"] == osc.VCTRL_MAX and p["b"] in PHASE_CODES:
-                theta[p["b"]] = injection_phase(t, tank, sink, f, a, b)
+            if p["b"] in PHASE_CODES:
+                drawn[(p["b"], p["vctrl"])] = admittance(t, tank, sink, f, a, b)
         except ValueError as e:
             raise spice.BenchError(f"osc point {p}: {e}")
+
+    # the pin current at full injector current, and the part that vctrl moves: the pin
+    # current also holds the displacement current of the pairs' drains and coupling caps
+    theta, moved = {}, {}
+    try:
+        for b in PHASE_CODES:
+            f = freqs[(b, osc.VCTRL_MAX)] * 1e6
+            theta[b] = phase(drawn[(b, osc.VCTRL_MAX)], f)
+            moved[b] = phase(drawn[(b, osc.VCTRL_MAX)] - drawn[(b, osc.VCTRL_MIN)], f)
+    except ValueError as e:
+        raise spice.BenchError(f"injection phase: {e}")
     for (b, v), f in sorted(freqs.items()):
         log(f"b {b:2d}, vctrl {v} V: {f:.2f} MHz")
 
     for b in PHASE_CODES:
         spice.figure(f"theta_b{b}_deg", theta[b][0], "{:.1f}")
         spice.figure(f"tau_b{b}_ps", theta[b][1] * 1e12, "{:.1f}")
+        spice.figure(f"theta_moved_b{b}_deg", moved[b][0], "{:.1f}")
         spice.figure(f"gain_b{b}_mhz_per_v",
                      gain(freqs[(b, osc.VCTRL_MIN)], freqs[(b, osc.VCTRL_MAX)]), "{:+.1f}")
     low, high = bank.band_limits()
@@ -521,11 +545,16 @@ def counter_cell(result):
 
 
 ROWS = [
-    ("reset path θ0 at b = 0 / 16 / 31, vctrl 0.9 V (°)", "71° to 127°", "osc",
+    ("reset path θ0 of the injector's pin current at vctrl 0.9 V, b = 0 / 16 / 31 (°)",
+     "71° to 127°", "osc",
      lambda r: cell(r, [f"theta_b{b}_deg" for b in PHASE_CODES], "{:.1f}",
                     check=lambda v: 71 <= v <= 127)),
-    ("reset path τ0 at b = 0 / 16 / 31 (ps)", "–", "osc",
+    ("reset path τ0 of the same current, b = 0 / 16 / 31 (ps)", "–", "osc",
      lambda r: cell(r, [f"tau_b{b}_ps" for b in PHASE_CODES], "{:.1f}")),
+    ("θ0 of the current that vctrl moves from 0.3 to 0.9 V, b = 0 / 16 / 31 (°)",
+     "71° to 127°", "osc",
+     lambda r: cell(r, [f"theta_moved_b{b}_deg" for b in PHASE_CODES], "{:.1f}",
+                    check=lambda v: 71 <= v <= 127)),
     ("oscillator gain at d = 0, b = 0 / 16 / 31 (MHz/V)", "> 0", "osc",
      lambda r: cell(r, [f"gain_b{b}_mhz_per_v" for b in PHASE_CODES], "{:+.1f}",
                     check=lambda v: v > 0)),
@@ -555,8 +584,11 @@ DECKS = {
            "ammeters in the injector's tank pins, one transient through b = 0, 1, 16, 30 and "
            f"31 at vctrl {osc.VCTRL_MIN} and {osc.VCTRL_MAX} V, d = 0, {OSC_SETTLE} settling "
            f"and {OSC_MEASURE} measured carrier cycles a point. θ0 and τ0 come from the "
-           "fundamentals of the tank voltage and of the current drawn by the injector at "
-           f"{osc.VCTRL_MAX} V, the gain from the two levels, the margins from the band of the "
+           "fundamentals of the tank voltage and of the current drawn by the injector's "
+           f"tank pins at {osc.VCTRL_MAX} V. The pin current also holds the displacement "
+           "current of the pairs' drains and coupling capacitors, so θ0 is also given for "
+           "the difference of the pin currents (over the tank voltage) between the two "
+           "levels, the part that tunes. The gain comes from the two levels, the margins from the band of the "
            "locked limits file, and the steps at the least injector current.",
     "peak": "The same assembly started from rest (section 2).",
     "sspd": "The sspd bench whole, on the schematic cell (its run outside signoff).",

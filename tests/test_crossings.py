@@ -45,6 +45,25 @@ def test_turned_over_current_is_half_a_period_off():
     assert tau == pytest.approx(70e-12 + T / 2, abs=0.05e-12)
 
 
+def test_moved_current_leaves_out_the_displacement_current():
+    t, tank, _ = record(0.0)
+    displacement = 0.5e-3 * np.cos(2 * np.pi * F * t)
+    least = displacement + 0.2e-3 * np.sin(2 * np.pi * F * (t - 70e-12))
+    full = displacement + 2.0e-3 * np.sin(2 * np.pi * F * (t - 70e-12))
+    y = {k: crossings.admittance(t, tank, w, F, 2 * T, 18 * T) for k, w in
+         (("least", least), ("full", full))}
+    assert crossings.phase(y["full"] - y["least"], F)[0] == pytest.approx(99.36, abs=0.05)
+    assert crossings.phase(y["least"] - y["full"], F)[0] == pytest.approx(99.36 - 180, abs=0.05)
+    assert abs(crossings.phase(y["full"], F)[0] - 99.36) > 2
+
+
+def test_phase_of_no_current_fails():
+    with pytest.raises(ValueError):
+        crossings.phase(0j, F)
+    with pytest.raises(ValueError):
+        crossings.phase(complex(np.nan, 1.0), F)
+
+
 def test_fundamental_amplitude_and_phase():
     t = np.arange(2001) * T / 100
     c = crossings.fundamental(t, 0.3 * np.cos(2 * np.pi * F * t + 0.5) + 0.1, F, 0.0, 19 * T)
@@ -191,7 +210,8 @@ def test_margin_against_the_step_at_its_end(high, low, bold):
 # the generated document
 def fake_results(drop=None):
     figures = {"theta_b0_deg": 99.0, "theta_b16_deg": 101.0, "theta_b31_deg": 140.0,
-               "tau_b0_ps": 70.0, "tau_b16_ps": 69.0, "tau_b31_ps": 35.0,
+               "theta_moved_b0_deg": 99.0, "theta_moved_b16_deg": 101.0,
+               "theta_moved_b31_deg": 102.0, "tau_b0_ps": 70.0, "tau_b16_ps": 69.0, "tau_b31_ps": 35.0,
                "gain_b0_mhz_per_v": 80.0, "gain_b16_mhz_per_v": 85.0, "gain_b31_mhz_per_v": 90.0,
                "margin_high_mhz": 90.0, "margin_low_mhz": 300.0, "step_01_mhz": 20.0,
                "step_3031_mhz": 13.0, "step_01_pct": 0.6, "step_3031_pct": 0.45,
