@@ -15,9 +15,14 @@ import spice  # noqa: E402
 BENCH = "bank"
 CODES = list(range(32))
 LEVELS = (osc.VCTRL_MIN, osc.VCTRL_MAX)
-# carrier cycles a point: every bit settles within about 10 cycles (3.2 ns)
-SETTLE = 16
-MEASURE = 12
+# Carrier cycles a point.  A bank switch turned off leaves its floating plates to
+# pump up through the junctions, a tail of several MHz and about four cycles, and the
+# injector's current settles more slowly down than up, so each run holds one level
+# and only turns bits on.  A turned-on bit settles within six cycles (b4 at the least
+# current is the slowest); a short window late after the step reads nearer the
+# settled frequency than a long one early.
+SETTLE = 6
+MEASURE = 4
 
 
 def band_limits(path=spice.LIMITS):
@@ -42,10 +47,53 @@ def steps(freqs):
     return step, 100.0 * step / f[1:]
 
 
+def chains(bits):
+    """The codes of `bits` bits cut into chains along which bits only turn on (a
+    symmetric chain decomposition: C(bits, bits // 2) chains, the least possible)."""
+    if bits < 1:
+        raise ValueError("a bank needs one bit or more")
+    out = [[0, 1]]
+    for k in range(1, bits):
+        grown = []
+        for chain in out:
+            grown.append(chain + [chain[-1] | 1 << k])
+            if len(chain) > 1:
+                grown.append([c | 1 << k for c in chain[:-1]])
+        out = grown
+    return sorted(out, key=len, reverse=True)
+
+
+def table(points, freqs, codes, levels):
+    """Frequencies [code, level] from points and their frequencies in any order;
+    every code must be read at every level exactly once."""
+    if len(points) != len(freqs):
+        raise ValueError(f"{len(points)} points and {len(freqs)} frequencies")
+    out = np.full((len(codes), len(levels)), np.nan)
+    for p, f in zip(points, freqs):
+        i, j = codes.index(p["b"]), levels.index(p["vctrl"])
+        if np.isfinite(out[i, j]):
+            raise ValueError(f"code {p['b']} at {p['vctrl']} V read twice")
+        out[i, j] = f
+    if not np.all(np.isfinite(out)):
+        raise ValueError("a code was not read at every level")
+    return out
+
+
 def main():
-    # one transient through every code at both injector levels
-    points = [dict(b=b, d=0, vctrl=v) for b in CODES for v in LEVELS]
-    f = osc.sweep(BENCH, "bank", points, settle=SETTLE, measure=MEASURE).reshape(len(CODES), len(LEVELS)) / 1e6
+    since = osc.clock_start()
+
+    # one run a chain and level, the longest runs first
+    runs = [(v, chain) for chain in chains(5) for v in LEVELS]
+    jobs = [lambda k=k, v=v, chain=chain: osc.sweep(
+                BENCH, f"bank_{k:02d}", [dict(b=b, d=0, vctrl=v) for b in chain],
+                settle=SETTLE, measure=MEASURE, start=osc.KICK_CYCLES)
+            for k, (v, chain) in enumerate(runs)]
+    freqs = osc.side_by_side(jobs)
+    points = [dict(b=b, d=0, vctrl=v) for v, chain in runs for b in chain]
+    try:
+        f = table(points, np.concatenate(freqs) / 1e6, CODES, list(LEVELS))
+    except ValueError as e:
+        raise spice.BenchError(f"bank table: {e}")
     least, full = f[:, 0], f[:, 1]
 
     run = spice.run_dir(BENCH)
@@ -79,6 +127,7 @@ def main():
     spice.figure("step_mhz_max", float(step_mhz.max()), "{:.2f}")
     spice.figure("step_pct_min", float(step_pct.min()), "{:.3f}")
     spice.figure("step_pct_max", float(step_pct.max()), "{:.3f}")
+    osc.clock(BENCH, since)
 
 
 if __name__ == "__main__":

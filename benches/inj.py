@@ -13,16 +13,16 @@ import spice  # noqa: E402
 
 BENCH = "inj"
 LINE_CODES = list(range(1, 32))
-# Cycles a point after the first, shorter than the sweeps' defaults to keep the bench
-# within its CI time; the settling check of every sweep still prints the frequency's
-# change within a window.
-SETTLE = 16
-MEASURE = 12
-# line points run at the least injector current, where the carrier hardly moves
-# with d; the settling check needs four cycles a half window, and a new code reaches
-# the output only after the line's own delay (up to 4.4 carrier cycles at slow)
+# Line points run at the least injector current, where the carrier hardly moves
+# with d.  A new code reaches the output only after the line's own delay (up to 4.4
+# carrier cycles at slow), and the delay then holds within 0.1 ps from cycle to cycle.
 LINE_SETTLE = 6
-LINE_MEASURE = 8
+LINE_MEASURE = 4
+# a line point's delay may move this much from its window's first edge to its last
+LINE_DELAY_LIMIT = 0.5e-12
+# A line point reads a delay, so its carrier is printed as not settled only beyond a
+# count of M = 64; the first one follows the step down to the least current.
+LINE_LIMIT = 2 * osc.F_REF / osc.M_BAND
 DRIFT_K = 40.0
 TEMP_RANGE = (-40.0, 85.0)
 
@@ -40,12 +40,67 @@ def drift_temps(temp):
     return [x for x in (temp - DRIFT_K, temp + DRIFT_K) if TEMP_RANGE[0] <= x <= TEMP_RANGE[1]]
 
 
+def held(b, d):
+    """The calibrated code at least then full injector current (the current settles
+    faster up than down)."""
+    return [dict(b=b, d=d, vctrl=osc.VCTRL_MIN), dict(b=b, d=d, vctrl=osc.VCTRL_MAX)]
+
+
+def line_split(codes, held_runs):
+    """Line codes of the first lane and of the second, which runs after the span and
+    drift runs (two points each): cut so that both lanes hold about as many carrier
+    cycles."""
+    point = LINE_SETTLE + LINE_MEASURE
+    held_cycles = osc.KICK_CYCLES + 2 * osc.STEP_MEASURE + osc.STEP_SETTLE
+    n = len(codes)
+    k = int(round((n + held_runs * held_cycles / point) / 2))
+    k = min(max(k, 1), n - 1)
+    return codes[:k], codes[k:]
+
+
+def line_points(b, codes):
+    return [dict(b=b, d=d, vctrl=osc.VCTRL_MIN, settle=LINE_SETTLE, measure=LINE_MEASURE,
+                 limit=LINE_LIMIT) for d in codes]
+
+
+def delays_in(r, windows, nets):
+    """The line's delay (s) from its input to its output in each window, taken modulo
+    the input's period, that period, and the delay's change from the window's first
+    input edge to its last of the same parity; stops with an error text at the first
+    window where the line does not toggle."""
+    (inp, inn), (outp, outn) = nets
+    t = r["time"]
+    v_in = r[f"v(x1.{inp})"] - r[f"v(x1.{inn})"]
+    v_out = r[f"v(x1.{outp})"] - r[f"v(x1.{outn})"]
+    ti, to = meas.crossings(t, v_in), meas.crossings(t, v_out)
+    mod, periods, changes = [], [], []
+    for a, e in windows:
+        try:
+            delay, period = meas.edge_delay(t, v_in, v_out, a, e)
+        except ValueError as err:
+            return mod, periods, changes, str(err)
+        mod.append(delay)
+        periods.append(period)
+        # The first input edge's own delay against the last one of the same parity,
+        # each to the output edge nearest the window's mean delay, because the
+        # divider's load makes alternate periods differ.
+        edges = ti[(ti >= a) & (ti <= e)]
+        own = [to[np.argmin(np.abs(to - x - delay))] - x - delay
+               for x in (edges[0], edges[(len(edges) - 1) // 2 * 2])]
+        changes.append(own[1] - own[0])
+    return mod, periods, changes, None
+
+
 def main():
+    since = osc.clock_start()
     corner = spice.corner()
 
     # band and calibration by the logic's rules
-    codes = osc.loop_codes(BENCH, settle=SETTLE, measure=MEASURE)
+    codes = osc.loop_codes(BENCH)
     b, d_cal, gains = codes["b"], codes["d"], codes["gains"]
+    print(f"[{BENCH}] codes: b_reset {codes['b_reset']}, b {b}, d {d_cal}",
+          file=sys.stderr, flush=True)
+    osc.clock(BENCH, since, "codes")
     if codes["cal_fail"]:
         raise spice.BenchError(f"calibration found no gain of the loop's sign at "
                                f"b = {codes['b_reset']}")
@@ -56,21 +111,35 @@ def main():
         for d in sorted(gains):
             fh.write(f"{d},{gains[d] / 1e6:.3f}\n")
 
-    # span at the calibrated code
-    held = [dict(b=b, d=d_cal, vctrl=v) for v in (osc.VCTRL_MIN, osc.VCTRL_MAX)]
-    f = osc.sweep(BENCH, "span", held, settle=SETTLE, measure=MEASURE)
+    # line codes in one lane; span, drift and the rest of the line in the other
+    nets = line_nets()
+    saved = tuple(nets[0]) + tuple(nets[1])
+    temps = drift_temps(corner["temp"])
+    if not temps:
+        raise spice.BenchError("no drift temperature inside the range")
+    first, second = line_split(LINE_CODES, 1 + len(temps))
+    short = dict(settle=osc.STEP_SETTLE, measure=osc.STEP_MEASURE, start=osc.KICK_CYCLES)
+
+    def line_lane():
+        return osc.waves(BENCH, "line_a", line_points(b, first), nets=saved, **short)
+
+    def held_lane():
+        f = osc.sweep(BENCH, "span", held(b, d_cal), **short)
+        drift = [osc.sweep(BENCH, f"drift_{temp:+.0f}C", held(b, d_cal), temp=temp, **short)
+                 for temp in temps]
+        return f, drift, osc.waves(BENCH, "line_b", line_points(b, second), nets=saved,
+                                   **short)
+
+    (_, r_a, windows_a), (f, drift, (_, r_b, windows_b)) = osc.side_by_side(
+        [line_lane, held_lane])
     span = f[1] - f[0]
 
     # drift: the calibrated code held at the corner's temperature +-40 K
     ratios = []
-    for temp in drift_temps(corner["temp"]):
-        fd = osc.sweep(BENCH, f"drift_{temp:+.0f}C", held, settle=SETTLE, measure=MEASURE,
-                       temp=temp)
+    for temp, fd in zip(temps, drift):
         ratios.append((fd[1] - fd[0]) / span)
         print(f"[{BENCH}] drift at {temp:+.0f} C: gain {(fd[1] - fd[0]) / 1e6:.2f} MHz "
               f"({ratios[-1]:.3f} of the calibrated)", file=sys.stderr, flush=True)
-    if not ratios:
-        raise spice.BenchError("no drift temperature inside the range")
 
     spice.figure("bank_code", b, "{:d}")
     spice.figure("cal_code", d_cal, "{:d}")
@@ -81,25 +150,27 @@ def main():
     spice.figure("drift_gain_ratio_min", min(ratios), "{:.3f}")
 
     # the line's delay code by code, from its input to its output in the assembly
-    (inp, inn), (outp, outn) = line_nets()
-    points = [dict(b=b, d=d, vctrl=osc.VCTRL_MIN) for d in LINE_CODES]
-    _, r, windows = osc.waves(BENCH, "line", points, settle=LINE_SETTLE,
-                              measure=LINE_MEASURE, nets=(inp, inn, outp, outn))
-    t = r["time"]
-    v_in = r[f"v(x1.{inp})"] - r[f"v(x1.{inn})"]
-    v_out = r[f"v(x1.{outp})"] - r[f"v(x1.{outn})"]
-    mod, periods = [], []
-    for (a, e) in windows:
-        try:
-            delay, period = meas.edge_delay(t, v_in, v_out, a, e)
-        except ValueError as err:
-            # A line that does not toggle leaves line_span without a figure, and the row
-            # fails; the rows above were measured at the code CAL chose and stand.
-            print(f"[{BENCH}] line delay at d = {LINE_CODES[len(mod)]}: {err}; the line "
-                  f"does not toggle, no line figures", file=sys.stderr, flush=True)
-            return
-        mod.append(delay)
-        periods.append(period)
+    mod, periods, changes, err = delays_in(r_a, windows_a, nets)
+    if err is None:
+        more, periods_b, changes_b, err = delays_in(r_b, windows_b, nets)
+        mod, periods, changes = mod + more, periods + periods_b, changes + changes_b
+    if changes:
+        k = int(np.argmax(np.abs(changes)))
+        print(f"[{BENCH}] line: largest change of delay within a window "
+              f"{changes[k] * 1e12:+.2f} ps at d = {LINE_CODES[k]}", file=sys.stderr,
+              flush=True)
+    for d, x in zip(LINE_CODES, changes):
+        if abs(x) > LINE_DELAY_LIMIT:
+            print(f"[{BENCH}] line: NOT SETTLED at d = {d}: delay moved {x * 1e12:+.2f} ps "
+                  f"within the window (limit {LINE_DELAY_LIMIT * 1e12:.1f})",
+                  file=sys.stderr, flush=True)
+    if err is not None:
+        # A line that does not toggle leaves line_span without a figure, and the row
+        # fails; the rows above were measured at the code CAL chose and stand.
+        print(f"[{BENCH}] line delay at d = {LINE_CODES[len(mod)]}: {err}; the line "
+              f"does not toggle, no line figures", file=sys.stderr, flush=True)
+        osc.clock(BENCH, since)
+        return
     period = float(np.mean(periods))
     delays = meas.unwrap_delays(mod, period)
     steps = np.diff(delays)
@@ -113,6 +184,7 @@ def main():
     spice.figure("line_span_ps", (delays[-1] - delays[0]) * 1e12, "{:.2f}")
     spice.figure("line_step_max_ps", float(np.max(np.abs(steps))) * 1e12, "{:.2f}")
     spice.figure("line_code1_ps", float(mod[0]) * 1e12, "{:.2f}")
+    osc.clock(BENCH, since)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
 # ==============================================================================
 # osc.py              open-loop oscillator sweeps and code searches
 # ==============================================================================
+import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,11 +19,22 @@ VCTRL_MAX = 0.9
 F_NOM = 3.2e9
 T_C = 1 / F_NOM
 STEPS_PER_CYCLE = 50
-# carrier cycles a point; the first point also lets the tank start
-START_CYCLES = 40
-SETTLE_CYCLES = 24
-MEASURE_CYCLES = 16
 EDGE = 20e-12
+
+# carrier cycles a point of a sweep; the first point also lets the tank start
+START_CYCLES   = 40
+SETTLE_CYCLES  = 24
+MEASURE_CYCLES = 16
+# Short sweeps: the tank started by the .ic kick runs within about 0.1 MHz of its
+# final frequency 12 cycles later, so the first point needs little more than a later
+# one needs after a step of one control (code or level).
+KICK_CYCLES    = 12
+STEP_SETTLE    = 8
+STEP_MEASURE   = 8
+# a window whose two halves read further apart than this is printed as not settled
+SETTLE_LIMIT   = 0.1e6
+# transients run side by side, one ngspice process each
+LANES          = 2
 
 
 def _bits(value, n):
@@ -41,22 +55,23 @@ def _pwl(times, levels, vdd):
 
 
 def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(),
-         temp=None, start=None):
+         temp=None, start=None, raw="sweep.raw"):
     """One transient through `points` [{'b','d','vctrl'}]; returns (deck, windows).
-    settle and measure override the cycles a point after the first, start the cycles
-    before the first point's window; nets are extra assembly nets to save; temp
-    overrides the corner's temperature."""
+    The first point holds start + measure carrier cycles, every later one settle +
+    measure (a point's own 'settle' and 'measure' keys take precedence), and its
+    window is the last measure cycles of its hold.  nets are extra assembly nets to
+    save; temp overrides the corner's temperature."""
     settle = SETTLE_CYCLES if settle is None else settle
     measure = MEASURE_CYCLES if measure is None else measure
     start = START_CYCLES if start is None else start
-    first = MEASURE_CYCLES if start == START_CYCLES else measure
     vdd = spice.corner()["vdd"]
-    hold = [(start + first if k == 0 else settle + measure)
-            for k in range(len(points))]
+    # a point may carry its own settle and measure
+    lead = [start if k == 0 else p.get("settle", settle) for k, p in enumerate(points)]
+    read = [p.get("measure", measure) for p in points]
+    hold = np.add(lead, read)
     starts = np.concatenate([[0.0], np.cumsum(hold)[:-1]]) * T_C
     ends = np.cumsum(hold) * T_C
-    windows = [(e - (first if k == 0 else measure) * T_C, e)
-               for k, e in enumerate(ends)]
+    windows = [(e - m * T_C, e) for e, m in zip(ends, read)]
     saved = " ".join(f"v(x1.{n})" for n in ("tp", "tn") + tuple(nets))
     lines = [f"* {bench}: open-loop oscillator frequency at {len(points)} points",
              spice.includes(bench, CORE_CELLS)]
@@ -83,42 +98,108 @@ def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(
     if temp is not None:
         lines.append(f"option temp={temp:g}")
     lines += [f"tran {T_C / steps:.4g} {ends[-1]:.6g} 0 {T_C / steps:.4g}",
-              f"write sweep.raw {saved}",
+              f"write {raw} {saved}",
               "echo APASILO_DONE", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 
 
+def even_frequency(t, v, t_from, t_to):
+    """Frequency (Hz) over the largest even number of periods of v's rising crossings
+    between t_from and t_to, ending at the last one, and the second half's frequency
+    less the first half's."""
+    tc = meas.crossings(t, v)
+    tc = tc[(tc >= t_from) & (tc <= t_to)]
+    n = (len(tc) - 1) // 2 * 2
+    if n < 2:
+        raise ValueError(f"only {len(tc)} crossings: no frequency")
+    tc = tc[-(n + 1):]
+    h = n // 2
+    change = h / (tc[-1] - tc[h]) - h / (tc[h] - tc[0])
+    return n / (tc[-1] - tc[0]), change
+
+
 def waves(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(),
-          temp=None, start=None):
+          temp=None, start=None, limit=SETTLE_LIMIT):
     """Frequencies (Hz) at points [{'b','d','vctrl'}], in order, from one transient,
-    with the saved waveforms {name: array} and the measuring windows."""
-    text, windows = deck(bench, points, steps, settle, measure, nets, temp, start)
+    with the saved waveforms {name: array} and the measuring windows.  Each is read
+    over the largest even number of periods in its window, because the divider's load
+    makes the period alternate cycle to cycle.  A point whose window halves differ by
+    more than limit (Hz, or the point's own 'limit') is printed as not settled."""
+    raw = f"{tag}.raw"
+    text, windows = deck(bench, points, steps, settle, measure, nets, temp, start, raw)
     d = spice.run(bench, tag, text)
-    raw = d / "sweep.raw"
-    r = spice.read_raw(raw)
-    raw.unlink()
+    r = spice.read_raw(d / raw)
+    (d / raw).unlink()
     t, v = r["time"], r["v(x1.tp)"] - r["v(x1.tn)"]
     out, drift = [], []
     for p, (a, b) in zip(points, windows):
         try:
-            out.append(meas.frequency(t, v, t_from=a, t_to=b))
-            m = 0.5 * (a + b)
-            drift.append(meas.frequency(t, v, t_from=m, t_to=b)
-                         - meas.frequency(t, v, t_from=a, t_to=m))
+            f, change = even_frequency(t, v, a, b)
         except ValueError as e:
             raise spice.BenchError(f"{tag} point {p}: {e} (no oscillation?)")
+        out.append(f)
+        drift.append(change)
 
     # settling: the frequency's change between the two halves of each window
     k = int(np.argmax(np.abs(drift)))
     print(f"[{bench}] {tag}: {len(points)} points; largest change within a window "
           f"{drift[k] / 1e6:+.3f} MHz at {points[k]}", file=sys.stderr, flush=True)
+    for p, x in zip(points, drift):
+        if abs(x) > p.get("limit", limit):
+            print(f"[{bench}] {tag}: NOT SETTLED at {p}: {x / 1e6:+.3f} MHz within the "
+                  f"window (limit {p.get('limit', limit) / 1e6:.2f})", file=sys.stderr,
+                  flush=True)
     return np.array(out), r, windows
 
 
 def sweep(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, temp=None,
-          start=None):
+          start=None, limit=SETTLE_LIMIT):
     """Frequencies (Hz) at points [{'b','d','vctrl'}], in order, from one transient."""
-    return waves(bench, tag, points, steps, settle, measure, temp=temp, start=start)[0]
+    return waves(bench, tag, points, steps, settle, measure, temp=temp, start=start,
+                 limit=limit)[0]
+
+
+def side_by_side(jobs):
+    """Run the callables `jobs` in LANES threads (each runs ngspice); results in order."""
+    with ThreadPoolExecutor(max_workers=LANES) as pool:
+        return [f.result() for f in [pool.submit(job) for job in jobs]]
+
+
+def split(points, lanes=LANES):
+    """points cut into `lanes` runs of consecutive points, the longer ones first."""
+    n = len(points)
+    if n == 0 or lanes < 1:
+        raise ValueError("no points to split")
+    size = [n // lanes + (1 if k < n % lanes else 0) for k in range(min(lanes, n))]
+    edges = np.concatenate([[0], np.cumsum(size)])
+    return [points[edges[k]:edges[k + 1]] for k in range(len(size))]
+
+
+def lanes(bench, tag, points, settle=STEP_SETTLE, measure=STEP_MEASURE, temp=None,
+          limit=SETTLE_LIMIT):
+    """A short sweep of `points` cut into LANES transients run side by side (tags
+    tag_a, tag_b, ..); frequencies (Hz) in the order of points."""
+    parts = split(points)
+    jobs = [lambda k=k, part=part: sweep(bench, f"{tag}_{'abcdefgh'[k]}", part,
+                                         settle=settle, measure=measure, temp=temp,
+                                         start=KICK_CYCLES, limit=limit)
+            for k, part in enumerate(parts)]
+    return np.concatenate(side_by_side(jobs))
+
+
+def clock(bench, since, what="time"):
+    """Print the wall and CPU time (this process and its ngspice runs) since `since`,
+    a (perf_counter, os.times) pair from clock_start()."""
+    wall = time.perf_counter() - since[0]
+    now = os.times()
+    cpu = sum(getattr(now, k) - getattr(since[1], k)
+              for k in ("user", "system", "children_user", "children_system"))
+    print(f"[{bench}] {what}: wall {wall / 60:.2f} min, CPU {cpu / 60:.2f} min",
+          file=sys.stderr, flush=True)
+
+
+def clock_start():
+    return time.perf_counter(), os.times()
 
 
 # ==============================================================================
@@ -135,8 +216,12 @@ PRESET_CODE = 32            # f at which BAND and REBAND read
 BAND_BITS   = 5
 FINE_BITS   = 6
 # a single reading: the tank started by .ic settles to 0.1 MHz within 10 cycles
-READ_START  = 12
+READ_START  = 10
 READ_CYCLES = 8
+# a reading's settling limit, a tenth of a count at M = 64
+READ_LIMIT  = 0.1 * 2 * F_REF / M_BAND
+# a bank code's relative step, used only to guess the search's next code
+BANK_STEP   = 0.0045
 
 
 def reading(f, m, target=F_NOM):
@@ -172,6 +257,53 @@ def binary_search(read, bits, lowers):
             code = kept | (1 << bit)
 
 
+def guess_next(freqs, code, bits=BAND_BITS, target=F_NOM):
+    """The code BAND will ask for after `code`, on a straight line in log f through
+    the frequencies read so far ({code: Hz}; with fewer than two, a bank of
+    BANK_STEP a code).  None where the search ends at `code`."""
+    known = sorted(freqs)
+    if len(known) >= 2:
+        slope, offset = np.polyfit(known, np.log([freqs[c] for c in known]), 1)
+    elif known:
+        slope = np.log1p(-BANK_STEP)
+        offset = np.log(freqs[known[0]]) - slope * known[0]
+    else:
+        slope = np.log1p(-BANK_STEP)
+        offset = np.log(target) - slope * (1 << (bits - 1))
+    order = []
+
+    def read(c):
+        order.append(c)
+        f = freqs[c] if c in freqs else float(np.exp(offset + slope * c))
+        return reading(f, M_BAND, target)
+
+    binary_search(read, bits, lowers=True)
+    if code not in order:
+        raise ValueError(f"code {code} is not on the search's path")
+    k = order.index(code)
+    return order[k + 1] if k + 1 < len(order) else None
+
+
+def band_search(read_codes, bits=BAND_BITS, target=F_NOM):
+    """BAND's binary search where every asked code is read beside the code guessed to
+    come next; read_codes(codes) gives their frequencies (Hz).  The path and the
+    result are the plain search's, since a guess only fills the readings' table.
+    Returns (code, {code: reading} in the order the search asked, {code: Hz} read)."""
+    freqs = {}
+
+    def read(code):
+        if code not in freqs:
+            codes = [code]
+            guess = guess_next(freqs, code, bits, target)
+            if guess is not None and guess not in freqs:
+                codes.append(guess)
+            freqs.update(zip(codes, read_codes(codes)))
+        return reading(freqs[code], M_BAND, target)
+
+    best, seen = binary_search(read, bits, lowers=True)
+    return best, seen, freqs
+
+
 def ladder(bench):
     """The filter's 64 preset levels (V) at this corner, from a dc sweep of its cell
     with pre high."""
@@ -189,18 +321,20 @@ def ladder(bench):
 
 def band(bench, d, level, tag="band"):
     """BAND (d = 0) or REBAND (d held) at the preset level of f = 32: returns (b, f at
-    b, {b: f})."""
-    freqs = {}
+    b, {b: f} of the codes the search read)."""
 
-    def read(b):
-        freqs[b] = sweep(bench, f"{tag}_d{d}_b{b}", [dict(b=b, d=d, vctrl=level)],
-                         start=READ_START, measure=READ_CYCLES)[0]
-        return reading(freqs[b], M_BAND)
+    def read_codes(codes):
+        jobs = [lambda c=c: sweep(bench, f"{tag}_d{d}_b{c}", [dict(b=c, d=d, vctrl=level)],
+                                  start=READ_START, measure=READ_CYCLES,
+                                  limit=READ_LIMIT)[0]
+                for c in codes]
+        return side_by_side(jobs)
 
-    b, seen = binary_search(read, BAND_BITS, lowers=True)
+    b, seen, freqs = band_search(read_codes)
     print(f"[{bench}] {tag} at d={d}, vctrl {level:.4f} V: b={b} ({freqs[b] / 1e6:.2f} MHz); "
-          "read " + " ".join(f"{k}:{seen[k]:+d}" for k in seen), file=sys.stderr, flush=True)
-    return b, freqs[b], freqs
+          "read " + " ".join(f"{k}:{seen[k]:+d}" for k in seen)
+          + f" ({len(freqs)} codes run)", file=sys.stderr, flush=True)
+    return b, freqs[b], {k: freqs[k] for k in seen}
 
 
 def fine(levels, volts, freqs, lowers=False):
@@ -217,7 +351,7 @@ def fine(levels, volts, freqs, lowers=False):
     return binary_search(read, FINE_BITS, lowers)[0]
 
 
-def loop_codes(bench, settle=None, measure=None):
+def loop_codes(bench, settle=STEP_SETTLE, measure=STEP_MEASURE):
     """b and d as the logic's cold start finds them: BAND at d = 0, CAL at its band,
     then REBAND at CAL's code.  With d = 0 kept, REBAND reads what BAND read."""
     levels = ladder(bench)
@@ -241,25 +375,28 @@ READING_ERROR = 2 * 200e6 / 128
 # a gain no larger than the reading error cannot be told from none
 GAIN_FLOOR = READING_ERROR
 COARSE_CODES = list(range(0, 29, 4))
+# a gain's settling limit, a tenth of the reading error
+CAL_LIMIT = 0.1 * READING_ERROR
 
 
-def calibrate(bench, b, settle=None, measure=None):
+def calibrate(bench, b, settle=STEP_SETTLE, measure=STEP_MEASURE):
     """CAL's rule on the assembly at bank code b.  f at VCTRL_MIN once (least injector
     current, no dependence on d), f at VCTRL_MAX at the coarse codes, then at the codes
     about the first peak of the line and, where that reads low, about the best one
-    (the logic's CAL, rtl/ctrl.sv).  Returns (d, {code: gain in Hz}, cal_fail),
-    gain = f_max(d) - f_min."""
+    (the logic's CAL, rtl/ctrl.sv).  Each sweep runs in lanes side by side.  Returns
+    (d, {code: gain in Hz}, cal_fail), gain = f_max(d) - f_min."""
     points = [dict(b=b, d=0, vctrl=VCTRL_MIN)]
     points += [dict(b=b, d=d, vctrl=VCTRL_MAX) for d in COARSE_CODES]
-    f = sweep(bench, f"cal_coarse_b{b}", points, settle=settle, measure=measure)
+    f = lanes(bench, f"cal_coarse_b{b}", points, settle=settle, measure=measure,
+              limit=CAL_LIMIT)
     f_min = f[0]
     gains = {d: g - f_min for d, g in zip(COARSE_CODES, f[1:])}
 
     def read(tag, codes):
         codes = [d for d in codes if d not in gains]
         if codes:
-            f = sweep(bench, f"{tag}_b{b}", [dict(b=b, d=d, vctrl=VCTRL_MAX) for d in codes],
-                      settle=settle, measure=measure)
+            f = lanes(bench, f"{tag}_b{b}", [dict(b=b, d=d, vctrl=VCTRL_MAX) for d in codes],
+                      settle=settle, measure=measure, limit=CAL_LIMIT)
             gains.update({d: g - f_min for d, g in zip(codes, f)})
         return codes
 

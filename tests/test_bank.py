@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_bank.py        bank bench: steps and band limits
 # ==============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -52,3 +53,37 @@ def test_band_limits_missing_row(tmp_path):
     f.write_text('[[spec]]\nname = "bank_low"\nfigure = "bank.f_low_mhz"\nmax = 3136\n')
     with pytest.raises(spice.BenchError):
         bank.band_limits(f)
+
+
+# runs and table
+@pytest.mark.parametrize("bits", [1, 2, 3, 5])
+def test_chains_cover_every_code_turning_bits_on(bits):
+    runs = bank.chains(bits)
+    assert sorted(c for chain in runs for c in chain) == list(range(2 ** bits))
+    assert len(runs) == math.comb(bits, bits // 2)
+    for chain in runs:
+        for a, b in zip(chain[:-1], chain[1:]):
+            assert a & b == a and bin(b).count("1") == bin(a).count("1") + 1
+    assert [len(c) for c in runs] == sorted((len(c) for c in runs), reverse=True)
+
+
+def test_chains_refuse_no_bits():
+    with pytest.raises(ValueError):
+        bank.chains(0)
+
+
+def test_table_puts_each_reading_in_its_place():
+    points = [dict(b=0, vctrl=0.3), dict(b=0, vctrl=0.9), dict(b=1, vctrl=0.9),
+              dict(b=1, vctrl=0.3)]
+    f = bank.table(points, [10.0, 11.0, 21.0, 20.0], [0, 1], [0.3, 0.9])
+    assert f.tolist() == [[10.0, 11.0], [20.0, 21.0]]
+
+
+@pytest.mark.parametrize("points, freqs", [
+    ([dict(b=0, vctrl=0.3), dict(b=0, vctrl=0.3)], [1.0, 2.0]),
+    ([dict(b=0, vctrl=0.3)], [1.0]),
+    ([dict(b=0, vctrl=0.3), dict(b=0, vctrl=0.9)], [1.0])])
+def test_table_refuses_a_missing_or_doubled_reading(points, freqs):
+    with pytest.raises(ValueError):
+        bank.table(points, freqs, [0], [0.3, 0.9]) if len(points) != 1 else \
+            bank.table(points, freqs, [0, 1], [0.3, 0.9])
