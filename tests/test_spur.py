@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -93,19 +94,21 @@ def test_spur_rejects_bad_index():
 # Lock level and first REF edge
 # ------------------------------------------------------------------------------
 
-def test_lock_voltage_known():
-    # 48 MHz over 0.6 V is 80 MHz/V; 10 MHz short of the target needs 0.125 V more
-    v = spur.lock_voltage(3.19e9, 0.6, 48e6, 0.3, 0.9, target=3.2e9)
-    assert v == pytest.approx(0.725, abs=1e-9)
-    v = spur.lock_voltage(3.21e9, 0.6, 48e6, 0.3, 0.9, target=3.2e9)
-    assert v == pytest.approx(0.475, abs=1e-9)
+def test_lock_level_known():
+    # 80 MHz/V: 10 MHz short of the target needs 0.125 V more, 10 MHz over 0.125 V less
+    low = spur.lock_level(0.6, 3.19e9, 80e6, 0.3, 0.9, target=3.2e9)
+    high = spur.lock_level(0.6, 3.21e9, 80e6, 0.3, 0.9, target=3.2e9)
+    assert low == pytest.approx(0.725, abs=1e-9)
+    assert high == pytest.approx(0.475, abs=1e-9)
 
 
-def test_lock_voltage_wrong_sign_or_out_of_range():
+def test_lock_level_wrong_sign_or_out_of_range():
     with pytest.raises(ValueError):
-        spur.lock_voltage(3.19e9, 0.6, -48e6, 0.3, 0.9)
+        spur.lock_level(0.6, 3.19e9, -80e6, 0.3, 0.9)
     with pytest.raises(ValueError):
-        spur.lock_voltage(3.10e9, 0.6, 48e6, 0.3, 0.9)
+        spur.lock_level(0.6, 3.19e9, 0.0, 0.3, 0.9)
+    with pytest.raises(ValueError):
+        spur.lock_level(0.6, 3.10e9, 80e6, 0.3, 0.9)
 
 
 def test_first_edge_samples_a_falling_crossing():
@@ -119,65 +122,111 @@ def test_first_edge_samples_a_falling_crossing():
     assert phase == pytest.approx(0.5, abs=1e-6)
 
 
+def test_first_edge_with_an_offset():
+    rising = 0.3e-9 + np.arange(20) * T_CAR
+    t_sample = 180e-12
+    for offset in (30e-12, -40e-12):
+        edge = spur.first_ref_edge(rising, T_CAR, t_sample, 5e-9, offset)
+        assert 5e-9 <= edge < 5e-9 + T_CAR
+        phase = ((edge + t_sample - rising[0]) / T_CAR) % 1.0
+        assert phase == pytest.approx(0.5 + offset / T_CAR, abs=1e-6)
+
+
+def open_tank(v, last, period):
+    return {"v": v, "zeros": np.array([last - period, last]), "period": period, "t_sample": 260e-12}
+
+
+def test_predicted_tank_between_two_levels():
+    low = open_tank(0.54, 6.20e-9, T_CAR * 1.002)
+    high = open_tank(0.64, 6.16e-9, T_CAR * 0.998)
+    guide = spur.predicted_tank(low, high, 0.59)
+    assert guide["zeros"][-1] == pytest.approx(6.18e-9, abs=1e-16)
+    assert guide["period"] == pytest.approx(T_CAR, rel=1e-9)
+    guide = spur.predicted_tank(low, high, 0.565)
+    assert guide["zeros"][-1] == pytest.approx(6.19e-9, abs=1e-16)
+
+
+def test_predicted_tank_takes_the_same_crossing():
+    # the faster run's last crossing in its window is one cycle on
+    low = open_tank(0.54, 6.05e-9, T_CAR)
+    high = open_tank(0.64, 6.05e-9 - 40e-12 + T_CAR, T_CAR)
+    assert spur.predicted_tank(low, high, 0.59)["zeros"][-1] == pytest.approx(6.03e-9, abs=1e-16)
+
+
 def test_first_edge_needs_a_phase():
     with pytest.raises(ValueError):
         spur.first_ref_edge(np.array([]), T_CAR, 180e-12, 5e-9)
 
 
 # ------------------------------------------------------------------------------
-# Band search
+# Pump's zero and sample offsets
 # ------------------------------------------------------------------------------
 
-def bank(code):
-    # 3.3 GHz at code 0, 14 MHz a code down
-    return 3.3e9 - 14e6 * code
+def test_pump_zero_between_bracketing_offsets():
+    # +16 fC at 9 ps and -1 fC at 29 ps: zero 16/17 of the way
+    offsets = np.array([29e-12, 9e-12, 49e-12])
+    charges = np.array([-1e-15, 16e-15, -11e-15])
+    zero = 9e-12 + 20e-12 * 16 / 17
+    assert spur.pump_zero(offsets, charges) == pytest.approx(zero, abs=1e-16)
+    assert spur.pump_zero(offsets[::-1], charges[::-1]) == pytest.approx(zero, abs=1e-16)
 
 
-def run_search(start, target=3.2e9, first=None):
-    measured = {c: bank(c) for c in (first or (start - 1, start, start + 1))}
-    for _ in range(6):
-        best, wanted = spur.band_step(measured, target)
-        if not wanted:
-            return best, len(measured)
-        measured.update({c: bank(c) for c in wanted})
-    raise AssertionError("search did not close")
+def test_pump_zero_skips_a_rising_crossing():
+    # rising through zero near 10 ps (unstable), falling at 50 ps
+    offsets = np.array([0.0, 20e-12, 40e-12, 60e-12])
+    charges = np.array([-5e-15, 5e-15, 5e-15, -5e-15])
+    assert spur.pump_zero(offsets, charges) == pytest.approx(50e-12, abs=1e-16)
 
 
-def test_band_search_finds_the_nearest_code():
-    # 3.2 GHz lies 0.14 of a step past code 7
-    for start in (3, 7, 16, 28):
-        best, count = run_search(start)
-        assert best == 7
-        assert count <= 8
+def test_pump_zero_on_the_line_outside():
+    # -0.8 fC/ps through zero at 80 ps, every point before it
+    offsets = np.array([0.0, 30e-12, 60e-12])
+    charges = -0.8e-15 * (offsets - 80e-12) / 1e-12
+    assert spur.pump_zero(offsets, charges) == pytest.approx(80e-12, abs=1e-16)
 
 
-def test_band_search_from_spread_codes():
-    best, count = run_search(None, first=(8, 16, 24))
-    assert best == 7
-    assert count <= 6
-
-
-def test_band_search_at_the_bank_ends():
-    assert run_search(16, target=3.5e9)[0] == 0
-    assert run_search(16, target=2.8e9)[0] == 31
-
-
-def test_band_step_keeps_least_error_in_either_order():
-    up = {6: bank(6), 7: bank(7), 8: bank(8)}
-    down = {8: bank(8), 7: bank(7), 6: bank(6)}
-    assert spur.band_step(up, 3.2e9) == (7, [])
-    assert spur.band_step(down, 3.2e9) == (7, [])
-    # 3.2 GHz nearer code 8 than 7
-    assert spur.band_step(up, 3.2e9 - 12e6)[0] == 8
-
-
-def test_band_step_garbled():
+def test_pump_zero_garbled():
     with pytest.raises(ValueError):
-        spur.band_step({7: bank(7)}, 3.2e9)
+        spur.pump_zero([10e-12], [1e-15])
     with pytest.raises(ValueError):
-        spur.band_step({6: bank(8), 7: bank(7), 8: bank(6)}, 3.2e9)
+        spur.pump_zero([0.0, 30e-12, 60e-12], [1e-15, 2e-15, 3e-15])
     with pytest.raises(ValueError):
-        spur.band_step({6: bank(6), 7: float("nan")}, 3.2e9)
+        spur.pump_zero([0.0, 30e-12, 60e-12], [1e-15, float("nan"), -1e-15])
+    with pytest.raises(ValueError):
+        spur.pump_zero([0.0, 30e-12, 30e-12], [1e-15, 0.0, -1e-15])
+
+
+def test_sample_offsets_known():
+    falling = 0.1e-9 + np.arange(40) * T_CAR
+    offsets = np.array([30e-12, -12e-12, 100e-12])
+    got = spur.sample_offsets(falling[[5, 20, 35]] + offsets, falling)
+    assert got == pytest.approx(offsets, abs=1e-16)
+
+
+def test_sample_offsets_garbled():
+    falling = 0.1e-9 + np.arange(40) * T_CAR
+    with pytest.raises(ValueError):
+        spur.sample_offsets([], falling)
+    with pytest.raises(ValueError):
+        spur.sample_offsets([falling[-1] + 1e-9], falling)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+def test_side_by_side_keeps_order():
+    def slow(value, wait):
+        time.sleep(wait)
+        return value
+    assert spur.side_by_side([(slow, (1, 0.2)), (slow, (2, 0.0)), (slow, (3, 0.1))]) == [1, 2, 3]
+
+
+def test_side_by_side_raises():
+    def fail():
+        raise spur.spice.BenchError("ngspice run failed")
+    with pytest.raises(spur.spice.BenchError):
+        spur.side_by_side([(fail, ()), (abs, (-1,))])
 
 
 # ------------------------------------------------------------------------------
