@@ -21,6 +21,9 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **Scaled bias resistors cost tuning range** (their capacitance on every off unit took about 1 % of the band). Fix: unit MIM from 5.8 to 6.2 µm and switch from 22 to 30 µm, so code 31 at slow loads the tank with 0.38 mS rather than 0.47 mS.
 - **Tank nodes above the low-voltage gate limit.** They reached 1.64 to 1.68 V at 1.26 V and 85 °C (ff, tt) with vctrl 0.3 V, and 1.84 V at vctrl 0.9 V with the first injector, because the constant-gm tail is largest at ff and hot. Fix: an antiparallel diode-connected clamp (32 µm) across the tank: 1.50 to 1.59 V; slow b = 31 loses 3 % of its swing.
 - **An amplitude control on the tail mirror and a smaller tail both failed.** The control (a peak rectifier and a pair taking current from the mirror's reference) had a threshold that followed the rectifier's Vth with body effect and temperature: it cut slow b = 31 from 0.35 V to 0.01 V or did not act at ff cold. A 10 % smaller tail cost slow b = 31 15 % of its swing while ff hardly moved.
+- **Bank sweeps in code order read low after a carry.** A bank switch turned off leaves its floating plates to pump up through the junctions, so the frequency reads several MHz low for many cycles (the step from b = 16 to 15 at vctrl 0.3 V started 23 MHz off and still moved after 24 cycles; the old sweep read b = 16 at 0.3 V 0.7 MHz low). Fix: each bank run holds one vctrl level and walks a chain of codes that only turns bits on (bank bench, 854a32a).
+- **The injector current settles more slowly stepping down** (about 10 cycles from 0.9 to 0.3 V) than up (about 6). Fix: the span and drift runs start at 0.3 V and step up (injection bench, 854a32a).
+- **A bank step from b = 0 to 31 drives a tank node above the gate limit.** With all five bits switched at once (20 ps edges) at 1.26 V and 85 °C, a tank node peaks at 1.944 V at tt and 1.925 V at ff with bcs passives; start and steady state stay at 1.57 V (`make crossings` of d29baf3, job peak). The off switch nodes, driven below ground through the MIM (design review, smaller findings), are the suspected cause. Not fixed: listed on `signoff/pending` (bank_step_peak).
 
 ## Injection path
 
@@ -99,6 +102,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **An offset taken at the mirror's diode (attempt 2) left almost no current at vctrl 0.3 V,** where the mirror then settled too slowly for the loop bench's windows. Fix: no offset; the tails follow vctrl from 0 V and small sinks keep the pass device conducting.
 - **The benches' calibration reads the injector-off frequency at 0.3 V, the logic at f = 0.** With the degenerated tails there is almost no current at 0.3 V, so both agree; with a V-to-I that conducts from 0 V the benches' gains would be f(d, 0.9 V) − f(0, 0.3 V), not the gain of the code. The reference moves to vctrl 0 before such a V-to-I is taken.
 - **A linear V-to-I alone does not bring the loop gain within the bandwidth row.** With the replica V-to-I the gain still spread 8.7-fold (K_PD·Kvco 3.78 / 2.11 / 18.27), because CAL keeps d = 0 at tt and slow and d = 1 at fast, where the first-cut line's code 1 gives three times the gain of d = 0. Open: the full-period line, so that CAL finds θ near 90° at every corner, and a pump gain code chosen from CAL's measured gain.
+- **The injection bench's first line settling check** compared edges of opposite parity (false 1 to 3.6 ps readings) and looked for the output edge within one period of the input edge, which failed at d = 7, where the delay is within a fraction of a picosecond of the period. Fix: edges of the same parity, and the output edge nearest the window's mean delay (854a32a).
 
 ## Detector and filter
 
@@ -116,6 +120,9 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **The preset took 622 ns at slow.** The 4u/8u single-finger switches had little overdrive at mid-rail and 1.14 V, and in this kit's models a wide single-finger device conducts less than its width suggests (a 48 µm PMOS dropped 26 mV in one finger against 13 mV in eight). Fix: a 96u/192u C1 switch in 4 µm fingers with a buffered pre: 338 ns at slow, 369 ns at slow-cold.
 - **Ladder levels were off by up to 0.74 LSB.** A 2R drawn as one 7.6 µm rppd is 1.89 R, because the contact resistance does not double, and the single-finger drivers added their own on-resistance. Fix: 2R as two unit resistors and fingered drivers: within 0.42 LSB and monotonic at every corner and crossing.
 - **The wide switch leaked from C1.** With the ladder gated off its output sat at 0 V and the 96u NMOS leaked 0.19 µA at ff, 1.14 V, 85 °C with vctrl at 0.9 V. Fix: the ladder stays driven by f in every state, so the open switch's gate sits below both terminals (1.3 nA). The cost is the ladder's current in TRACK (0.28 mA at tt, f = 32).
+- **The spur bench's closed run started off lock.** Its first sample sat on the tank's falling zero crossing, while the pump gives no charge about 26 ps later at tt, so the ripple it read (2.75 mV, −48.7 dBc) was the pull-in. REF also followed the tank's measured period. Fix: REF at exactly 100 MHz, the lock level refined to within 0.3 MHz of 3.2 GHz, and the start placed at the pump's zero measured in the bench's own lock run (ripple 0.34 mV, −63.8 dBc at tt on the schematic detector, d364b88). The row was met before and after; the figure moved for the bench, not the circuit.
+- **Probes across the whole carrier period read the pump's zero wrong** (47.8 ps against 28 ps), because the pump saturates at large held voltages and each edge carries about 7 fC from the one before. Fix: probes at 0, 30 and 60 ps, interpolated between the pair about zero.
+- **The start landed 2.4 ps early** when samples were timed by their own track ends (REF to track end read 262.1 ps in one run, 260.0 ps in another). Fix: every sample is timed as REF plus the lock run's own first-edge delay.
 
 ### Detector layout
 
@@ -142,6 +149,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
   buffer's copy, see below).
 
 - **div2 from the limiting buffer's copy at ss with bcs passives** reached only 0.78 V on q at 3.8 GHz: the copy peaked at 1.05 V there and the flop's clock put 8.4 µm of gate on cp. Fix: two inverters (1u/1u, then 4u/2u) ahead of the flop, so cp sees 2 µm of gate and the flop a full-swing clock; it then toggles to 3.8 GHz at every corner and crossing run (own deck with lbuf, dly, inj, sspd and div16 from a 0.22 V-a-side tank source, build/h14/dv6). With a 2.5u or 1.5u NMOS in the first inverter its trip point fell and the flop counted wrong (÷4 at slow from 3.6 GHz; 15 of 40 edges at ss, −40 °C, 3.8 GHz).
+- **div2 from the limiting buffer's copy at ss with bcs passives stops above 3.2 GHz** with 0.22 V a side on the tank nodes: lbuf's cp reaches only 1.007 V at 3.6 GHz and 0.899 V at 3.8 GHz on a 1.14 V supply (`make crossings` of d29baf3, job div2). Not fixed: listed on `signoff/pending` (div2_ss_bcs).
 
 ## Output buffer
 
@@ -154,6 +162,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **185 µA with en low.** The first disable pulled the input node to vdd, so current ran
   through the feedback resistor and the on NMOS. Fix: input pulled to vss and the
   input stage cut by a PMOS header: 83 nA.
+- **The chip's duty was read at constant codes.** The power bench ran at b 16, d 0, f 51, where the slow tank runs at 3056.7 MHz with 0.445 V peak differential, and read 70.0 % (70.82 % in the CI of 8c2745d). Fix: the loop's own codes and lock level (design review R31). At slow the chip then runs at 3197.5 MHz with 0.532 V, and the duty is 58.10 % (power bench of f5c514b), still a miss for the single-ended buffer (`signoff/pending`, obuf_duty_slow).
 
 ## Whole chip in simulation
 
@@ -179,6 +188,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
   at 6 ps, 3.2057 at 2 ps, 3.2061 at 1 ps. The bank and injection benches keep 50 steps
   a cycle, so their absolute frequencies read about 4 MHz low; the loop bench finds its
   lock level at its own time step.
+- **Benches shared runs through a memo.** Identical ngspice runs were kept under build/runs and copied into later benches, with a key that dropped include paths and counted the kit's model files by name, so a bench could take another's or a stale run (design review R29). Fix: the memo is gone and every bench runs its own simulations; the time came back from shorter sweeps (bank 26.1 to 6.0 min and inj 20.0 to 5.8 min at tt on a loaded machine, 854a32a) and side-by-side runs.
 
 ## Whole loop
 
