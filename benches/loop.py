@@ -3,8 +3,8 @@
 # ==============================================================================
 import argparse
 import json
-import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_tran  # noqa: E402
 import lpf  # noqa: E402
 import meas  # noqa: E402
 import model as mdl  # noqa: E402
@@ -29,11 +30,14 @@ RTL   = ROOT / "rtl" / "ctrl.sv"
 CELLS = spice.CELLS
 
 # sweeps: carrier cycles a point; a point is settled when its frequency moves less
-# than the logic's M = 128 reading (1.6 MHz) between the halves of its window
+# than 1 MHz between the halves of its window.  The tank is started by .ic.  A step
+# of the bank code settles slower than one of vctrl: 4 cycles left a move of 1.6 MHz
+# at b = 8 (tt), where four bits switch at once.
 STEPS          = osc.STEPS_PER_CYCLE
-START_CYCLES   = 40
-SETTLE_CYCLES  = 16
-MEASURE_CYCLES = 12
+START_CYCLES   = 24
+SETTLE_CYCLES  = 8
+BANK_SETTLE    = 12
+MEASURE_CYCLES = 8
 SETTLED        = 1.0e6
 VMIN, VMAX     = osc.VCTRL_MIN, osc.VCTRL_MAX
 COARSE_BANK    = list(range(0, 32, 4)) + [31]
@@ -41,19 +45,25 @@ COARSE_BANK    = list(range(0, 32, 4)) + [31]
 # ngspice runs side by side
 LANES = 2
 
+# the logic's band code out of reset; the bias starts with the oscillator off
+RESET_BAND = 16
+
+# refits at the codes of the model's cold start before the bench fails
+REFITS = 2
+
 # drift runs; a line code at full current pulls the tank to about half its swing,
 # and the step from VMIN to VMAX then takes about 25 carrier cycles to settle
 T_RATED      = (-40.0, 85.0)
 DRIFT_K      = 40.0
 DRIFT_SETTLE = 40
 
-# detector run; the tank takes the sampler's constant load into its tuning, so the
-# sampler sees the tank voltage, and 5 Ohm carries the kick
-TANK_ROUT = 5.0
-REF_ROUT  = 50.0
-CK2_ROUT  = 100.0
-EDGE      = 20e-12
-DET_STEPS = 12
+# detector run: the coil model tuned to fc and driven by a current, so the sampler's
+# kick moves the tank as on the chip; the tank's phase is read before each edge
+REF_ROUT    = 50.0
+CK2_ROUT    = 100.0
+EDGE        = 20e-12
+DET_STEPS   = 12
+TANK_WINDOW = 4e-9
 
 # model agreement step
 STEP        = 30e-12
@@ -70,8 +80,8 @@ PLACE_WINDOW = 2e-6
 RESTART = 0.45
 
 # status register (addr 0xd): state in rdata[3:0], lock in rdata[4]
-STATUS_ADDR      = 0xD
-TRACK, STBY_HOLD = 5, 7
+STATUS_ADDR           = 0xD
+CAL, TRACK, STBY_HOLD = 2, 5, 7
 
 
 def log(msg):
@@ -202,13 +212,6 @@ def sweep_job(tag, points, temp=None, settle=SETTLE_CYCLES):
     return Job(tag, deck, read)
 
 
-def sweep_halves(tag, points):
-    """One sweep split over two lanes."""
-    half = (len(points) + 1) // 2
-    a, b = run_jobs([sweep_job(f"{tag}_a", points[:half]), sweep_job(f"{tag}_b", points[half:])])
-    return np.concatenate([a, b])
-
-
 # ==============================================================================
 # Block runs on transistors
 # ==============================================================================
@@ -273,16 +276,34 @@ def measure_filter():
                 r_pre_c=taus[1] / c1, tau_pre=taus)
 
 
-def measure_bank():
-    """Bank table at the least injector current, the gain at d = 0 at every 4th code,
-    and the band whose range is centred nearest fc."""
-    codes = list(range(32))
-    bank = sweep_halves("bank_min", [dict(b=b, d=0, vctrl=VMIN) for b in codes])
-    top = sweep_halves("bank_max", [dict(b=b, d=0, vctrl=VMAX) for b in COARSE_BANK])
-    gain0 = top - bank[COARSE_BANK]
-    centre = bank + np.interp(codes, COARSE_BANK, gain0) / 2
-    return dict(bank=bank, gain0_codes=np.array(COARSE_BANK), gain0=gain0,
-                b_cal=int(np.argmin(abs(centre - F_C))))
+def bank_jobs():
+    """Bank table at the least injector current in two halves, and the gain at d = 0
+    at every 4th code."""
+    half = [list(range(16)), list(range(16, 32))]
+    table = [sweep_job(f"bank_min_{n}", [dict(b=b, d=0, vctrl=VMIN) for b in codes],
+                       settle=BANK_SETTLE) for n, codes in zip("ab", half)]
+    top = sweep_job("bank_max", [dict(b=b, d=0, vctrl=VMAX) for b in COARSE_BANK],
+                    settle=BANK_SETTLE)
+    return table + [top]
+
+
+def calibrate(b):
+    """CAL at band b, with the settling every bench's CAL uses."""
+    d, gains, cal_fail = osc.calibrate(BENCH, b)
+    log(f"calibration at b={b}: d={d}{' (cal_fail)' if cal_fail else ''}; gains "
+        + ", ".join(f"{k}: {g / 1e6:+.1f}" for k, g in sorted(gains.items())) + " MHz")
+    return d, gains, cal_fail
+
+
+def logic_codes(level):
+    """b and d by the logic's rules on the assembly: BAND at d = 0 and the preset level
+    of f = 32, CAL at its band, REBAND at CAL's code.  A CAL that fails keeps d = 0."""
+    b_reset = osc.band(BENCH, 0, level)[0]
+    d, gains, cal_fail = calibrate(b_reset)
+    if cal_fail:
+        d = 0
+    b = osc.band(BENCH, d, level, tag="reband")[0] if d != 0 else b_reset
+    return dict(b_reset=b_reset, b=b, d=d, gains=gains, cal_fail=cal_fail)
 
 
 def shape_jobs(b, d_cal, vmid):
@@ -389,9 +410,31 @@ def start_jobs(b, d, vmid):
     return bias, osc_job
 
 
+def coil_shunt(path=spice.COIL):
+    """Capacitance from each end of the coil model to ground (its pi arms)."""
+    m = re.search(r"^Csp\s+\S+\s+\S+\s+([0-9.eE+-]+)f\s*$", Path(path).read_text(), re.M)
+    if not m:
+        raise spice.BenchError(f"{path}: no shunt capacitance Csp")
+    return float(m.group(1)) * 1e-15
+
+
+def tank_parts(half_l, half_r, shunt, f=F_C):
+    """Capacitance a side that tunes the coil to f (its shunt arms included) and the
+    tank's differential resistance at f, the coil's loss alone."""
+    w = 2 * np.pi * f
+    if not (half_l > 0 and half_r > 0 and w * half_l > half_r):
+        raise spice.BenchError(f"coil of {half_l:.3g} H and {half_r:.3g} Ohm a half is no tank")
+    q = w * half_l / half_r
+    l_side = half_l * (1 + 1 / q ** 2)
+    c_side = 1 / (w * w * l_side) - shunt
+    if c_side <= 0:
+        raise spice.BenchError("the coil's shunt capacitance alone tunes it below fc")
+    return c_side, 2 * half_r * (1 + q ** 2)
+
+
 def det_deck(title, offsets, g_codes, en_from, amp, vdd):
-    """sspd with the filter as its load, a tank source at exactly fc, REF
-    moved by offsets[k] in cycle k and the pump gain g_codes[k]."""
+    """sspd with the filter as its load on a tank at exactly fc, REF moved by
+    offsets[k] in cycle k and the pump gain g_codes[k]."""
     t0 = 10e-9
     ref = [(0.0, 0.0)]
     for k, off in enumerate(offsets):
@@ -408,15 +451,18 @@ def det_deck(title, offsets, g_codes, en_from, amp, vdd):
     pwl = lambda pts: "PWL(" + " ".join(f"{a:.6e} {b:.5g}" for a, b in pts) + ")"  # noqa: E731
     t_en = t0 + en_from * T_REF - T_REF / 4
     tstop = t0 + len(offsets) * T_REF
+    c_side, r_diff = tank_parts(*loop_tran.coil_values(), coil_shunt())
     lines = [f"* {title}", spice.includes(BENCH, CELLS),
              "Vdd vdd 0 {vdd}",
              f"Vrefs refs 0 {pwl(ref)}", f"Rref refs ref {REF_ROUT}",
              f"Vck2s ck2s 0 PULSE(0 {vdd} {0.25 * T_C:.4e} {EDGE} {EDGE} "
              f"{T_C - EDGE:.4e} {2 * T_C:.4e})", f"Rck2 ck2s ck2 {CK2_ROUT}",
-             "Vfreq fq 0 0",
-             "Ntank fq ph tp tn tank",
-             f".param tank_amp={amp:.5g}",
-             f".model tank osc_phase fc={F_C:.6g} amp={{tank_amp}} vcm={{vdd}} rout={TANK_ROUT}",
+             # the tank's phase and swing are read from the run, so the sampler's
+             # load may detune it a little
+             "Xcoil tp tn vdd coil",
+             f"Ctp tp 0 {c_side:.5e}",
+             f"Ctn tn 0 {c_side:.5e}",
+             f"Itank tn tp SIN(0 {amp / r_diff:.6e} {F_C:.6g} 0 0 0)",
              f"Vg1 g1 0 {pwl(gbits[0])}", f"Vg0 g0 0 {pwl(gbits[1])}",
              f"Ven en 0 {step_pwl(t_en, 0, vdd) if en_from > 0 else '{vdd}'}",
              "Xbias ib_osc ib_dly ib_inj ibias en vdd 0 cgm_bias",
@@ -428,35 +474,65 @@ def det_deck(title, offsets, g_codes, en_from, amp, vdd):
     save = ["v(tp)", "v(tn)", "v(ref)", "v(xsspd.hp)", "v(xsspd.hn)", "v(xsspd.trk)",
             "i(vam)"]
     lines += ["Xlpf vctrl pre f5 f4 f3 f2 f1 f0 vdd 0 lpf",
-              ".ic v(ph)=0",
               ".save " + " ".join(save),
-              ".control", f"pre_osdi {compile_va(spice.run_dir(BENCH))}",
-              "set filetype=binary",
+              ".control", "set filetype=binary",
               f"tran {T_C / STEPS:.4g} {tstop:.6g} 0 {T_C / STEPS:.4g}",
               f"write {title.split()[1]}.raw " + " ".join(save),
               "echo APASILO_DONE", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", t0
 
 
+def tank_phase(t, v, t_from, t_to):
+    """Phase (cycles) and peak of v = amp*sin(2*pi*(F_C*t + phase)) + c fitted over
+    [t_from, t_to]."""
+    t = np.asarray(t, float)
+    m = (t >= t_from) & (t <= t_to)
+    if m.sum() < 20:
+        raise ValueError(f"{m.sum()} samples of the tank between {t_from * 1e9:.3f} and "
+                         f"{t_to * 1e9:.3f} ns")
+    amp, phase, _, rms = mdl.sine_fit(t[m], np.asarray(v, float)[m])
+    if rms > 0.05 * amp:
+        raise ValueError(f"the tank is no sine at fc: residue {rms * 1e3:.1f} mV of "
+                         f"{amp * 1e3:.1f} mV")
+    return phase / (2 * np.pi), amp
+
+
 def _per_cycle(r, t0, n, vdd):
-    """Held voltage 3 ns after each REF edge, pump charge of each cycle and the REF
-    edges themselves."""
+    """REF edges, the held voltage of each cycle (its mean over two carrier periods
+    from 3 ns after the edge, as the sspd bench reads it), the pump's charge of each
+    cycle, and the tank's phase and swing before each edge."""
     t = r["time"]
     edges = meas.crossings(t, r["v(ref)"], level=vdd / 2)
     if len(edges) != n:
         raise spice.BenchError(f"detector run: {len(edges)} REF edges, expected {n}")
     held = r["v(xsspd.hp)"] - r["v(xsspd.hn)"]
-    v, q = [], []
+    tank = r["v(tp)"] - r["v(tn)"]
+    v, q, phase, swing = [], [], [], []
     for te in edges:
-        v.append(np.interp(te + 3e-9, t, held))
+        grid = np.linspace(te + 3e-9, te + 3e-9 + 2 * T_C, 101)
+        v.append(np.mean(np.interp(grid, t, held)))
         m = (t >= te) & (t < te + T_REF)
         # i(vam) flows from out into vctrl through the meter
         q.append(np.trapezoid(r["i(vam)"][m], t[m]))
-    return edges, np.array(v), np.array(q)
+
+        # the tank before the edge, clear of the previous REF fall
+        try:
+            x, a = tank_phase(t, tank, te - TANK_WINDOW, te - EDGE)
+        except ValueError as e:
+            raise spice.BenchError(f"detector run at the edge {te * 1e9:.3f} ns: {e}")
+        phase.append(x)
+        swing.append(a)
+    return edges, np.array(v), np.array(q), np.array(phase), np.array(swing)
+
+
+def circular_mean(cycles):
+    """Mean of phases in cycles, taken on the circle, in (-0.5, 0.5]."""
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(cycles, float))))
+                 / (2 * np.pi))
 
 
 def detector_job(amp):
-    """Held voltage against the REF edge's place on the carrier, the pump's charge
+    """Held voltage against the REF edge's place on the tank, the pump's charge
     against the held voltage, and the hold and window timing."""
     vdd = spice.corner()["vdd"]
 
@@ -465,11 +541,12 @@ def detector_job(amp):
     deck, t0 = det_deck("loop: detector", offsets, [1] * len(offsets), 0, amp, vdd)
 
     def read(r):
-        edges, held, charge = _per_cycle(r, t0, len(offsets), vdd)
-        edges, held, charge = edges[1:], held[1:], charge[1:]
+        edges, held, charge, phase, swing = _per_cycle(r, t0, len(offsets), vdd)
+        edges, held, charge, phase, swing = (x[1:] for x in (edges, held, charge, phase,
+                                                              swing))
 
-        # delta: the edge after the tank's last falling zero crossing (phase 0 at t = 0)
-        delta = ((F_C * edges - 0.5) % 1) / F_C
+        # delta: the edge after the tank's last falling zero crossing
+        delta = ((F_C * edges + phase - 0.5) % 1) / F_C
         try:
             a, phi, off, rms = mdl.sine_fit(delta, held)
         except ValueError as e:
@@ -493,8 +570,11 @@ def detector_job(amp):
         out = dict(det_amp=a, det_phase=phi, det_offset=off, t_hold=float(np.median(holds)),
                    pump_v=pump_v, pump_q=np.polyval(fit, pump_v),
                    t_window=t[m][on[0]] - edges[k], window=t[m][on[-1]] - t[m][on[0]],
-                   held=held, charge=charge, delta=delta)
-        log(f"detector: held {a * 1e3:.1f} mV peak (offset {off * 1e3:+.2f} mV, residue "
+                   held=held, charge=charge, delta=delta, tank_phase=circular_mean(phase))
+        spread = np.max(abs((phase - out["tank_phase"] + 0.5) % 1 - 0.5)) / F_C
+        log(f"detector: tank {np.mean(swing) * 1e3:.1f} mV peak (asked {amp * 1e3:.1f}), "
+            f"phase {out['tank_phase'] * 360:+.2f} deg (spread {spread * 1e12:.2f} ps); "
+            f"held {a * 1e3:.1f} mV peak (offset {off * 1e3:+.2f} mV, residue "
             f"{rms * 1e3:.2f} mV); hold {out['t_hold'] * 1e12:.0f} ps after REF; window "
             f"{out['t_window'] * 1e9:.2f} + {out['window'] * 1e9:.2f} ns; charge "
             f"{charge.min() * 1e15:+.1f} .. {charge.max() * 1e15:+.1f} fC")
@@ -507,12 +587,13 @@ def pump_job(amp, det):
     """Pump gain codes and the pump's start: en rises before cycle 1, the REF edge where
     the held voltage is largest; g = 1 for five cycles, then 0, 2 and 3."""
     vdd = spice.corner()["vdd"]
-    place = (det["delta"][int(np.argmax(det["held"]))] + 0.5 / F_C) % T_C
+    delta = det["delta"][int(np.argmax(det["held"]))]
+    place = (delta + (0.5 - det["tank_phase"]) / F_C) % T_C
     g_codes = [1] * 6 + [0, 2, 3]
     deck, t0 = det_deck("loop: pump_codes", np.full(len(g_codes), place), g_codes, 1, amp, vdd)
 
     def read(r):
-        _, _, q = _per_cycle(r, t0, len(g_codes), vdd)
+        _, _, q, _, _ = _per_cycle(r, t0, len(g_codes), vdd)
         steady = q[5]
         if abs(steady) < 1e-16:
             raise spice.BenchError(f"pump: {steady * 1e15:.3f} fC at the largest held voltage")
@@ -526,71 +607,131 @@ def pump_job(amp, det):
     return Job("pump_codes", deck, read)
 
 
-def own_includes(deck, folder):
-    """Outside signoff, a deck that runs beside osc.calibrate reads its own copies of
-    the corner header and the cells, because osc.deck rewrites the shared ones."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        return deck
-    folder.mkdir(parents=True, exist_ok=True)
-    run = spice.run_dir(BENCH)
-    spice._own_header(folder / "header.spice")
-    spice._own_cells(folder / "cells.spice", CELLS)
-    for name in ("header.spice", "cells.spice"):
-        if f".include {run / name}" not in deck:
-            raise spice.BenchError(f"deck does not include {run / name}")
-        deck = deck.replace(f".include {run / name}", f".include {folder / name}")
-    return deck
+def detector_figures(model):
+    """The fitted detector in the sspd bench's terms: the held voltage's slope against
+    the tank's phase at its rising zero (V/s), and the static offset (s), the phase at
+    which the pump's charge is zero, from the held voltage there less the sampler's
+    own offset (the fitted sine's mean)."""
+    amp, off = model.det_amp, model.det_offset
+    if not (np.isfinite(amp) and np.isfinite(off)) or abs(off) >= amp:
+        raise spice.BenchError(f"detector fit of {amp * 1e3:.1f} mV about {off * 1e3:+.1f} mV "
+                               "has no zero")
+    w = 2 * np.pi * F_C
+    gain = w * np.sqrt(amp ** 2 - off ** 2)
+    v, q = np.asarray(model.pump_v, float), np.asarray(model.pump_q, float)
+    k = np.nonzero(np.sign(q[:-1]) * np.sign(q[1:]) <= 0)[0]
+    if len(k) == 0 or not np.all(np.isfinite(q)):
+        raise spice.BenchError("the pump's charge has no zero over the held voltages")
+    zeros = v[k] - q[k] * (v[k + 1] - v[k]) / np.where(q[k + 1] == q[k], 1.0, q[k + 1] - q[k])
+    v0 = zeros[np.argmin(abs(zeros - off))]
+    return gain, float(np.arcsin(np.clip((v0 - off) / amp, -1, 1)) / w)
 
 
 def measure_blocks():
-    """Every block figure of the model, from transistor runs at this corner, two
-    ngspice runs at a time where they do not depend on each other."""
+    """Every block figure of the model, from transistor runs at this corner, LANES
+    ngspice runs at a time.  b and d come from the logic's rules; CAL's gains, the
+    shapes and the drift are measured at them."""
     c = spice.corner()
+    began = time.time()
     flt = measure_filter()
-    vmid = float(flt["preset"][32])
-    o = measure_bank()
-    b = o["b_cal"]
+    vmid = float(flt["preset"][osc.PRESET_CODE])
 
-    # CAL's sweeps run on one lane; the block starts and the detector on the other,
-    # in a folder of their own.  Their decks are written here, so no run reads an
-    # include while another thread rewrites it.
-    bias_job, osc_job = start_jobs(b, 0, vmid)
-    det_run = detector_job(0.6)
-    side = spice.run_dir(BENCH) / "side"
-    for job in (bias_job, osc_job, det_run):
-        job.deck = own_includes(job.deck, side)
+    # the bank tables and the bias start go beside the logic's searches only where
+    # these leave a lane free, since osc runs osc.LANES transients side by side;
+    # else they queue with the runs at the codes, the longest first
+    bias_job, _ = start_jobs(RESET_BAND, 0, vmid)
+    free = bank_jobs() + [bias_job]
+    beside = LANES > getattr(osc, "LANES", 1)
+    with ThreadPoolExecutor(max_workers=LANES) as pool:
+        runs = ([pool.submit(run_jobs, [job], None, 1) for job in free] if beside
+                else None)
+        codes = logic_codes(vmid)
+        log(f"codes by the logic's rules: b={codes['b']} d={codes['d']} (BAND at "
+            f"b={codes['b_reset']}), {(time.time() - began) / 60:.1f} min")
+        if runs is None:
+            runs = [pool.submit(run_jobs, [job], None, 1) for job in free[:2]]
+            parts = code_parts(pool, codes, vmid, with_starts=True)
+            runs += [pool.submit(run_jobs, [job], None, 1) for job in free[2:]]
+        else:
+            parts = code_parts(pool, codes, vmid, with_starts=True)
+        low_a, low_b, bank_max, t_bias = (run.result()[0] for run in runs)
+        blocks = collect(parts)
+    blocks["starts"]["bias"] = t_bias
+    bank_min = np.concatenate([low_a, low_b])
+    gain0 = bank_max - bank_min[COARSE_BANK]
+    blocks["det"].update(blocks.pop("pump"))
+    blocks["osc"].update(bank=bank_min, gain0_codes=np.array(COARSE_BANK), gain0=gain0)
+    blocks.update(corner=c, filter=flt, vmid=vmid)
+    log(f"block runs {(time.time() - began) / 60:.1f} min")
+    return blocks
 
-    def side_lane():
-        t_bias, = run_jobs([bias_job], side, 1)
-        starts, = run_jobs([osc_job], side, 1)
-        starts["bias"] = t_bias
-        det_run.deck = det_run.deck.replace(".param tank_amp=0.6",
-                                            f".param tank_amp={starts['amp']:.5g}")
-        det, = run_jobs([det_run], side, 1)
-        return starts, det
 
-    if LANES > 1:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            lane = pool.submit(side_lane)
-            d_cal, gains, cal_fail = osc.calibrate(BENCH, b)
-            starts, det = lane.result()
-    else:
-        d_cal, gains, cal_fail = osc.calibrate(BENCH, b)
-        starts, det = side_lane()
-    log(f"calibration at b={b}: d={d_cal}{' (cal_fail)' if cal_fail else ''}; gains "
-        + ", ".join(f"{k}: {g / 1e6:+.1f}" for k, g in sorted(gains.items())) + " MHz")
-    o.update(d_cal=d_cal, gains=gains, cal_fail=cal_fail)
+def code_parts(pool, codes, vmid, with_starts=False):
+    """Futures of the runs that depend on the codes: the shapes at d = 0 and d, the
+    drift at (b, d) and, with_starts, the oscillator's start, the detector and the
+    pump."""
+    b, d = codes["b"], codes["d"]
+    parts = {"codes": codes}
+    if with_starts:
+        parts["side"] = pool.submit(side_chain, b, vmid)
+    for job in shape_jobs(b, d, vmid):
+        parts[f"shape_{job.d}"] = (pool.submit(run_jobs, [job], None, 1), job)
+    for job in drift_jobs(b, d):
+        parts[f"drift_{job.temp:g}"] = (pool.submit(run_jobs, [job], None, 1), job)
+    return parts
 
-    # shapes, then the pump codes beside the drift runs
-    shapes = shape_jobs(b, d_cal, vmid)
-    o["shapes"] = {job.d: shape_of(job, f) for job, f in zip(shapes, run_jobs(shapes))}
-    drifts = drift_jobs(b, d_cal)
-    pump, *runs = run_jobs([pump_job(starts["amp"], det)] + drifts)
-    det.update(pump)
-    _, _, lo, hi = o["shapes"][d_cal]
-    drift = {c["temp"]: np.array([lo, hi])}
-    drift.update({job.temp: f for job, f in zip(drifts, runs)})
-    return dict(corner=c, filter=flt, osc=o, starts=starts, det=det, drift=drift, vmid=vmid)
+
+def side_chain(b, vmid):
+    """Oscillator start at band b, then the detector at the tank's swing and the
+    pump."""
+    _, osc_job = start_jobs(b, 0, vmid)
+    (starts,) = run_jobs([osc_job], None, 1)
+    (det,) = run_jobs([detector_job(starts["amp"])], None, 1)
+    (pump,) = run_jobs([pump_job(starts["amp"], det)], None, 1)
+    return starts, det, pump
+
+
+def collect(parts):
+    """The block figures from the futures of code_parts."""
+    codes = parts["codes"]
+    o = dict(b_cal=codes["b_reset"], b_fit=codes["b"], d_cal=codes["d"],
+             gains=codes["gains"], cal_fail=codes["cal_fail"])
+    out = {"osc": o}
+    if "side" in parts:
+        out["starts"], out["det"], out["pump"] = parts["side"].result()
+    o["shapes"] = {}
+    drift = {}
+    for name, value in parts.items():
+        if name.startswith("shape_"):
+            (f,) = value[0].result()
+            o["shapes"][value[1].d] = shape_of(value[1], f)
+        elif name.startswith("drift_"):
+            (drift[value[1].temp],) = value[0].result()
+    _, _, lo, hi = o["shapes"][o["d_cal"]]
+    drift[spice.corner()["temp"]] = np.array([lo, hi])
+    out["drift"] = drift
+    return out
+
+
+def refit_blocks(blocks, cold):
+    """The block figures with the shapes, the drift and, where BAND's code differs,
+    CAL's gains measured again at the codes of the model's cold start."""
+    if cold["b_reset"] is None:
+        raise spice.BenchError("the model's cold start never reached CAL")
+    o = blocks["osc"]
+    codes = dict(b_reset=cold["b_reset"], b=cold["b"], d=cold["d"], gains=o["gains"],
+                 cal_fail=o["cal_fail"])
+    if cold["b_reset"] != o["b_cal"]:
+        _, codes["gains"], codes["cal_fail"] = calibrate(cold["b_reset"])
+    with ThreadPoolExecutor(max_workers=LANES) as pool:
+        new = collect(code_parts(pool, codes, blocks["vmid"]))
+    return dict(blocks, osc=dict(o, **new["osc"]), drift=new["drift"])
+
+
+def cpu_seconds():
+    """CPU time of the bench and of every ngspice run it waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def fit(blocks):
@@ -767,6 +908,16 @@ def codes_at(r, when):
     return {n: int(round(r[f"v({n}code)"][k])) for n in ("b", "d", "f", "g")}
 
 
+def band_at_cal(bcode, state):
+    """b over the last stretch of CAL (BAND's code), or None where CAL never ran."""
+    at_cal = np.nonzero(np.round(np.asarray(state, float)) == CAL)[0]
+    if len(at_cal) == 0:
+        return None
+    gaps = np.nonzero(np.diff(at_cal) > 1)[0]
+    last = at_cal[gaps[-1] + 1:] if len(gaps) else at_cal
+    return int(round(float(np.median(np.asarray(bcode, float)[last]))))
+
+
 def cold_start(model, osdi, vvp):
     """Cold start with the logic: codes chosen, lock time, the preset level of f."""
     tstop = COLD_CYCLES * T_REF
@@ -775,7 +926,9 @@ def cold_start(model, osdi, vvp):
     state = r["v(state)"]
     tracks = r["time"][np.round(state) == TRACK]
     flag = r["time"][r["v(lockflag)"] > 0.5]
-    out = dict(codes, vctrl=float(model.preset[codes["f"]]), run=r, lock_s=None,
+    b_reset = band_at_cal(r["v(bcode)"], state)
+    out = dict(codes, b_reset=b_reset, vctrl=float(model.preset[codes["f"]]), run=r,
+               lock_s=None,
                track_s=float(tracks[0]) if len(tracks) else float("nan"),
                flag_s=float(flag[0]) if len(flag) else float("nan"))
     try:
@@ -785,7 +938,8 @@ def cold_start(model, osdi, vvp):
                         f"{int(round(state[-1]))} at the end)")
         log(out["error"])
         return out
-    log(f"cold start: b={codes['b']} d={codes['d']} f={codes['f']} g={codes['g']}; TRACK "
+    log(f"cold start: b={codes['b']} d={codes['d']} f={codes['f']} g={codes['g']} (BAND at "
+        f"b={b_reset}); TRACK "
         f"at {out['track_s'] * 1e6:.2f} us, lock flag {out['flag_s'] * 1e6:.2f} us, "
         f"within 10 ps from {out['lock_s'] * 1e6:.2f} us")
     return out
@@ -968,16 +1122,40 @@ def main(argv=None):
 
     blocks = measure_blocks()
     model = fit(blocks)
-    t_blocks = time.time() - t_start
     d = spice.run_dir(BENCH)
-    (d / "fit.json").write_text(json.dumps(model.as_dict(), indent=1, default=float))
     try:
         osdi = compile_va(d)
     except RuntimeError as e:
         raise spice.BenchError(str(e))
     vvp = compile_logic()
 
+    # cold start in the model; where it ends on other codes than the fit's, the parts
+    # of the fit that depend on them are measured again at its codes
+    failed = []
     o = blocks["osc"]
+    fitted = (o["b_fit"], o["d_cal"])
+    cold = cold_start(model, osdi, vvp)
+    spice.figure("fit_b", fitted[0], "{:d}")
+    spice.figure("fit_d", fitted[1], "{:d}")
+    spice.figure("codes_match", int((cold["b"], cold["d"]) == fitted), "{:d}")
+    refits = 0
+    while (cold["b"], cold["d"]) != (o["b_fit"], o["d_cal"]) and refits < REFITS:
+        refits += 1
+        log(f"miss: the model's cold start ends on b={cold['b']} d={cold['d']} (BAND at "
+            f"b={cold['b_reset']}), the fit is at b={o['b_fit']} d={o['d_cal']} (BAND at "
+            f"b={o['b_cal']}); refit {refits} at the cold start's codes")
+        blocks = refit_blocks(blocks, cold)
+        model = fit(blocks)
+        o = blocks["osc"]
+        cold = cold_start(model, osdi, vvp)
+    spice.figure("refits", refits, "{:d}")
+    if (cold["b"], cold["d"]) != (o["b_fit"], o["d_cal"]):
+        failed.append(f"the model's cold start ends on b={cold['b']} d={cold['d']} after "
+                      f"{REFITS} refits at its codes, the fit is at b={o['b_fit']} "
+                      f"d={o['d_cal']}")
+    t_blocks = time.time() - t_start
+    (d / "fit.json").write_text(json.dumps(model.as_dict(), indent=1, default=float))
+
     spice.figure("bank_low_mhz", np.min(model.bank) / 1e6, "{:.1f}")
     spice.figure("bank_high_mhz", np.max(model.bank) / 1e6, "{:.1f}")
     spice.figure("cal_b", o["b_cal"], "{:d}")
@@ -987,12 +1165,13 @@ def main(argv=None):
     spice.figure("c1_pf", model.c1 * 1e12, "{:.2f}")
     spice.figure("c2_pf", model.c2 * 1e12, "{:.3f}")
     spice.figure("det_amp_mv", model.det_amp * 1e3, "{:.1f}")
+    det_gain, det_offset = detector_figures(model)
+    spice.figure("det_kpd_mv_per_ps", det_gain * 1e3 / 1e12, "{:.3f}")
+    spice.figure("det_offset_ps", det_offset * 1e12, "{:.2f}")
     for name in ("bias", "osc", "inj", "pump"):
         spice.figure(f"start_{name}_ns", model.start[name] * 1e9, "{:.1f}")
 
-    # cold start; the loop's figures at the codes it ends on, locked or not
-    failed = []
-    cold = cold_start(model, osdi, vvp)
+    # the loop's figures at the codes the cold start ends on, locked or not
     spice.figure("b", cold["b"], "{:d}")
     spice.figure("d", cold["d"], "{:d}")
     spice.figure("f", cold["f"], "{:d}")
@@ -1026,17 +1205,19 @@ def main(argv=None):
 
     if args.tran:
         if failed:
-            failed.append("loop_tran not run: the model's cold start gave no codes to run at")
+            failed.append("loop_tran not run: the model's cold start gave no codes to run at "
+                          "or no lock")
         else:
-            import loop_tran
-            _, lock = locked_ic(model, cold)
+            vlock, lock = locked_ic(model, cold)
             loop_tran.run(model, cold, lambda step=STEP, cycles=STEP_CYCLES:
                           step_response(model, cold, osdi, step, cycles),
-                          ref_delta=(lock["phase"] - 0.5) / F_C)
+                          ref_delta=(lock["phase"] - 0.5) / F_C,
+                          level=(vlock, model.kvco(cold["b"], cold["d"], vlock)))
 
     minutes = (time.time() - t_start) / 60
-    log(f"blocks {t_blocks / 60:.1f} min, all {minutes:.1f} min")
+    log(f"blocks and fits {t_blocks / 60:.1f} min, all {minutes:.1f} min")
     spice.figure("minutes", minutes, "{:.1f}")
+    spice.figure("cpu_minutes", cpu_seconds() / 60, "{:.1f}")
     if failed:
         raise spice.BenchError("; ".join(failed))
 

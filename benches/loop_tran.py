@@ -38,6 +38,7 @@ T_FIRST_REF     = 20e-9
 # ten transistor cycles
 N_CYCLES        = 10
 V_SWEEP         = (0.3, 0.45, 0.6, 0.75, 0.9)
+MIN_SPAN        = 0.02       # V between the two readings of a refined level
 CORRECT_MIN     = 0.1        # of the step, for a correction to count
 MODEL_REACH     = 1e-9       # model response held past its ends
 
@@ -90,6 +91,34 @@ def lock_level(bench, b, d, steps=STEPS_PER_CYCLE):
     log(f"lock level {refined:.4f} V (f({level:.4f}) = {f1 / 1e6:.3f} MHz, "
         f"Kvco {kvco / 1e6:.1f} MHz/V)")
     return refined, kvco
+
+
+def refine_level(bench, b, d, guess, slope, steps=STEPS_PER_CYCLE):
+    """vctrl at which the open-loop oscillator runs at 32 x REF, from two single
+    readings (as BAND reads) from a guessed level and slope: the second where the
+    guess's slope points, at least MIN_SPAN away, and the level on the secant through
+    both."""
+    target = N_DIV * F_REF
+    if not (np.isfinite(guess) and np.isfinite(slope)) or slope <= 0:
+        raise spice.BenchError(f"guess of {guess:.4f} V at {slope / 1e6:.1f} MHz/V is not "
+                               "of the loop's sign")
+
+    def read(tag, level):
+        return osc.sweep(bench, f"vlock_{tag}_b{b}_d{d}", [dict(b=b, d=d, vctrl=level)],
+                         steps=steps, start=osc.READ_START, measure=osc.READ_CYCLES)[0]
+
+    f0 = read("guess", guess)
+    move = (target - f0) / slope
+    second = guess + (move if abs(move) >= MIN_SPAN else np.copysign(MIN_SPAN, move))
+    f1 = read("secant", second)
+    kvco = (f1 - f0) / (second - guess)
+    if kvco <= 0:
+        raise spice.BenchError(f"Kvco {kvco / 1e6:.1f} MHz/V at b={b} d={d} is not of "
+                               "the loop's sign")
+    level = second + (target - f1) / kvco
+    log(f"lock level {level:.4f} V (f({guess:.4f}) = {f0 / 1e6:.3f} MHz, f({second:.4f}) = "
+        f"{f1 / 1e6:.3f} MHz, Kvco {kvco / 1e6:.1f} MHz/V)")
+    return level, kvco
 
 
 def crossing_level(levels, freqs, target):
@@ -311,14 +340,18 @@ def count_errors(*runs):
 # ------------------------------------------------------------------------------
 # Ten REF cycles of the whole chip
 # ------------------------------------------------------------------------------
-def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None):
+def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None, level=None):
     """Two whole-chip runs from one start in lock, without and with the REF step.
     ref_delta places REF's edge after the tank's falling zero crossing where the
     model's pump gives no charge; without it the sample falls on the crossing.
-    Returns the figures as a dict."""
+    level, a guessed lock level and slope, is refined by two readings in place of
+    the tuning sweep.  Returns the figures as a dict."""
     vdd = spice.corner()["vdd"]
     start = time.time()
-    vlock, kvco = lock_level(bench, codes["b"], codes["d"])
+    if level is None:
+        vlock, kvco = lock_level(bench, codes["b"], codes["d"])
+    else:
+        vlock, kvco = refine_level(bench, codes["b"], codes["d"], *level)
     fall, period, delay = prerun(bench, codes, vlock)
     if ref_delta is None:
         t0 = first_edge(fall, period, delay)
@@ -557,9 +590,10 @@ def model_curve(step_response, cycles=N_CYCLES):
     return curve
 
 
-def run(model, start, step_response, ref_delta=None):
+def run(model, start, step_response, ref_delta=None, level=None):
     """Settling run and ten transistor cycles at the codes of `start`, two ngspice
-    processes at most.  Prints the figures."""
+    processes at most; level is the model's lock level and slope there.  Prints the
+    figures."""
     began = time.time()
     codes = {k: int(start[k]) for k in ("b", "d", "f", "g")}
     log(f"codes from the logic's cold start in the model: b={codes['b']} d={codes['d']} "
@@ -580,7 +614,7 @@ def run(model, start, step_response, ref_delta=None):
         if settle_job is None:
             settle = guarded(failed, "settling run", settling_run, side, model, codes, osdi)
         cycles = guarded(failed, "ten cycles", ten_cycles, BENCH, codes, curve, pool,
-                         ref_delta)
+                         ref_delta, level)
         if settle_job is not None:
             settle = guarded(failed, "settling run", settle_job.result)
 

@@ -42,11 +42,11 @@ class Model:
     gain0: np.ndarray                # f(VCTRL_MAX) - f(VCTRL_MIN) at d = 0
     gaind_codes: np.ndarray          # delay codes of gaind
     gaind: np.ndarray                # f(VCTRL_MAX) - f(VCTRL_MIN) at b_cal
-    b_cal: int
+    b_cal: int                       # CAL's band (BAND's code)
     d_cal: int
-    shape0_v: np.ndarray             # shape of the shift at (b_cal, 0),
+    shape0_v: np.ndarray             # shape of the shift at the loop's band and d = 0,
     shape0_u: np.ndarray             # 0 at VCTRL_MIN and 1 at VCTRL_MAX
-    shaped_v: np.ndarray             # the same at (b_cal, d_cal)
+    shaped_v: np.ndarray             # the same at d_cal
     shaped_u: np.ndarray
     amp: float                       # tank swing, peak differential
 

@@ -333,3 +333,160 @@ def test_shape_normalised_between_the_ends():
 def test_shape_without_gain_is_a_line():
     volts, u, lo, hi = loop.shape_of(_Shape, np.full(5, 3.2e9))
     assert u == pytest.approx((_Shape.volts - 0.3) / 0.6)
+
+
+# ==============================================================================
+# Detector run through the tank
+# ==============================================================================
+
+def test_tank_parts_resonate_at_fc():
+    half_l, half_r, shunt = 0.6e-9, 1.08866, 30e-15
+    c_side, r_diff = loop.tank_parts(half_l, half_r, shunt)
+    w = 2 * np.pi * F_C
+    y = 1 / (half_r + 1j * w * half_l) + 1j * w * (c_side + shunt)
+    assert abs(y.imag) < 1e-6 * y.real
+    assert r_diff == pytest.approx(2 / y.real, rel=1e-6)
+    # the coil model's Q of 11: about 267 Ohm differential, 4.06 pF a side
+    assert r_diff == pytest.approx(11 * w * 1.209e-9, rel=0.02)
+    assert c_side == pytest.approx(4.06e-12, rel=0.01)
+
+
+def test_tank_parts_garbled():
+    with pytest.raises(loop.spice.BenchError):
+        loop.tank_parts(0.6e-9, 0.0, 30e-15)
+    with pytest.raises(loop.spice.BenchError):
+        loop.tank_parts(0.6e-9, 1.0, 10e-12)
+
+
+def test_coil_shunt_read(tmp_path):
+    assert loop.coil_shunt() == pytest.approx(30e-15)
+    bad = tmp_path / "coil.spice"
+    bad.write_text(".subckt coil tp tn ct\nLp tp ct 0.6n\n.ends coil\n")
+    with pytest.raises(loop.spice.BenchError):
+        loop.coil_shunt(bad)
+
+
+@pytest.mark.parametrize("phase", [0.2, -0.3])
+def test_tank_phase_known(phase):
+    t = np.arange(0, 4e-9, T_C / 50)
+    v = 0.55 * np.sin(2 * np.pi * (F_C * t + phase)) + 0.02
+    got, amp = loop.tank_phase(t, v, 1e-9, 3.9e-9)
+    assert got == pytest.approx(phase, abs=1e-6)
+    assert amp == pytest.approx(0.55, rel=1e-6)
+
+
+def test_tank_phase_garbled():
+    t = np.arange(0, 4e-9, T_C / 50)
+    with pytest.raises(ValueError):
+        loop.tank_phase(t, np.sign(np.sin(2 * np.pi * F_C * t)), 1e-9, 3.9e-9)
+    with pytest.raises(ValueError):
+        loop.tank_phase(t, np.sin(2 * np.pi * F_C * t), 5e-9, 6e-9)
+
+
+def test_circular_mean_wraps():
+    assert abs(loop.circular_mean([0.49, -0.49])) == pytest.approx(0.5, abs=1e-9)
+    assert loop.circular_mean([0.1, 0.2]) == pytest.approx(0.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("zero, sign", [(0.1, 1), (-0.1, -1)])
+def test_detector_figures_known(zero, sign):
+    m = synthetic()
+    m.pump_v = np.linspace(-0.5, 0.5, 17)
+    m.pump_q = -90e-15 * (m.pump_v - zero)
+    gain, offset = loop.detector_figures(m)
+    w = 2 * np.pi * F_C
+    # 0.4 V peak: 8.04 mV/ps at the zero
+    assert gain * 1e3 / 1e12 == pytest.approx(w * 0.4 * 1e-9, rel=1e-9)
+    assert offset == pytest.approx(sign * np.arcsin(0.25) / w, rel=1e-6)
+
+
+def test_detector_figures_offset_of_the_sine():
+    m = synthetic()
+    m.det_offset = 0.1
+    m.pump_v = np.linspace(-0.5, 0.5, 17)
+    m.pump_q = -90e-15 * (m.pump_v - 0.1)
+    gain, offset = loop.detector_figures(m)
+    # the sampler's own offset is taken out of both
+    assert gain == pytest.approx(2 * np.pi * F_C * np.sqrt(0.4 ** 2 - 0.1 ** 2))
+    assert offset == pytest.approx(0.0, abs=1e-15)
+
+
+def test_detector_figures_garbled():
+    m = synthetic()
+    m.pump_q = np.array([45e-15, 10e-15])
+    with pytest.raises(loop.spice.BenchError):
+        loop.detector_figures(m)
+    m = synthetic()
+    m.det_offset = 0.5
+    with pytest.raises(loop.spice.BenchError):
+        loop.detector_figures(m)
+
+
+def synthetic_detector_run(offsets, t0, tank_phase, held_of_delta, charge_of_held):
+    """Waveforms of a detector run: a tank of the given phase, one REF edge a cycle,
+    the held voltage from each edge's delta, a track pulse and a pump pulse."""
+    t = np.arange(0, t0 + len(offsets) * mdl.T_REF, T_C / 50)
+    edges = t0 + np.arange(len(offsets)) * mdl.T_REF + np.asarray(offsets)
+    ramps = [(x + s * 10e-12, v) for e in edges for x, s, v in
+             ((e, -1, 0.0), (e, 1, 1.2), (e + mdl.T_REF / 2, -1, 1.2),
+              (e + mdl.T_REF / 2, 1, 0.0))]
+    ref = np.interp(t, [0.0] + [x for x, _ in ramps], [0.0] + [v for _, v in ramps])
+    hp = np.zeros_like(t)
+    trk = np.zeros_like(t)
+    i = np.zeros_like(t)
+    for k, off in enumerate(offsets):
+        te = t0 + k * mdl.T_REF + off
+        delta = ((F_C * te + tank_phase - 0.5) % 1) / F_C
+        v = held_of_delta(delta)
+        hp[t >= te + 0.2e-9] = v
+        trk[(t >= te) & (t < te + 0.2e-9)] = 1.2
+        window = (t >= te + 1e-9) & (t < te + 2e-9)
+        i[window] = charge_of_held(v) / 1e-9
+    tank = 0.6 * np.sin(2 * np.pi * (F_C * t + tank_phase))
+    return {"time": t, "v(ref)": ref, "v(xsspd.hp)": hp, "v(xsspd.hn)": np.zeros_like(t),
+            "v(tp)": 1.2 + tank / 2, "v(tn)": 1.2 - tank / 2, "v(xsspd.trk)": trk,
+            "i(vam)": i}
+
+
+@pytest.mark.parametrize("tank_phase", [0.2, -0.35])
+def test_detector_read_takes_the_tank_phase(tmp_path, monkeypatch, tank_phase):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    job = loop.detector_job(0.6)
+    offsets = np.concatenate([[0.0], np.arange(loop.DET_STEPS) * T_C / loop.DET_STEPS])
+    r = synthetic_detector_run(
+        offsets, 10e-9, tank_phase,
+        lambda delta: 0.3 * np.sin(2 * np.pi * F_C * delta + 0.7) + 0.01,
+        lambda v: -100e-15 * v / 0.3)
+    out = job.read(r)
+    assert out["det_amp"] == pytest.approx(0.3, rel=1e-3)
+    assert out["det_phase"] == pytest.approx(0.7, abs=1e-3)
+    assert out["det_offset"] == pytest.approx(0.01, abs=1e-4)
+    assert out["tank_phase"] == pytest.approx(tank_phase, abs=1e-4)
+    assert out["t_hold"] == pytest.approx(0.2e-9, abs=T_C / 10)
+
+
+def test_detector_deck_drives_the_coil(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deck = loop.detector_job(0.6).deck
+    assert re.search(r"^Xcoil tp tn vdd coil$", deck, re.M)
+    assert re.search(r"^Itank tn tp SIN\(0 ", deck, re.M)
+    assert "osc_phase" not in deck
+
+
+def test_band_at_cal_last_stretch():
+    state = [0, 1, 1, 2, 2, 3, 1, 2, 2, 2, 3, 4]
+    bcode = [0, 16, 8, 12, 12, 12, 16, 14, 14, 14, 14, 14]
+    assert loop.band_at_cal(bcode, state) == 14
+    assert loop.band_at_cal(bcode[:6], state[:6]) == 12
+    assert loop.band_at_cal(bcode, [1] * len(bcode)) is None
+
+
+def test_bank_jobs_cover_every_code_in_order(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(loop, "sweep_job", lambda tag, points, settle: seen.setdefault(
+        tag, ([p["b"] for p in points], {p["vctrl"] for p in points}, settle)))
+    low_a, low_b, top = loop.bank_jobs()
+    assert low_a[0] + low_b[0] == list(range(32))
+    assert low_a[1] == low_b[1] == {loop.VMIN}
+    assert top[0] == loop.COARSE_BANK and top[1] == {loop.VMAX}
+    assert {x[2] for x in (low_a, low_b, top)} == {loop.BANK_SETTLE}

@@ -230,3 +230,29 @@ def test_model_curve_checks():
         curve(np.array([101.5e-9]))
     with pytest.raises(spice.BenchError, match="unsorted"):
         lt.model_curve(lambda step, cycles: (t[::-1], exponential(t)))
+
+
+def linear_sweep(slope, level=0.6, seen=None):
+    def sweep(bench, tag, points, **kw):
+        if seen is not None:
+            seen.append(points[0]["vctrl"])
+        return np.array([3.2e9 + slope * (points[0]["vctrl"] - level)])
+    return sweep
+
+
+@pytest.mark.parametrize("guess, slope", [(0.55, 50e6), (0.66, 200e6), (0.6, 100e6)])
+def test_refine_level_linear_curve(monkeypatch, guess, slope):
+    seen = []
+    monkeypatch.setattr(lt.osc, "sweep", linear_sweep(100e6, seen=seen))
+    level, kvco = lt.refine_level("t", 14, 0, guess, slope)
+    assert level == pytest.approx(0.6, abs=1e-9)
+    assert kvco == pytest.approx(100e6, rel=1e-6)
+    assert len(seen) == 2 and abs(seen[1] - seen[0]) >= lt.MIN_SPAN - 1e-12
+
+
+def test_refine_level_wrong_sign_fails(monkeypatch):
+    monkeypatch.setattr(lt.osc, "sweep", linear_sweep(-100e6))
+    with pytest.raises(lt.spice.BenchError):
+        lt.refine_level("t", 14, 0, 0.55, 100e6)
+    with pytest.raises(lt.spice.BenchError):
+        lt.refine_level("t", 14, 0, 0.55, -100e6)
