@@ -23,6 +23,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
 - **An amplitude control on the tail mirror and a smaller tail both failed.** The control (a peak rectifier and a pair taking current from the mirror's reference) had a threshold that followed the rectifier's Vth with body effect and temperature: it cut slow b = 31 from 0.35 V to 0.01 V or did not act at ff cold. A 10 % smaller tail cost slow b = 31 15 % of its swing while ff hardly moved.
 - **Bank sweeps in code order read low after a carry.** A bank switch turned off leaves its floating plates to pump up through the junctions, so the frequency reads several MHz low for many cycles (the step from b = 16 to 15 at vctrl 0.3 V started 23 MHz off and still moved after 24 cycles; the old sweep read b = 16 at 0.3 V 0.7 MHz low). Fix: each bank run holds one vctrl level and walks a chain of codes that only turns bits on (bank bench, 854a32a).
 - **The injector current settles more slowly stepping down** (about 10 cycles from 0.9 to 0.3 V) than up (about 6). Fix: the span and drift runs start at 0.3 V and step up (injection bench, 854a32a).
+- **The loop bench's bank table settled too briefly.** With 4 cycles after a bank step the bench failed at tt: b = 8 moved 1.609 MHz within its window, because four bits switch at once and the switch nodes recover slowly. Fix: 12 cycles after each bank step (largest move 0.336 MHz, loop bench of 4f0a3a3).
 - **A bank step from b = 0 to 31 drives a tank node above the gate limit.** With all five bits switched at once (20 ps edges) at 1.26 V and 85 °C, a tank node peaks at 1.944 V at tt and 1.925 V at ff with bcs passives; start and steady state stay at 1.57 V (`make crossings` of d29baf3, job peak). The off switch nodes, driven below ground through the MIM (design review, smaller findings), are the suspected cause. Not fixed: listed on `signoff/pending` (bank_step_peak).
 
 ## Injection path
