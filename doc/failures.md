@@ -190,6 +190,7 @@ the bench and corner that showed them (run folders under `build/`, not committed
   a cycle, so their absolute frequencies read about 4 MHz low; the loop bench finds its
   lock level at its own time step.
 - **Benches shared runs through a memo.** Identical ngspice runs were kept under build/runs and copied into later benches, with a key that dropped include paths and counted the kit's model files by name, so a bench could take another's or a stale run (design review R29). Fix: the memo is gone and every bench runs its own simulations; the time came back from shorter sweeps (bank 26.1 to 6.0 min and inj 20.0 to 5.8 min at tt on a loaded machine, 854a32a) and side-by-side runs.
+- **The injection bench stopped under signoff on its first run with the logic's band rule** (CI of 4f0a3a3: `unknown subckt lpf` in its ladder deck). BAND reads at the filter's preset level, which the bench measures on the lpf cell, but signoff gives a bench only the cells that its entry lists, and the injection bench listed the assembly's. Runs outside signoff include every cell, so the bench had passed there. Fix: the injection bench lists lpf (3b487cf).
 
 ## Whole loop
 
