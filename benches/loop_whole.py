@@ -21,13 +21,18 @@ BENCH          = "whole"      # own run folder, apart from the loop bench's
 DV_START       = 0.020        # vctrl above the lock level at the start
 N_WINDOW       = 20           # lock window, the last REF cycles before the step
 N_DRIFT        = 10           # REF cycles between the two readings of a drift (100 ns)
-DRIFT_LIMIT    = 1e-12        # phase drift a 100 ns before the step
-N_HOLD         = 10           # drift readings in a row under the limit that arm the step
+DRIFT_LIMIT    = 1e-12        # phase drift per 100 ns before the step
+ARM_LIMIT      = 0.25e-12     # drift per 100 ns that arms the step and ends the run
+N_HOLD         = 10           # drift readings in a row under ARM_LIMIT
 N_ARM_MIN      = 30           # earliest REF cycle of the step
 N_ARM_MAX      = 200          # the step is armed here whatever the drift
 N_RESPONSE     = 40           # least REF cycles after the step
 N_RESPONSE_MAX = 100          # most REF cycles after the step
 STEP_BAND      = 2e-12        # final output phase within this of the step
+
+# The loop's last tail decays with 0.30 to 0.37 us, so a step armed at 1 ps per 100 ns
+# still had 1.9 to 2.5 ps of it to come (make loop on 044fc47). Arming at ARM_LIMIT
+# leaves less than 1 ps.
 
 # top-level nets of the deck's own REF switch and phase meter
 ARM   = "arm"
@@ -63,7 +68,7 @@ def armed_control(t0, tmax, tstop, save, tag, arm_min=N_ARM_MIN, arm_max=N_ARM_M
                   response=N_RESPONSE, response_max=N_RESPONSE_MAX):
     """Control block that pauses the transient once a REF cycle, reads the output
     phase over that cycle, arms the step once N_HOLD drift readings in a row lie under
-    DRIFT_LIMIT (from REF cycle arm_min on, or at arm_max whatever they read), and ends
+    ARM_LIMIT (from REF cycle arm_min on, or at arm_max whatever they read), and ends
     once the stepped phase holds as well (from `response` cycles after the step on, at
     most response_max).  Each pause lies a quarter REF period before a rising edge."""
     cos_net, sin_net = METER
@@ -75,7 +80,7 @@ def armed_control(t0, tmax, tstop, save, tag, arm_min=N_ARM_MIN, arm_max=N_ARM_M
         "set filetype=binary",
         f"let tref = {T_REF:.6e}",
         f"let tout = {T_OUT:.6e}",
-        f"let limit = {DRIFT_LIMIT:.4e}",
+        f"let limit = {ARM_LIMIT:.4e}",
         f"let kend = {arm_max + response_max}",
         "let k = 0",
         "let karm = 0",

@@ -30,11 +30,11 @@ def tail(amplitude, tau=TAU):
     return lambda t: amplitude * np.exp(-t / tau)
 
 
-def expected_settle(amplitude, tau=TAU):
-    """Reading time at which an exponential tail's drift over 100 ns falls to 1 ps:
-    the window means sit half a REF cycle before each reading."""
+def expected_settle(amplitude, tau=TAU, limit=lw.DRIFT_LIMIT):
+    """Reading time at which an exponential tail's drift over 100 ns falls to the
+    limit: the window means sit half a REF cycle before each reading."""
     k = np.exp(lw.N_DRIFT * T_REF / tau) - 1
-    return T0 + T_REF / 2 + tau * np.log(amplitude * k / lw.DRIFT_LIMIT)
+    return T0 + T_REF / 2 + tau * np.log(amplitude * k / limit)
 
 
 # ------------------------------------------------------------------------------
@@ -212,7 +212,7 @@ def synthetic_deck(amplitude, tau, counts):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_control_block_arms_after_the_tail(tmp_path):
-    counts = dict(arm_min=30, arm_max=80, response=15, response_max=60)
+    counts = dict(arm_min=30, arm_max=100, response=15, response_max=70)
     amplitude, tau = 60e-12, 100e-9
     (tmp_path / "synthetic.sp").write_text(synthetic_deck(amplitude, tau, counts))
     r = subprocess.run(["ngspice", "-b", "synthetic.sp"], cwd=tmp_path, capture_output=True,
@@ -220,10 +220,10 @@ def test_control_block_arms_after_the_tail(tmp_path):
     lines = lw.judge_log(r.stdout + r.stderr, r.returncode)
     k, in_run = lw.armed_cycle(lines)
 
-    # armed N_HOLD readings after the drift fell under 1 ps
-    settled = expected_settle(amplitude, tau) - T0
+    # armed N_HOLD readings after the drift fell under ARM_LIMIT
+    settled = expected_settle(amplitude, tau, lw.ARM_LIMIT) - T0
     assert k == pytest.approx(settled / T_REF + 0.75 + lw.N_HOLD - 1, abs=1.5)
-    assert abs(in_run) < 1.0
+    assert abs(in_run) < lw.ARM_LIMIT * 1e12
 
     # the step moved REF once, by 30 ps, and the clock followed within the run
     raw = spice.read_raw(tmp_path / "synthetic.raw")
@@ -233,6 +233,6 @@ def test_control_block_arms_after_the_tail(tmp_path):
     refs = meas.crossings(t, raw["v(ref)"], level=0.6)
     assert lw.ref_shift(refs, t_step) == pytest.approx(lw.STEP, abs=0.2e-12)
     e = meas.crossings(t, raw["v(clk_out)"], level=0.6)
-    assert abs(lw.drift(e, T0, t_step)) < lw.DRIFT_LIMIT
-    assert lw.step_final(e, T0, t_step, t[-1]) == pytest.approx(lw.STEP, abs=2e-12)
+    assert abs(lw.drift(e, T0, t_step)) < 2 * lw.ARM_LIMIT
+    assert lw.step_final(e, T0, t_step, t[-1]) == pytest.approx(lw.STEP, abs=1e-12)
     assert t[-1] >= t_step + counts["response"] * T_REF
