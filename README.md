@@ -88,40 +88,51 @@ fault's copy repeats) are kept under `build/runs` and copied rather than rerun
 (`benches/spice.py`, Run memo).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
-corner on a clean clone of commit f442843 (before the detector was drawn), with the codes that the logic's rules found
-in the same run. It starts 20 mV above the lock level with the first sample about 90°
-off, reads lock_ps over the 20 REF cycles before the 75th, then steps REF by 30 ps and
-runs 40 more cycles (doc/plots/whole_loop.png).
+corner on a clean clone of commit 044fc47, with the codes that the logic's rules found
+in the same run (BAND, CAL and REBAND in `benches/osc.py`). It starts 20 mV above the
+lock level with the first sample about 90° off, and one transient pauses at every REF
+cycle to read the output's phase: the 30 ps REF step is armed once the phase has drifted
+less than 1 ps per 100 ns for ten REF cycles, and the run ends when the stepped phase
+holds the same way (40 to 100 REF cycles after the step). A type-II loop ends within
+±2 ps of 30 ps (doc/plots/whole_loop.png).
 
-| corner | codes b, d | Kvco at lock | start | acquisition | lock_ps | output after the step | run time |
-|---|---|---|---|---|---|---|---|
-| tt | 14, 0 | 150.2 MHz/V | 131.0° | 488 ns | 4.02 ps | 38.2 ps | 52.5 min |
-| slow | 6, 0 | 117.8 MHz/V | 150.1° | 747 ns | **16.44 ps** (not settled) | 50.5 ps | 47.0 min |
-| fast | 25, 1 | 361.0 MHz/V | 126.7° | 469 ns (one carrier cycle slipped) | 4.34 ps | 35.1 ps | 60.7 min |
+| corner | codes b, d | Kvco at lock | start | acquisition | lock_ps | drift before the step | output after the step | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14, 0 | 150.3 MHz/V | 126.7° | 454 ns | 1.03 ps | 0.76 ps / 100 ns | **32.46 ps** | 131.0 min |
+| slow | 6, 0 | 118.1 MHz/V | 128.1° | 642 ns | 1.17 ps | 0.77 ps / 100 ns | **33.18 ps** | 132.9 min |
+| fast | 25, 1 | 371.4 MHz/V | 118.1° | 343 ns | 1.07 ps | 0.73 ps / 100 ns | 31.74 ps | 127.0 min |
 
-At slow the acquisition from 150° was still on the filter zero's tail (R·C1 about
-0.47 µs) when the lock window began, and the step's response went on with that tail; at
-fast the acquisition overshot beyond half a period and locked one carrier cycle on
+No carrier cycle slipped. At tt and slow the output ended over 32 ps because the
+unstepped phase was still on the filter zero's tail (0.30 to 0.37 µs) with 1.9 to
+2.5 ps left to run when the step was armed; with that tail taken out the output ends
+at 30.4 / 30.7 / 29.9 ps. The script now arms the step at 0.25 ps per 100 ns, with
+1 ps kept as the run's limit (1e94a70); that change has not been run yet
 (doc/failures.md, section Whole loop).
 
-The crossings (ss at 1.14 V and −40 °C, ff at 1.14 V and 85 °C, ss with bcs passives,
-ff with wcs passives) were run once outside CI, on each block's shortest bench; the
-table below gives their figures and runs.
+Each block's shortest bench was run once outside CI at the four crossings (ss at 1.14 V
+and −40 °C, ff at 1.14 V and 85 °C, ss with bcs passives at 1.14 V and 85 °C, ff with wcs
+passives at 1.26 V and −40 °C) by `make crossings` on a clean clone of commit d29baf3
+(48.4 minutes with two processes). The table gives its figures; doc/crossings.md, which
+the target writes, names each figure's deck and run folder and gives the core's peak
+node voltage at 1.26 V and 85 °C.
 
-| block and figure | ss, 1.14 V, −40 °C | ff, 1.14 V, 85 °C | ss, bcs passives | ff, wcs passives | run |
+| block and figure | target | ss, −40 °C | ff, 1.14 V, 85 °C | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|
-| reset path θ0 at b = 0 / 16 / 31 | 95.9 / 98.3 / 102.1° | 110.4 / 112.4 / 115.6° | 113.2 / 114.5 / 117.0° | 94.1 / 97.7 / 100.8° | oscillator assembly, vctrl 0.9 V (build/h1/v3_*, probe script not committed) |
-| gain at d = 0, b = 0 / 16 / 31 (MHz/V) | +83.8 / +88.0 / +89.5 | +106.8 / +96.9 / +90.5 | +77.1 / +72.1 / +69.0 | +133.4 / +137.6 / +139.0 | as above |
-| bank margin high / low (MHz) | 90.4 / 329.4 | 357.6 / 68.0 | 346.3 / 60.6 | 111.2 / 337.6 | codes 0, 1, 30, 31 at both vctrl (build/h3/cross, script not committed) |
-| bank step 0→1 / 30→31 | 0.616 / 0.451 % | 0.551 / 0.418 % | 0.545 / 0.419 % | 0.617 / 0.451 % | as above |
-| filter preset to 5 mV (limit 500 ns) | 369.0 ns | 221.9 ns | 232.7 ns | 325.4 ns | lpf bench (build/h4/final/lpf_*) |
-| bias output current | 31.6 µA | 71.0 µA | 66.5 µA | 36.6 µA | power bench's bias deck (build/h4/bias) |
-| detector gain / kick | 10.92 mV/ps / 2.27 fC | 8.86 mV/ps / 1.91 fC | 9.71 mV/ps / 2.03 fC | 9.91 mV/ps / 2.29 fC | `make sspd` (build/h4/cross/sspd_*) |
-| counter: largest count error | 1 | 1 | 1 | 1 | `make div16` (build/h4/cross/div16_*) |
-| div2 from the limiting buffer's copy (0.22 V a side), toggles | 2.8 to 4.0 GHz | 2.8 and 3.8 GHz | 2.8 to 3.8 GHz (4.0 fails) | 2.8 and 3.8 GHz | own deck with lbuf, dly, inj, sspd, div16 (build/h14/dv6, script not committed) |
-| output buffer alone, duty at 0.22 / 0.30 / 0.55 V a side | no edges / no edges / 48.0 % | 51.1 / 50.8 / 50.1 % | no edges / 53.5 / 47.4 % | 50.9 / 50.8 / 50.3 % | own obuf deck, 120 fF (build/h14/obase, script not committed) |
-| delay line (first cut) | no output | span 50.5 ps | no output | span 49.4 ps | dly bench (build/h2/dly_*) |
-| core peak node voltage, 1.26 V and 85 °C | 1.504 to 1.587 V (ff and tt, with the clamp; limit 1.65 V) | | | | build/h3/sw/r21_* |
+| θ0 of the current that vctrl moves, b = 0 / 16 / 31 | 71° to 127° | 97.1 / 99.5 / 102.2° | 108.4 / 111.6 / 114.3° | 111.5 / 113.8 / 115.9° | 95.8 / 98.6 / 101.4° |
+| gain at d = 0, b = 0 / 16 / 31 (MHz/V) | > 0 | +83.9 / +88.2 / +89.5 | +106.7 / +97.0 / +90.5 | +77.2 / +72.3 / +69.1 | +133.4 / +137.8 / +138.9 |
+| bank margin high / low (MHz) | ≥ one step | 90.5 / 329.5 | 357.5 / 68.1 | 346.6 / 60.6 | 111.2 / 337.7 |
+| bank step 0→1 / 30→31 | about 0.45 % | 0.616 / 0.454 % | 0.551 / 0.419 % | 0.545 / 0.419 % | 0.617 / 0.454 % |
+| filter preset to 5 mV | ≤ 500 ns | 369.0 ns | 221.9 ns | 232.7 ns | 325.4 ns |
+| bias output current | – | 31.6 µA | 71.0 µA | 66.5 µA | 36.6 µA |
+| detector gain / kick (schematic cell) | ≥ 5 mV/ps / 2 fC | 11.01 / **4.41** | 8.54 / **2.58** | 8.21 / **3.60** | 11.33 / **2.37** |
+| counter: largest count error | ≤ 1 | 1 | 1 | 1 | 1 |
+| div2 from the limiting buffer's copy (0.22 V a side) divides at | 2.8 to 3.8 GHz | 2.8 to 3.8 GHz | 2.8 to 4.0 GHz | **2.8 and 3.2 GHz** | 2.8 to 4.0 GHz |
+| output buffer alone, duty at 0.22 / 0.30 / 0.55 V a side | 50 ± 5 % | **no edges / no edges** / 48.0 % | 51.1 / 50.7 / 50.0 % | **no edges** / 53.2 / 47.4 % | 51.0 / 50.8 / 50.2 % |
+| delay line span (first cut) | ≥ 312.5 ps | **no output** | **50.5 ps** | **no output** | **49.4 ps** |
+| core peak node, 1.26 V and 85 °C (tt / ff with bcs) | ≤ 1.65 V | 1.569 / 1.571 V at the start, **1.944 / 1.925 V** after a bank step from b = 0 to 31 | | | |
+
+The misses are on `signoff/pending` (sspd_kick, div2_ss_bcs, obuf_duty_slow,
+delay_line, bank_step_peak).
 
 ## On a fresh machine
 
@@ -132,7 +143,7 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means every miss is on `signoff/pending
 
 Run the main job, the whole transistor loop at the typical corner from the codes that
 the logic's rules find (acquisition from 20 mV and 90° off, then a 30 ps reference
-step; it prints `lock_ps`; over an hour):
+step; it prints `lock_ps` and the output's phase after the step; over two hours):
 
     python3 -m pip install -r requirements.txt && make loop
 
@@ -156,7 +167,7 @@ then prints each bench's time and the pending list.
 | `models/coil.spice` | the coil, a pi model with Q 12 / 11 / 10 at −40 / 27 / 85 °C, outside every cell |
 | `models/osc_phase.va`, `models/apasilo_model.spice` | the behavioural model: the phase oscillator (OpenVAF) and the detector, pump, filter and counter as their equations |
 | `rtl/ctrl.sv` | the logic (CTRL): start-up, band search, delay calibration, fine search, lock, standby, registers |
-| `benches/` | sign-off benches bank, inj, spur, power, lpf, loop (`loop.py`, also `--tran` with `loop_tran.py`), logic, and sspd (the drawn detector alone); the project's own div16, dly, loop_whole (`make loop`); osc.py (code sweeps and the logic's search rules), meas.py, model.py, spice.py, plots.py, times.py |
+| `benches/` | sign-off benches bank, inj, spur, power, lpf, loop (`loop.py`, also `--tran` with `loop_tran.py`), logic, and sspd (the drawn detector alone); the project's own div16, dly, loop_whole (`make loop`), crossings (`make crossings`); osc.py (code sweeps and the logic's BAND, CAL, REBAND and FINE rules, which every bench that needs codes uses), meas.py, model.py, spice.py, plots.py, times.py |
 | `tests/` | pytest; `tests/logic/` the logic's testbench and reset test; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`apasilo.toml`, `sspd.toml`), the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), design failures, attempts and plots |
+| `doc/` | the design review table (`design_review.rst`), the crossing table (`crossings.md`, written by `make crossings`), design failures, attempts and plots |
