@@ -41,14 +41,14 @@ and low where only a figure or a run suffers.
        BAND.
      - injection bench ``gain_d0_mhz_per_v`` at every corner; the model's cold start
        (second BAND)
-     - met: the gain at d = 0 has the loop's sign at every corner and crossing, +69 to +145 MHz/V (oscillator assembly, build/h1/v3_*); injection bench figure of the sign-off run in the README; the model's cold start runs BAND again after CAL
+     - met: the gain at d = 0 has the loop's sign at every crossing, +69.1 to +138.9 MHz/V (``make crossings`` of d29baf3), and at every corner (injection bench ``gain_d0_mhz_per_v``, README); the model's cold start runs BAND again after CAL
    * - R2
      - A reset-code path through the whole line (200 to 300 ps) puts θ0 near zero or
        inverted at slow or fast, so ``bank_overlap`` fails.
      - high
      - The bypass skips the line; the reset path is budgeted at 70 ps (R12).
      - bank bench ``gain_b0_mhz_per_v``, ``gain_b31_mhz_per_v`` at every corner
-     - met: the reset path is 51 to 76 ps over corners and crossings (θ0 94° to 117°); bank bench gain at b = 0 and b = 31 in the README
+     - met: θ0 of the current that vctrl moves is 95.8° to 115.9° at the four crossings (``make crossings`` of d29baf3); bank bench gain at b = 0 and b = 31 at every corner in the README
    * - R3
      - Line range and step asked at the wrong corners: 5 bits cannot give a fast-corner
        span with a slow-corner step.
@@ -69,7 +69,7 @@ and low where only a figure or a run suffers.
      - high
      - AC coupling, the sampled side biased at vdd/4.
      - sspd bench: sampled voltage against timing error at every corner (row sspd_gain)
-     - met: 9.57 to 10.37 mV/ps on the drawn cell (sspd bench of ``signoff/sspd.toml``, CI of 8c2745d); 8.9 to 10.9 mV/ps on the schematic at the crossings (``make sspd``, build/h4/cross/sspd_*)
+     - met: 9.57 to 10.37 mV/ps on the drawn cell (sspd bench of ``signoff/sspd.toml``, CI of 8c2745d); 8.21 to 11.33 mV/ps on the schematic cell at the crossings (``make crossings`` of d29baf3)
    * - R6
      - R 5 kΩ, C1 30 pF, C2 C1/20 give 51° to 56° of margin with the sampling delay.
      - high
@@ -92,7 +92,7 @@ and low where only a figure or a run suffers.
      - Capture on a counting edge enabled by REF fall through two flops; lock judged
        on the accumulated advance.
      - ``make div16`` (REF swept across the ck/2 phase); logic bench, dithering cnt
-     - met: count error at most 1 at every corner and crossing (``make div16``, build/h4/cross/div16_*); the logic bench's dithering cnt case passes (dither_lock)
+     - met: count error at most 1 at the four crossings (``make crossings`` of d29baf3); the logic bench's dithering cnt case passes (dither_lock)
    * - R9
      - A synchronous reset released before REF runs is never seen.
      - high
@@ -111,7 +111,7 @@ and low where only a figure or a run suffers.
      - medium
      - Range centred for equal margins at slow and fast; fixed MIM budgeted.
      - bank bench ``margin_low_mhz``, ``margin_high_mhz`` at every corner and crossing
-     - met at every corner and crossing: ends keep 60 to 387 MHz (4 to 27 steps) of margin (bank bench, build/h3/b3_* and build/h3/cross)
+     - met: the ends keep 60.6 to 357.5 MHz of margin at the crossings (``make crossings`` of d29baf3), and the bank bench's margins at every corner are in the README
    * - R12
      - The reset path is about 175 ps at tt (θ0 ≈ −22°): the gain at d = 0 has the
        wrong sign at tt and slow, and ``bank_overlap`` is −16.5 MHz.
@@ -120,7 +120,7 @@ and low where only a figure or a run suffers.
        line's rail-to-rail copy taken off it; the bypass merged into the injector as a
        second steering pair.
      - injection bench ``gain_d0_mhz_per_v``; bank bench ``overlap_mhz``
-     - met: τ0 61 to 67 ps at tt, 51 to 76 ps over corners and crossings (build/h1/v3_*); bank overlap in the README
+     - met: θ0 of the current that vctrl moves is 95.8° to 115.9° at the crossings, the injector's pin current 46.7 to 72.6 ps behind the tank's zero crossing (``make crossings`` of d29baf3); bank overlap in the README
    * - R13
      - The line is neither starved nor a period long (56 / 53 / 38 ps).
      - high
@@ -153,7 +153,7 @@ and low where only a figure or a run suffers.
      - medium
      - en low parks every output of lbuf and dly at a rail with no static current.
      - power bench ``standby_mw``
-     - met: en low parks lbuf at the rails (≤ 0.3 µA, build/h1/cur/*); power bench standby_mw in the README
+     - met: en low parks lbuf at the rails; power bench ``standby_mw`` in the README
    * - R18
      - The loop gain spreads fivefold over corners (θ untrimmed).
      - high
@@ -182,7 +182,7 @@ and low where only a figure or a run suffers.
        at 1.26 V and 85 °C.
      - injection bench at the crossings; cgm_bias's current at −40, 27 and 85 °C;
        osc_core's peak node voltage at 1.26 V and 85 °C
-     - partly: lbuf, lpf, sspd, div16, div2 (after its input inverters) and the bank hold at the crossings; cgm_bias gives 31.6 to 74.9 µA over them (build/h4/bias); with the clamp the core peaks at 1.50 to 1.59 V at 1.26 V, 85 °C (build/h3/sw/r21_*); the first-cut line has no output at two crossings, and the CML line of line_span attempt 11 spans 325.6 to 439.8 ps over them with swings down to 0.17 V (not taken)
+     - partly: at the crossings (``make crossings`` of d29baf3) the filter preset, the detector's gain, the counter and the bank hold; div2 stops above 3.2 GHz at ss with bcs passives (pending div2_ss_bcs); cgm_bias gives 31.6 to 71.0 µA; the core's tank nodes reach 1.57 V at 1.26 V and 85 °C at the start and in steady state, but 1.94 V after a bank step from b = 0 to 31 (pending bank_step_peak); the first-cut line has no output at two crossings, and the CML line of line_span attempt 11 (not taken) spanned 325.6 to 439.8 ps over them (injection bench on d9e594b)
    * - R22
      - θ drifts with temperature after calibration and nothing re-trims it.
      - high
@@ -361,7 +361,7 @@ and low where only a figure or a run suffers.
        powered.
      - lpf bench ``preset_settle_ns`` (project row ``lpf_preset``); the model's relock
        from a long standby's C1
-     - met: preset within 5 mV in 222 to 369 ns at every corner and crossing (lpf bench, build/h4/final/lpf_*); STANDBY keeps pre on and the ladder powered (logic case standby_held)
+     - met: preset within 5 mV in 221.9 to 369.0 ns at the four crossings (``make crossings`` of d29baf3) and at every corner (lpf bench, README); STANDBY keeps pre on and the ladder powered (logic case standby_held)
    * - case 5
      - No bench includes the blocks' turn-on.
      - medium
