@@ -1,7 +1,7 @@
 # Design failures
 
 Each failure met while building apasilo: what failed, the cause, the fix. Figures name
-the bench and corner that showed them (run folders under `build/`, not committed).
+the bench and corner that showed them (their run folders under `build/` stay out of the repository).
 
 ## Oscillator and bank
 
