@@ -244,3 +244,4 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **The first relock figure (0.94 µs at tt) rested on one arbitrary phase sample**, because the model's phase keeps integrating through standby. Fix: the phase is pulled to ±0.45 cycle from the lock place until the pump starts, with two wakes a run (1.51 / 1.09 µs at tt).
 - **The ten transistor cycles started out of lock.** Their first REF edge put the sample on the tank's falling zero crossing, while the loop locks where the pump gives no charge; the unstepped run drifted −31 ps in ten cycles and pumped about 5 mV a cycle, so the difference of the two runs was taken about another operating point than the model's (step_agree_pct 23.1 / 21.8 / 32.5). Fix: REF placed at the model's lock place; 12.1 / 13.6 / 21.5.
 - **The model's gain at the lock level read 12 % low.** The injection shape had points at 0.45, 0.6 and 0.75 V, and the curve is steepest near 0.6 V: the model gave 132 MHz/V where the transistor runs' phase and vctrl give 150.8. Fix: shape points 50 mV apart from 0.45 to 0.75 V; the model now gives 147.8 MHz/V at tt, and its bandwidth and margin read closer to the transistors' (5.74 MHz and 59.1° at tt).
+- **The model's REBAND alternates between two bands at fast.** The loop bench fits the model at the transistors' REBAND code (b = 25, d = 1, read at −1 count; b = 24 read +4) and the model's own cold start then ends on b = 24; refitted at 24 it ends on 25, and so on (two refits, CI of 3b487cf, which failed the bench there). Cause: the model's frequency at the codes next to the fit's band takes the fit band's injection gain, a few MHz off the transistors' at d = 1, so its readings at b = 24 and 25 differ from the transistors' by more than a count. The bench now prints the miss as the project row loop_codes (pending at fast) and judges the loop's rows at the cold start's codes; the fix is to give the model the REBAND readings at d.
