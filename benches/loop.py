@@ -49,7 +49,7 @@ LANES = 2
 RESET_BAND = 16
 
 # refits at the codes of the model's cold start before a miss of loop_codes
-REFITS = 2
+REFITS = 1
 
 # drift runs; a line code at full current pulls the tank to about half its swing,
 # and the step from VMIN to VMAX then takes about 25 carrier cycles to settle
