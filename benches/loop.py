@@ -1201,12 +1201,14 @@ def main(argv=None):
         np.savetxt(d / "step_model.csv", np.column_stack([t_step * 1e9, step * 1e12]),
                    delimiter=",", fmt="%.5f", header="t_after_step_ns,phase_ps",
                    comments="")
-        rel = relock(model, osdi, vvp, cold, blocks["drift"])
-        write_trace("relock.csv", rel["run"], rel["place"], rel["wake_s"] - 1e-6,
-                    rel["wake_s"] + 5e-6)
-        spice.figure("relock_us", rel["relock_s"] * 1e6, "{:.3f}")
-        spice.figure("track_drift_ps", rel["track_ps"], "{:.2f}")
-        spice.figure("track_lock_drops", int(rel["lost"]), "{:d}")
+        # the relock row is the loop bench's; the transistor-cycle bench skips its run
+        if not args.tran:
+            rel = relock(model, osdi, vvp, cold, blocks["drift"])
+            write_trace("relock.csv", rel["run"], rel["place"], rel["wake_s"] - 1e-6,
+                        rel["wake_s"] + 5e-6)
+            spice.figure("relock_us", rel["relock_s"] * 1e6, "{:.3f}")
+            spice.figure("track_drift_ps", rel["track_ps"], "{:.2f}")
+            spice.figure("track_lock_drops", int(rel["lost"]), "{:d}")
 
     if args.tran:
         if failed:
