@@ -43,7 +43,7 @@ VMIN, VMAX     = osc.VCTRL_MIN, osc.VCTRL_MAX
 COARSE_BANK    = list(range(0, 32, 4)) + [31]
 
 # ngspice runs side by side
-LANES = 2
+LANES = 3
 
 # the logic's band code out of reset; the bias starts with the oscillator off
 RESET_BAND = 16
