@@ -25,67 +25,83 @@ its second pair takes the delay line's output.
 
 ## Results
 
-The table gives every row of the specification and the project's own rows. "CI" is
-the sign-off run of `.ci/run` on a clean clone of commit 8c2745d (`signoff run
-signoff/apasilo.toml`, SIGNOFF OPEN, and `signoff run signoff/sspd.toml`, SIGNOFF PASS;
-56 minutes on 8 cores). Every figure comes from the IHP SG13G2 models. The detector and
-pump (sspd) are drawn, and every bench simulates their extraction (capacitance only);
-the other cells are schematic netlists with estimated wire loads between them.
-Transistor rows come from the leaf cells, model rows from the behavioural model fitted
-in the same bench run at that corner. Frequencies measured at 50 time steps a carrier
-cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank (ωh)²/12
-low. Rows marked open are on `signoff/pending` with their reason. The kick row comes
-from `signoff run signoff/sspd.toml` on a clean clone of 4461039 (SIGNOFF PASS), whose
-bench reads the kick over each cycle's own track pulse; the rest of that run equals the
-CI's.
+The table gives every row of the specification and the project's own rows. "CI" is the
+sign-off run of `.ci/run` on a clean clone of commit 3b487cf (`signoff run
+signoff/apasilo.toml`, SIGNOFF FAIL (the loop bench at fast, below), and `signoff run
+signoff/sspd.toml`, SIGNOFF PASS; more than 105 minutes on 8 cores, still in its last
+fault's loop bench when this was written). Every figure comes from the IHP SG13G2
+models. The detector and pump (sspd) are drawn, and every bench simulates their
+extraction (capacitance only); the other cells are schematic netlists with estimated
+wire loads between them. Transistor rows come from the leaf cells, model rows from the
+behavioural model fitted in the same bench run at that corner. Every bench runs its own
+simulations, and every bench that needs codes finds them by the logic's rules (BAND, CAL
+and REBAND of `benches/osc.py`) in its own runs. Frequencies measured at 50 time steps a
+carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank
+(ωh)²/12 low. Rows marked open are on `signoff/pending` with their reason.
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
-| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2926.2 | 2797.8 | 3068.2 | met | CI, bank |
-| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3487.6 | 3336.1 | 3646.0 | met | CI, bank |
-| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.95 | 25.42 | 67.08 | met | CI, bank |
-| bank.step_pct_min to max | about 0.45 % | 0.438 to 0.585 | 0.451 to 0.610 | 0.418 to 0.552 | measured | CI, bank |
-| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.45 (d = 0) | 45.58 (d = 0) | 154.54 (d = 1) | met | CI, inj |
-| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.64** | **line does not toggle** | **38.41** | open | CI, inj |
-| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.4 | +76.0 | +135.9 | met | CI, inj |
-| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.077 | 0.878 | met | CI, inj |
-| ref_spur: spur.ref_spur_dbc (extracted detector) | ≤ −40 dBc | −49.06 | −46.86 | −46.12 | met | CI, spur |
-| ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −48.19 to −50.51 | – | – | met | CI, spur |
-| sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.88 | 9.57 | 10.37 | met | CI, sspd |
-| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **2.90**, **2.50** | **4.24**, 0.12 | **4.10**, −1.12 | open (kick) | sspd run of 4461039, sspd |
-| sspd.offset_ps (static offset, drawn cell) | – | −4.26 | −0.51 | −3.09 | measured | CI, sspd |
-| sspd DRC (kit's KLayout deck), LVS, area | 0 errors, match | 0, 101 devices, 8249.2 µm² | – | – | met | CI, sspd |
-| sspd, Magic's full rules (`make layout-drc`) | 0 errors | **44** (MIM.e rings in the kit's capacitor cells) | – | – | open | CI |
-| power: power.total_mw (obuf loaded) | ≤ 36 mW | 16.64 | 13.84 | 20.52 | met | CI, power |
-| power.standby_mw (R17) | – | 1.50 | 1.29 | 1.75 | measured | CI, power |
-| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.85 | **70.82** | 51.84 | open (slow) | CI, power |
+| bank_low: bank.f_low_mhz (before trim) | ≤ 3136 MHz | 2926.15 | 2798.35 | 3068.04 | met | CI, bank |
+| bank_high: bank.f_high_mhz (before trim) | ≥ 3264 MHz | 3487.34 | 3336.03 | 3645.63 | met | CI, bank |
+| bank_overlap: bank.overlap_mhz (before trim) | ≥ 1 MHz | 45.92 | 25.42 | 66.74 | met | CI, bank |
+| bank.step_pct_min to max | about 0.45 % | 0.437 to 0.585 | 0.447 to 0.611 | 0.420 to 0.550 | measured | CI, bank |
+| inj: b and d from BAND, CAL, REBAND | – | 14, 0 | 6, 0 | 25, 1 | measured | CI, inj |
+| inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.47 | 45.51 | 159.32 | met | CI, inj |
+| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.56** | **line does not toggle** | **38.51** | open | CI, inj |
+| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.45 | +75.84 | +135.98 | met | CI, inj |
+| inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.075 | 0.864 | met | CI, inj |
+| ref_spur: spur.ref_spur_dbc (extracted detector, REF 100 MHz) | ≤ −40 dBc | −63.73 | −59.55 | −56.55 | met | CI, spur |
+| spur: b and d, lock level, carrier in the closed run | – | 14, 0, 0.6146 V, 3200.118 MHz | 6, 0, 0.6180 V, 3199.888 MHz | 25, 1, 0.6320 V, 3199.833 MHz | measured | CI, spur |
+| ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −62.84 to −63.79 | – | – | met | CI, spur |
+| sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.875 | 9.569 | 10.37 | met | CI, sspd |
+| loop.det_kpd_mv_per_ps (R34: the loop bench's detector run through the tank) | – | 7.542 | 7.301 | 7.977 | measured | CI, loop |
+| sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **2.897**, 2.496 | **4.237**, 0.116 | **4.104**, −1.12 | open (kick) | CI, sspd |
+| sspd.offset_ps, loop.det_offset_ps (static offset) | – | −4.258, −7.01 | −0.5145, −3.66 | −3.09, −7.16 | measured | CI, sspd and loop |
+| sspd DRC (kit's KLayout decks), LVS, area | 0 errors, match | 0, match, 8249.2 µm² | – | – | met | CI, sspd |
+| power: power.total_mw (obuf loaded, at the loop's codes) | ≤ 36 mW | 15.164 | 13.253 | 17.361 | met | CI, power |
+| power: b, d, f and carrier (R31) | – | 14, 0, 33, 3197.40 MHz | 6, 0, 35, 3202.65 MHz | 25, 1, 31, 3202.98 MHz | measured | CI, power |
+| power.standby_mw (R17) | – | 1.5018 | 1.2851 | 1.7508 | measured | CI, power |
+| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.91 | **58.81** | 49.94 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.92** | **5.06** | **18.93** | open | CI, loop |
-| phase_margin: loop.pm_deg | ≥ 55° | 56.4 | 58.8 | **27.4** | open (fast) | CI, loop |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.84, 10.75 | 2.89, 7.23 | 10.67, 40.52 | measured | CI, loop |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.21 | 39.75 | 42.40 | met | CI, loop |
-| relock: loop.relock_us | ≤ 2 µs | 1.37 | 1.43 | 1.12 | met | CI, loop |
+| loop: fitted b, d (R30) and the cold start's b, d, f | one set | 14, 0 and 14, 0, 34 | 6, 0 and 6, 0, 35 | 25, 1 and 24, 1, 30 | met at tt and slow; **open at fast** (loop_codes) | CI, loop |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.837** | 4.987 | **15.053** | open (tt, fast) | CI, loop |
+| phase_margin: loop.pm_deg | ≥ 55° | 56.6 | 59.0 | **38.9** | open (fast) | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.797, 10.621 | 2.857, 7.131 | 8.126, 28.203 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.25 | 39.25 | 42.24 | met (fast: the failed run) | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.373 | 1.384 | 1.152 | met (fast: the failed run) | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.11 | 0.86 | 0.46 | met | CI, loop_tran |
-| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
-| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 13.6 | **25.9** | **35.2** | open (slow, fast) | CI, loop_tran |
-| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 10.62 | 13.78 | 4.44 | measured | CI, loop_tran |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 0.816 | 0.972 | not run | met at tt and slow; fast not run | CI, loop_tran |
+| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | not run | met at tt and slow; fast not run | CI, loop_tran |
+| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | not run | met at tt and slow; fast not run | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.4 | **28.1** | not run | open (slow, fast) | CI, loop_tran |
+| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.15 | 12.59 | not run | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
 
-The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
-by `layout/sspd_png.py` from the GDS of `make layout`). With the drawn detector the
-loop's gain rose (K_PD 0.061 to 0.072 µA/ps at tt), so the bandwidth now misses at slow
-as well; doc/design_review.rst, section 2, gives the drawn detector's findings.
+At fast the model's cold start and the loop bench's fit did not end on one set of codes
+(fitted at b = 25 the model's REBAND ended on 24, and at 24 on 25), so that run of the
+loop bench failed after its two refits, and the transistor-cycle bench did not reach its
+transistor runs there; the fast figures of the loop rows above come from that run, fitted
+at b = 25 and run at the cold start's b = 24. The bench was changed after that CI: it
+refits once and then prints the miss as the project row loop_codes (pending), so the
+loop's rows are judged at the cold start's codes; the relock run was dropped from the
+transistor-cycle bench (its row is the loop bench's), and the loop bench runs three
+transients side by side. These changes were run at tt outside signoff, not in a whole
+CI.
 
-CI prints each bench's time. In that run they were, a corner: bank 14.8 to 17.3, inj
-13.2 to 15.8, spur 7.8 to 12.7 (and each of the five mismatch samples 11.6 to 12.8),
-power 3.1 to 4.3, loop 15.2 to 19.6, loop_tran 13.8 to 17.0, sspd 5.4 to 5.6, lpf and
-logic under a minute; the whole CI took 56 minutes on 8 cores. Identical ngspice runs
-(the loop bench's block runs, which the transistor-cycle bench repeats, and the runs a
-fault's copy repeats) are kept under `build/runs` and copied rather than rerun
-(`benches/spice.py`, Run memo).
+The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
+by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, section
+2, gives the drawn detector's findings.
+
+CI prints each bench's time. In that run they were, a corner: bank 12 to 13, inj 11 to
+15, spur 12 to 18 (each mismatch sample 11 to 14), power 10 to 11, loop 30 to 42 (42 at
+fast with two refits), loop_tran 35 and 39 (30 at fast, where it stopped after the fit),
+sspd 14 to 15, lpf and logic under a minute, with 8 benches and up to 20 ngspice runs at
+once, against the budgets of 8 (bank, inj, spur), 6 (each mismatch sample, power), 15
+(loop) and 25 (loop_tran) minutes of the architecture, section 5. Every bench now runs
+its own simulations, where the landed benches took the loop bench's runs into the
+transistor-cycle bench and the faults' copies, and the whole CI took more than 105
+minutes against 60 (pending ci_time).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit 044fc47, with the codes that the logic's rules found
