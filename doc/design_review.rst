@@ -147,7 +147,7 @@ and low where only a figure or a run suffers.
      - medium
      - Two-run form in CI, faults aimed at short benches, 60 minutes at most.
      - CI's time; each bench's time from the sign-off report
-     - partly: CI prints each bench's time; without shared runs the CI of 3b487cf took more than 105 minutes on 8 cores (R35)
+     - partly: CI prints each bench's time; without shared runs the CI of 3b487cf took 120 minutes (73 for the benches, 43 for the faults after them) on 8 cores (R35)
    * - R17
      - With en low the limiting buffer's outputs rest mid-rail (0.61 V, 0.58 mA).
      - medium
@@ -303,7 +303,7 @@ and low where only a figure or a run suffers.
      - Per-bench budgets a corner (bank and inj 8 minutes, spur 8, each mismatch sample
        6, power 6, loop 15, loop_tran 25); sweeps that no row needs become make targets.
      - CI prints each bench's time
-     - **open**: the CI of 3b487cf took more than 105 minutes on 8 cores, its benches a corner under that load: bank 12 to 13, inj 11 to 15, spur 12 to 18 and each mismatch sample 11 to 14, power 10 to 11, loop 30 to 42, loop_tran 35 to 39 minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time); bank and inj took 6.0 and 5.8 minutes at tt outside CI
+     - **open**: the CI of 3b487cf took 120 minutes (73 for the benches, 43 for the faults after them) on 8 cores, its benches a corner under that load: bank 12 to 13, inj 11 to 15, spur 12 to 18 and each mismatch sample 11 to 14, power 10 to 11, loop 30 to 42, loop_tran 35 to 39 minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time); bank and inj took 6.0 and 5.8 minutes at tt outside CI
    * - R36
      - GAIN from ±4 codes at M = 256 carries ±17 % of reading error, and with a 1.3×
        step of g and the swing's window the bandwidth spans 2.0 to 5.4 MHz.

@@ -28,8 +28,8 @@ its second pair takes the delay line's output.
 The table gives every row of the specification and the project's own rows. "CI" is the
 sign-off run of `.ci/run` on a clean clone of commit 3b487cf (`signoff run
 signoff/apasilo.toml`, SIGNOFF FAIL (the loop bench at fast, below), and `signoff run
-signoff/sspd.toml`, SIGNOFF PASS; more than 105 minutes on 8 cores, still in its last
-fault's loop bench when this was written). Every figure comes from the IHP SG13G2
+signoff/sspd.toml`, SIGNOFF PASS; 120 minutes on 8 cores: 73 for the benches, 43 for
+the faults after them). Every figure comes from the IHP SG13G2
 models. The detector and pump (sspd) are drawn, and every bench simulates their
 extraction (capacitance only); the other cells are schematic netlists with estimated
 wire loads between them. Transistor rows come from the leaf cells, model rows from the
@@ -85,9 +85,9 @@ transistor runs there; the fast figures of the loop rows above come from that ru
 at b = 25 and run at the cold start's b = 24. The bench was changed after that CI: it
 refits once and then prints the miss as the project row loop_codes (pending), so the
 loop's rows are judged at the cold start's codes; the relock run was dropped from the
-transistor-cycle bench (its row is the loop bench's), and the loop bench runs three
-transients side by side. These changes were run at tt outside signoff, not in a whole
-CI.
+transistor-cycle bench (its row is the loop bench's), the loop bench runs three
+transients side by side, and `.ci/run` lets signoff run twelve jobs at once. These
+changes were run at tt outside signoff, not in a whole CI.
 
 The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
 by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, section
@@ -100,8 +100,8 @@ sspd 14 to 15, lpf and logic under a minute, with 8 benches and up to 20 ngspice
 once, against the budgets of 8 (bank, inj, spur), 6 (each mismatch sample, power), 15
 (loop) and 25 (loop_tran) minutes of the architecture, section 5. Every bench now runs
 its own simulations, where the landed benches took the loop bench's runs into the
-transistor-cycle bench and the faults' copies, and the whole CI took more than 105
-minutes against 60 (pending ci_time).
+transistor-cycle bench and the faults' copies, and the whole CI took 120 minutes
+against 60 (pending ci_time).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit 044fc47, with the codes that the logic's rules found
