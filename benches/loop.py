@@ -40,7 +40,8 @@ BANK_SETTLE    = 12
 MEASURE_CYCLES = 8
 SETTLED        = 1.0e6
 VMIN, VMAX     = osc.VCTRL_MIN, osc.VCTRL_MAX
-COARSE_BANK    = list(range(0, 32, 4)) + [31]
+BANK_CODES     = [0, 1, 2, 4, 8, 16, 31]
+COARSE_BANK    = [0, 8, 16, 24, 31]
 
 # ngspice runs side by side
 LANES = 3
@@ -277,14 +278,15 @@ def measure_filter():
 
 
 def bank_jobs():
-    """Bank table at the least injector current in two halves, and the gain at d = 0
-    at every 4th code."""
-    half = [list(range(16)), list(range(16, 32))]
-    table = [sweep_job(f"bank_min_{n}", [dict(b=b, d=0, vctrl=VMIN) for b in codes],
-                       settle=BANK_SETTLE) for n, codes in zip("ab", half)]
+    """f at the injector's least current at code 0, at each bit alone and at code 31
+    (the bank law of model.py fills the other codes: within 0.65 MHz of all 32 read at
+    every corner, CI of 3b487cf), and the gain at d = 0 at every 8th code (within
+    0.45 MHz of every 4th there)."""
+    table = sweep_job("bank_min", [dict(b=b, d=0, vctrl=VMIN) for b in BANK_CODES],
+                      settle=BANK_SETTLE)
     top = sweep_job("bank_max", [dict(b=b, d=0, vctrl=VMAX) for b in COARSE_BANK],
                     settle=BANK_SETTLE)
-    return table + [top]
+    return [table, top]
 
 
 def calibrate(b):
@@ -297,13 +299,17 @@ def calibrate(b):
 
 def logic_codes(level):
     """b and d by the logic's rules on the assembly: BAND at d = 0 and the preset level
-    of f = 32, CAL at its band, REBAND at CAL's code.  A CAL that fails keeps d = 0."""
-    b_reset = osc.band(BENCH, 0, level)[0]
+    of f = 32, CAL at its band, REBAND at CAL's code.  A CAL that fails keeps d = 0.
+    reads holds {b: Hz} that BAND and REBAND read, by d."""
+    b_reset, _, reads0 = osc.band(BENCH, 0, level)
     d, gains, cal_fail = calibrate(b_reset)
     if cal_fail:
         d = 0
-    b = osc.band(BENCH, d, level, tag="reband")[0] if d != 0 else b_reset
-    return dict(b_reset=b_reset, b=b, d=d, gains=gains, cal_fail=cal_fail)
+    reads = {0: reads0}
+    b = b_reset
+    if d != 0:
+        b, _, reads[d] = osc.band(BENCH, d, level, tag="reband")
+    return dict(b_reset=b_reset, b=b, d=d, gains=gains, cal_fail=cal_fail, reads=reads)
 
 
 def shape_jobs(b, d_cal, vmid):
@@ -654,10 +660,10 @@ def measure_blocks():
             runs += [pool.submit(run_jobs, [job], None, 1) for job in free[2:]]
         else:
             parts = code_parts(pool, codes, vmid, with_starts=True)
-        low_a, low_b, bank_max, t_bias = (run.result()[0] for run in runs)
+        bank_low, bank_max, t_bias = (run.result()[0] for run in runs)
         blocks = collect(parts)
     blocks["starts"]["bias"] = t_bias
-    bank_min = np.concatenate([low_a, low_b])
+    bank_min = mdl.bank_law(BANK_CODES, bank_low)
     gain0 = bank_max - bank_min[COARSE_BANK]
     blocks["det"].update(blocks.pop("pump"))
     blocks["osc"].update(bank=bank_min, gain0_codes=np.array(COARSE_BANK), gain0=gain0)
@@ -695,7 +701,7 @@ def collect(parts):
     """The block figures from the futures of code_parts."""
     codes = parts["codes"]
     o = dict(b_cal=codes["b_reset"], b_fit=codes["b"], d_cal=codes["d"],
-             gains=codes["gains"], cal_fail=codes["cal_fail"])
+             gains=codes["gains"], cal_fail=codes["cal_fail"], reads=codes["reads"])
     out = {"osc": o}
     if "side" in parts:
         out["starts"], out["det"], out["pump"] = parts["side"].result()
@@ -720,7 +726,7 @@ def refit_blocks(blocks, cold):
         raise spice.BenchError("the model's cold start never reached CAL")
     o = blocks["osc"]
     codes = dict(b_reset=cold["b_reset"], b=cold["b"], d=cold["d"], gains=o["gains"],
-                 cal_fail=o["cal_fail"])
+                 cal_fail=o["cal_fail"], reads=o["reads"])
     if cold["b_reset"] != o["b_cal"]:
         _, codes["gains"], codes["cal_fail"] = calibrate(cold["b_reset"])
     with ThreadPoolExecutor(max_workers=LANES) as pool:
@@ -744,7 +750,7 @@ def fit(blocks):
         gd_codes, gd = gd_codes[keep], gd[keep]
     v0, u0, _, _ = o["shapes"][0]
     vd, ud, _, _ = o["shapes"][o["d_cal"]]
-    return Model(
+    model = Model(
         corner=c["name"], vdd=c["vdd"], temp=c["temp"],
         bank=o["bank"], gain0_codes=o["gain0_codes"], gain0=o["gain0"],
         gaind_codes=gd_codes, gaind=gd, b_cal=o["b_cal"], d_cal=o["d_cal"],
@@ -755,6 +761,8 @@ def fit(blocks):
         r=flt["r"], c1=flt["c1"], c2=flt["c2"], preset=flt["preset"],
         r_pre_v=flt["r_pre_v"], r_pre_c=flt["r_pre_c"],
         start=dict(bias=st["bias"], osc=st["osc"], inj=st["inj"], pump=det["t_pump"]))
+    model.pin_readings(blocks["vmid"], o["reads"].get(0, {}), o["reads"].get(o["d_cal"], {}))
+    return model
 
 
 # ==============================================================================

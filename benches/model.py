@@ -73,6 +73,13 @@ class Model:
     # block starts (s to within START_BAND)
     start: dict = field(default_factory=dict)
 
+    # the logic's readings: where BAND (d = 0) or REBAND (d_cal) read a bank code at
+    # the preset level, the law's error there, held between and beyond those codes
+    cor0_codes: np.ndarray = field(default_factory=lambda: np.array([0, 31]))
+    cor0: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    cord_codes: np.ndarray = field(default_factory=lambda: np.array([0, 31]))
+    cord: np.ndarray = field(default_factory=lambda: np.zeros(2))
+
     # ------------------------------------------------------------------------------
     # Oscillator law
     # ------------------------------------------------------------------------------
@@ -82,6 +89,10 @@ class Model:
 
     def frequency(self, b, d, vctrl, einj=1.0):
         """Open-loop frequency, the same law as the netlist."""
+        return self.law(b, d, vctrl, einj) + self.correction(b, d)
+
+    def law(self, b, d, vctrl, einj=1.0):
+        """Bank, injection gain and shape, without the readings' correction."""
         f0 = np.interp(b, np.arange(32), self.bank)
         if d < 0.5:
             shift = np.interp(b, self.gain0_codes, self.gain0) * np.interp(
@@ -90,6 +101,25 @@ class Model:
             shift = (np.interp(d, self.gaind_codes, self.gaind) * self.scale(b)
                      * np.interp(vctrl, self.shaped_v, self.shaped_u))
         return f0 + einj * shift
+
+    def correction(self, b, d):
+        if d < 0.5:
+            return np.interp(b, self.cor0_codes, self.cor0)
+        return np.interp(b, self.cord_codes, self.cord)
+
+    def pin_readings(self, level, reads0, readsd):
+        """Corrections that give the transistors' frequency at every code that BAND
+        ({b: Hz} at d = 0) and REBAND (at d_cal) read at the preset level."""
+        def table(reads, d):
+            if not reads:
+                return np.array([0, 31]), np.zeros(2)
+            codes = np.array(sorted(reads))
+            err = np.array([reads[b] - self.law(b, d, level) for b in codes])
+            if len(codes) == 1:
+                codes, err = np.array([0, 31]), np.full(2, err[0])
+            return codes, err
+        self.cor0_codes, self.cor0 = table(reads0, 0)
+        self.cord_codes, self.cord = table(readsd if self.d_cal else {}, self.d_cal)
 
     def as_dict(self):
         """The fit as plain numbers and lists (the run folder keeps it as fit.json)."""
@@ -144,6 +174,8 @@ class Model:
                  f".param r_f={self.r:.6g} c1_f={self.c1:.6g} c2_f={self.c2:.6g}",
                  f".param r_pre_v={self.r_pre_v:.6g} r_pre_c={self.r_pre_c:.6g}",
                  pwl_func("fbank", codes, mhz(self.bank)),
+                 pwl_func("fcor0", *_ends(self.cor0_codes, np.asarray(self.cor0) / KF, 64)),
+                 pwl_func("fcord", *_ends(self.cord_codes, np.asarray(self.cord) / KF, 64)),
                  pwl_func("fgain0", self.gain0_codes, np.asarray(self.gain0) / KF),
                  pwl_func("fshape0", *v_ends(self.shape0_v, self.shape0_u)),
                  pwl_func("fgaind", self.gaind_codes, np.asarray(self.gaind) / KF),
@@ -167,6 +199,24 @@ class Model:
             "Vg gmul 0 1",
             "Xosc bcode dcode vctrl einj fdrift gmul phase tp tn osc_model",
             f".ends {name}"]) + "\n"
+
+
+def bank_law(codes, freqs):
+    """f at every bank code from f at code 0, at each bit alone and at code 31: the
+    tank's 1/f^2 is L times its capacitance, to which each bit adds its own part; the
+    cross term between bits (kappa, fitted at code 31) carries what the bits' sum
+    misses."""
+    read = dict(zip([int(c) for c in codes], np.asarray(freqs, float)))
+    need = [0, 31] + [1 << k for k in range(5)]
+    if any(c not in read for c in need):
+        raise ValueError(f"the bank law needs f at codes {sorted(need)}")
+    y0 = 1 / read[0] ** 2
+    part = np.array([1 / read[1 << k] ** 2 - y0 for k in range(5)])
+    bits = np.array([[(b >> k) & 1 for k in range(5)] for b in range(32)])
+    x = bits @ part
+    own = bits @ part ** 2
+    kappa = (1 / read[31] ** 2 - y0 - x[31]) / (x[31] ** 2 - own[31])
+    return 1 / np.sqrt(y0 + x + kappa * (x ** 2 - own))
 
 
 def _ends(x, y, reach=10.0):

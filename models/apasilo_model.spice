@@ -26,6 +26,8 @@ Cs env 0 {tau / 1k}
 * unit; fdrift (MHz) and gmul move the bank and the gain with temperature.
 * d = 0 has its own gain by bank code; the line's codes share one gain table,
 * measured at the calibration band and scaled across the bank by fscale.
+* fcor0 and fcord (MHz) put the frequency of every code that BAND (d = 0) and
+* REBAND (d > 0) read at the preset level on the transistors' reading there.
 * ngspice fails on two pwl tables in one expression: one table a source.
 .subckt osc_model bcode dcode vctrl einj fdrift gmul phase tp tn
 Bf0 f0 0 V = fbank(V(bcode))
@@ -34,7 +36,9 @@ Bu0 u0 0 V = fshape0(V(vctrl))
 Bgd gd 0 V = fgaind(V(dcode))
 Bsd sd 0 V = fscale(V(bcode))
 Bud ud 0 V = fshaped(V(vctrl))
-Bfreq freq 0 V = V(f0) + V(fdrift) + V(einj) * V(gmul)
+Bc0 c0 0 V = fcor0(V(bcode))
+Bcd cd 0 V = fcord(V(bcode))
+Bfreq freq 0 V = V(f0) + V(fdrift) + (V(dcode) < 0.5 ? V(c0) : V(cd)) + V(einj) * V(gmul)
 + * (V(dcode) < 0.5 ? V(g0) * V(u0) : V(gd) * V(sd) * V(ud))
 Nosc freq phase tp tn osc_fit
 .model osc_fit osc_phase fc={fc} kf={kf} amp={amp} vcm={vcm}

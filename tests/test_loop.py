@@ -481,12 +481,45 @@ def test_band_at_cal_last_stretch():
     assert loop.band_at_cal(bcode, [1] * len(bcode)) is None
 
 
-def test_bank_jobs_cover_every_code_in_order(monkeypatch):
+def test_bank_jobs_read_each_bit_and_the_gain_every_8th_code(monkeypatch):
     seen = {}
     monkeypatch.setattr(loop, "sweep_job", lambda tag, points, settle: seen.setdefault(
         tag, ([p["b"] for p in points], {p["vctrl"] for p in points}, settle)))
-    low_a, low_b, top = loop.bank_jobs()
-    assert low_a[0] + low_b[0] == list(range(32))
-    assert low_a[1] == low_b[1] == {loop.VMIN}
-    assert top[0] == loop.COARSE_BANK and top[1] == {loop.VMAX}
-    assert {x[2] for x in (low_a, low_b, top)} == {loop.BANK_SETTLE}
+    low, top = loop.bank_jobs()
+    assert low[0] == [0, 1, 2, 4, 8, 16, 31] and low[1] == {loop.VMIN}
+    assert top[0] == loop.COARSE_BANK == [0, 8, 16, 24, 31] and top[1] == {loop.VMAX}
+    assert {x[2] for x in (low, top)} == {loop.BANK_SETTLE}
+
+
+def test_bank_law_known_answer():
+    # a tank of 1 nH whose bits add 0 .. 16 fF, each bit 3 % larger than its binary
+    # share, and a cross term of 1e-3 a (fF)^2: the law returns every code exactly
+    unit = 0.5e-15 * np.array([1.0, 2.0, 4.0, 8.0, 16.0]) * 1.03
+    bits = np.array([[(b >> k) & 1 for k in range(5)] for b in range(32)])
+    c = 1e-12 + bits @ unit
+    own = bits @ unit ** 2
+    lc = 1e-9 * (c + 2e12 * ((c - 1e-12) ** 2 - own))
+    f = 1 / (2 * np.pi * np.sqrt(lc))
+    codes = [0, 1, 2, 4, 8, 16, 31]
+    assert np.allclose(mdl.bank_law(codes, f[codes]), f, rtol=1e-9, atol=0)
+    with pytest.raises(ValueError, match="needs f at codes"):
+        mdl.bank_law([0, 1, 2, 4, 8, 31], f[[0, 1, 2, 4, 8, 31]])
+
+
+def test_readings_pin_the_frequency_at_the_codes_read():
+    m = synthetic()
+    level = 0.6
+    reads0 = {16: m.frequency(16, 0, level) + 2e6, 8: m.frequency(8, 0, level) - 1e6}
+    readsd = {24: m.frequency(24, 1, level) + 3e6}
+    m.pin_readings(level, reads0, readsd)
+    for b, f in reads0.items():
+        assert m.frequency(b, 0, level) == pytest.approx(f, abs=1.0)
+    assert m.frequency(24, 1, level) == pytest.approx(readsd[24], abs=1.0)
+    # held flat beyond the codes read, and between them on a straight line
+    assert m.correction(31, 0) == pytest.approx(2e6)
+    assert m.correction(12, 0) == pytest.approx(0.5e6)
+    assert m.correction(0, 1) == pytest.approx(3e6)
+    text = m.fit_text()
+    assert ".func fcor0(x) = pwl(" in text and ".func fcord(x) = pwl(" in text
+
+

@@ -191,6 +191,7 @@ the bench and corner that showed them (their run folders under `build/` stay out
   lock level at its own time step.
 - **Benches shared runs through a memo.** Identical ngspice runs were kept under build/runs and copied into later benches, with a key that dropped include paths and counted the kit's model files by name, so a bench could take another's or a stale run (design review R29). Fix: the memo is gone and every bench runs its own simulations; the time came back from shorter sweeps (bank 26.1 to 6.0 min and inj 20.0 to 5.8 min at tt on a loaded machine, 854a32a) and side-by-side runs.
 - **The injection bench stopped under signoff on its first run with the logic's band rule** (CI of 4f0a3a3: `unknown subckt lpf` in its ladder deck). BAND reads at the filter's preset level, which the bench measures on the lpf cell, but signoff gives a bench only the cells that its entry lists, and the injection bench listed the assembly's. Runs outside signoff include every cell, so the bench had passed there. Fix: the injection bench lists lpf (3b487cf).
+- **The sampler's bench timed out in CI, and CI lost signoff's exit code** (CI of c4c97c5, 96 minutes). Both configurations ran at once with twelve jobs each, some thirty ngspice runs on 8 cores; the sspd bench, about 8 minutes alone, passed its 20-minute time-out at every corner (SIGNOFF FAIL sspd), and the subshell that ran signoff stopped at its non-zero exit under `set -e` before it wrote the code ("cat: build/signoff-sspd.rc: No such file"). Fix: the code is written whatever it is, and each configuration starts all its benches at once, with time-outs that allow for it (sspd 60 minutes).
 
 ## Whole loop
 
@@ -244,4 +245,5 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **The first relock figure (0.94 µs at tt) rested on one arbitrary phase sample**, because the model's phase keeps integrating through standby. Fix: the phase is pulled to ±0.45 cycle from the lock place until the pump starts, with two wakes a run (1.51 / 1.09 µs at tt).
 - **The ten transistor cycles started out of lock.** Their first REF edge put the sample on the tank's falling zero crossing, while the loop locks where the pump gives no charge; the unstepped run drifted −31 ps in ten cycles and pumped about 5 mV a cycle, so the difference of the two runs was taken about another operating point than the model's (step_agree_pct 23.1 / 21.8 / 32.5). Fix: REF placed at the model's lock place; 12.1 / 13.6 / 21.5.
 - **The model's gain at the lock level read 12 % low.** The injection shape had points at 0.45, 0.6 and 0.75 V, and the curve is steepest near 0.6 V: the model gave 132 MHz/V where the transistor runs' phase and vctrl give 150.8. Fix: shape points 50 mV apart from 0.45 to 0.75 V; the model now gives 147.8 MHz/V at tt, and its bandwidth and margin read closer to the transistors' (5.74 MHz and 59.1° at tt).
-- **The model's REBAND alternates between two bands at fast.** The loop bench fits the model at the transistors' REBAND code (b = 25, d = 1, read at −1 count; b = 24 read +4) and the model's own cold start then ends on b = 24; refitted at 24 it ends on 25, and so on (two refits, CI of 3b487cf, which failed the bench there). Cause: the model's frequency at the codes next to the fit's band takes the fit band's injection gain, a few MHz off the transistors' at d = 1, so its readings at b = 24 and 25 differ from the transistors' by more than a count. The bench now prints the miss as the project row loop_codes (pending at fast) and judges the loop's rows at the cold start's codes; the fix is to give the model the REBAND readings at d.
+- **The loop bench's bank table took a third of its block runs.** All 32 codes at the injector's least current and every 4th at its full current (41 points, 20 to 28 CPU-minutes a run under CI's load, CI of 3b487cf), in the loop, the transistor-cycle and the filter fault's runs alike. Fix: the bank law of model.py (1/f^2 is L times the capacitance, each bit adding its own part, with a cross term fitted at code 31) from codes 0, 1, 2, 4, 8, 16 and 31, and the gain at every 8th code: 12 points, within 0.65 and 0.45 MHz of the full tables of the CI of 3b487cf at every corner, against a bank step of 18 to 20 MHz.
+- **The model's REBAND alternates between two bands at fast.** The loop bench fits the model at the transistors' REBAND code (b = 25, d = 1, read at −1 count; b = 24 read +4) and the model's own cold start then ends on b = 24; refitted at 24 it ends on 25, and so on (two refits, CI of 3b487cf, which failed the bench there). Cause: the model's frequency at the codes next to the fit's band takes the fit band's injection gain, a few MHz off the transistors' at d = 1, so its readings at b = 24 and 25 differ from the transistors' by more than a count. The bench prints such a miss as the project row loop_codes and judges the loop's rows at the cold start's codes. Fix: the model's frequency at every code that BAND and REBAND read on the transistors is pinned to that reading (tables fcor0 and fcord, the law's error there, held between the codes read); at fast the fit and the cold start then end on b = 25, d = 1 with no refit (`signoff sim` of the loop bench at fast, drawn detector, on the change that made it).
