@@ -633,10 +633,10 @@ def detector_figures(model):
     return gain, float(np.arcsin(np.clip((v0 - off) / amp, -1, 1)) / w)
 
 
-def measure_blocks():
+def measure_blocks(drift=True):
     """Every block figure of the model, from transistor runs at this corner, LANES
     ngspice runs at a time.  b and d come from the logic's rules; CAL's gains, the
-    shapes and the drift are measured at them."""
+    shapes and, with drift (for the relock run), the drift are measured at them."""
     c = spice.corner()
     began = time.time()
     flt = measure_filter()
@@ -656,10 +656,10 @@ def measure_blocks():
             f"b={codes['b_reset']}), {(time.time() - began) / 60:.1f} min")
         if runs is None:
             runs = [pool.submit(run_jobs, [job], None, 1) for job in free[:2]]
-            parts = code_parts(pool, codes, vmid, with_starts=True)
+            parts = code_parts(pool, codes, vmid, with_starts=True, drift=drift)
             runs += [pool.submit(run_jobs, [job], None, 1) for job in free[2:]]
         else:
-            parts = code_parts(pool, codes, vmid, with_starts=True)
+            parts = code_parts(pool, codes, vmid, with_starts=True, drift=drift)
         bank_low, bank_max, t_bias = (run.result()[0] for run in runs)
         blocks = collect(parts)
     blocks["starts"]["bias"] = t_bias
@@ -672,17 +672,17 @@ def measure_blocks():
     return blocks
 
 
-def code_parts(pool, codes, vmid, with_starts=False):
-    """Futures of the runs that depend on the codes: the shapes at d = 0 and d, the
-    drift at (b, d) and, with_starts, the oscillator's start, the detector and the
-    pump."""
+def code_parts(pool, codes, vmid, with_starts=False, drift=True):
+    """Futures of the runs that depend on the codes: the shapes at d = 0 and d, with
+    drift the drift at (b, d) and, with_starts, the oscillator's start, the detector
+    and the pump."""
     b, d = codes["b"], codes["d"]
     parts = {"codes": codes}
     if with_starts:
         parts["side"] = pool.submit(side_chain, b, vmid)
     for job in shape_jobs(b, d, vmid):
         parts[f"shape_{job.d}"] = (pool.submit(run_jobs, [job], None, 1), job)
-    for job in drift_jobs(b, d):
+    for job in drift_jobs(b, d) if drift else []:
         parts[f"drift_{job.temp:g}"] = (pool.submit(run_jobs, [job], None, 1), job)
     return parts
 
@@ -719,7 +719,7 @@ def collect(parts):
     return out
 
 
-def refit_blocks(blocks, cold):
+def refit_blocks(blocks, cold, drift=True):
     """The block figures with the shapes, the drift and, where BAND's code differs,
     CAL's gains measured again at the codes of the model's cold start."""
     if cold["b_reset"] is None:
@@ -730,7 +730,7 @@ def refit_blocks(blocks, cold):
     if cold["b_reset"] != o["b_cal"]:
         _, codes["gains"], codes["cal_fail"] = calibrate(cold["b_reset"])
     with ThreadPoolExecutor(max_workers=LANES) as pool:
-        new = collect(code_parts(pool, codes, blocks["vmid"]))
+        new = collect(code_parts(pool, codes, blocks["vmid"], drift=drift))
     return dict(blocks, osc=dict(o, **new["osc"]), drift=new["drift"])
 
 
@@ -1128,7 +1128,8 @@ def main(argv=None):
     c = spice.corner()
     log(f"corner {c['name']}: {c['vdd']} V, {c['temp']} C")
 
-    blocks = measure_blocks()
+    # the drift runs serve only the relock run, which the transistor-cycle bench skips
+    blocks = measure_blocks(drift=not args.tran)
     model = fit(blocks)
     d = spice.run_dir(BENCH)
     try:
@@ -1151,7 +1152,7 @@ def main(argv=None):
         log(f"miss: the model's cold start ends on b={cold['b']} d={cold['d']} (BAND at "
             f"b={cold['b_reset']}), the fit is at b={o['b_fit']} d={o['d_cal']} (BAND at "
             f"b={o['b_cal']}); refit {refits} at the cold start's codes")
-        blocks = refit_blocks(blocks, cold)
+        blocks = refit_blocks(blocks, cold, drift=not args.tran)
         model = fit(blocks)
         o = blocks["osc"]
         cold = cold_start(model, osdi, vvp)
