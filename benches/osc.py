@@ -215,9 +215,12 @@ M_FINE      = 128           # REF cycles a FINE reading
 PRESET_CODE = 32            # f at which BAND and REBAND read
 BAND_BITS   = 5
 FINE_BITS   = 6
-# a single reading: the tank started by .ic settles to 0.1 MHz within 10 cycles
-READ_START  = 10
-READ_CYCLES = 8
+# a single reading: the tank started by .ic settles to 0.1 MHz within 10 cycles; a
+# reading through the line (d > 0) still moved 1.0 to 1.2 MHz after 10 cycles at fast
+# (b = 24 and 25, d = 1), less than 0.31 MHz after 30
+READ_START      = 10
+READ_START_LINE = 30
+READ_CYCLES     = 8
 # a reading's settling limit, a tenth of a count at M = 64
 READ_LIMIT  = 0.1 * 2 * F_REF / M_BAND
 # a bank code's relative step, used only to guess the search's next code
@@ -325,7 +328,8 @@ def band(bench, d, level, tag="band"):
 
     def read_codes(codes):
         jobs = [lambda c=c: sweep(bench, f"{tag}_d{d}_b{c}", [dict(b=c, d=d, vctrl=level)],
-                                  start=READ_START, measure=READ_CYCLES,
+                                  start=READ_START if d == 0 else READ_START_LINE,
+                                  measure=READ_CYCLES,
                                   limit=READ_LIMIT)[0]
                 for c in codes]
         return side_by_side(jobs)

@@ -183,3 +183,17 @@ def test_guess_next_on_a_straight_bank():
     assert osc.guess_next({c: bank(c) for c in (16, 8, 12, 14)}, 13) is None
     with pytest.raises(ValueError):
         osc.guess_next(freqs, 20)
+
+
+@pytest.mark.parametrize("d,start", [(0, osc.READ_START), (3, osc.READ_START_LINE)])
+def test_band_reads_through_the_line_start_longer(monkeypatch, d, start):
+    seen = []
+
+    def sweep(bench, tag, points, **kw):
+        seen.append(kw["start"])
+        return np.array([bank(points[0]["b"])])
+
+    monkeypatch.setattr(osc, "sweep", sweep)
+    b, _, _ = osc.band("t", d, 0.6)
+    assert b == band_of(osc.F_NOM)[0]
+    assert set(seen) == {start}
