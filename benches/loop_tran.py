@@ -83,11 +83,7 @@ def lock_level(bench, b, d, steps=STEPS_PER_CYCLE):
 
     # secant through the nearer sweep point
     j = int(np.argmin(abs(vs - level)))
-    kvco = (f1 - f[j]) / (level - vs[j])
-    if kvco <= 0:
-        raise spice.BenchError(f"Kvco {kvco / 1e6:.1f} MHz/V at b={b} d={d} is not of "
-                               "the loop's sign")
-    refined = level + (target - f1) / kvco
+    refined, kvco = secant(vs[j], f[j], level, f1, target, b, d)
     log(f"lock level {refined:.4f} V (f({level:.4f}) = {f1 / 1e6:.3f} MHz, "
         f"Kvco {kvco / 1e6:.1f} MHz/V)")
     return refined, kvco
@@ -111,14 +107,20 @@ def refine_level(bench, b, d, guess, slope, steps=STEPS_PER_CYCLE):
     move = (target - f0) / slope
     second = guess + (move if abs(move) >= MIN_SPAN else np.copysign(MIN_SPAN, move))
     f1 = read("secant", second)
-    kvco = (f1 - f0) / (second - guess)
-    if kvco <= 0:
-        raise spice.BenchError(f"Kvco {kvco / 1e6:.1f} MHz/V at b={b} d={d} is not of "
-                               "the loop's sign")
-    level = second + (target - f1) / kvco
+    level, kvco = secant(guess, f0, second, f1, target, b, d)
     log(f"lock level {level:.4f} V (f({guess:.4f}) = {f0 / 1e6:.3f} MHz, f({second:.4f}) = "
         f"{f1 / 1e6:.3f} MHz, Kvco {kvco / 1e6:.1f} MHz/V)")
     return level, kvco
+
+
+def secant(v0, f0, v1, f1, target, b, d):
+    """The level on the line through (v0, f0) and (v1, f1) at target, and its slope;
+    a slope not of the loop's sign fails."""
+    kvco = (f1 - f0) / (v1 - v0)
+    if kvco <= 0:
+        raise spice.BenchError(f"Kvco {kvco / 1e6:.1f} MHz/V at b={b} d={d} is not of "
+                               "the loop's sign")
+    return v1 + (target - f1) / kvco, kvco
 
 
 def crossing_level(levels, freqs, target):

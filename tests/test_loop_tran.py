@@ -256,3 +256,11 @@ def test_refine_level_wrong_sign_fails(monkeypatch):
         lt.refine_level("t", 14, 0, 0.55, 100e6)
     with pytest.raises(lt.spice.BenchError):
         lt.refine_level("t", 14, 0, 0.55, -100e6)
+
+
+def test_secant_level_and_sign():
+    level, kvco = lt.secant(0.5, 3.19e9, 0.6, 3.205e9, 3.2e9, 14, 0)
+    assert kvco == pytest.approx(150e6)
+    assert level == pytest.approx(0.6 - 5e6 / 150e6)
+    with pytest.raises(spice.BenchError, match="not of the loop's sign"):
+        lt.secant(0.5, 3.21e9, 0.6, 3.205e9, 3.2e9, 14, 0)
