@@ -74,7 +74,8 @@ class Model:
     start: dict = field(default_factory=dict)
 
     # the logic's readings: where BAND (d = 0) or REBAND (d_cal) read a bank code at
-    # the preset level, the law's error there, held between and beyond those codes
+    # the preset level, the law's error there, held between and beyond those codes;
+    # the line's codes share REBAND's, as they share one gain table
     cor0_codes: np.ndarray = field(default_factory=lambda: np.array([0, 31]))
     cor0: np.ndarray = field(default_factory=lambda: np.zeros(2))
     cord_codes: np.ndarray = field(default_factory=lambda: np.array([0, 31]))
