@@ -26,10 +26,9 @@ its second pair takes the delay line's output.
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is the
-sign-off run of `.ci/run` on a clean clone of commit 3b487cf (`signoff run
-signoff/apasilo.toml`, SIGNOFF FAIL (the loop bench at fast, below), and `signoff run
-signoff/sspd.toml`, SIGNOFF PASS; 120 minutes on 8 cores: 73 for the benches, 43 for
-the faults after them). Every figure comes from the IHP SG13G2
+sign-off run of `.ci/run` on a clean clone of commit 4c98491 (`signoff run
+signoff/apasilo.toml`, SIGNOFF OPEN, every miss on `signoff/pending`, and `signoff run signoff/sspd.toml`, SIGNOFF PASS;
+98 minutes on 8 cores: 80 for the benches, 18 for the faults after them). Every figure comes from the IHP SG13G2
 models. The detector and pump (sspd) are drawn, and every bench simulates their
 extraction (capacitance only); the other cells are schematic netlists with estimated
 wire loads between them. Transistor rows come from the leaf cells, model rows from the
@@ -50,8 +49,8 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 | line_span: inj.line_span_ps | ≥ 312.5 ps | **52.56** | **line does not toggle** | **38.51** | open | CI, inj |
 | inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.45 | +75.84 | +135.98 | met | CI, inj |
 | inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.075 | 0.864 | met | CI, inj |
-| ref_spur: spur.ref_spur_dbc (extracted detector, REF 100 MHz) | ≤ −40 dBc | −63.73 | −59.55 | −56.55 | met | CI, spur |
-| spur: b and d, lock level, carrier in the closed run | – | 14, 0, 0.6146 V, 3200.118 MHz | 6, 0, 0.6180 V, 3199.888 MHz | 25, 1, 0.6320 V, 3199.833 MHz | measured | CI, spur |
+| ref_spur: spur.ref_spur_dbc (extracted detector, REF 100 MHz) | ≤ −40 dBc | −63.73 | −59.55 | −56.94 | met | CI, spur |
+| spur: b and d, lock level, carrier in the closed run | – | 14, 0, 0.6146 V, 3200.118 MHz | 6, 0, 0.6180 V, 3199.888 MHz | 25, 1, 0.6321 V, 3199.930 MHz | measured | CI, spur |
 | ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −62.84 to −63.79 | – | – | met | CI, spur |
 | sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.875 | 9.569 | 10.37 | met | CI, sspd |
 | loop.det_kpd_mv_per_ps (R34: the loop bench's detector run through the tank) | – | 7.542 | 7.301 | 7.977 | measured | CI, loop |
@@ -63,45 +62,44 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 | power.standby_mw (R17) | – | 1.5018 | 1.2851 | 1.7508 | measured | CI, power |
 | power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.91 | **58.81** | 49.94 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
-| loop: fitted b, d (R30) and the cold start's b, d, f | one set | 14, 0 and 14, 0, 34 | 6, 0 and 6, 0, 35 | 25, 1 and 24, 1, 30 | met at tt and slow; **open at fast** (loop_codes) | CI, loop |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.837** | 4.987 | **15.053** | open (tt, fast) | CI, loop |
-| phase_margin: loop.pm_deg | ≥ 55° | 56.6 | 59.0 | **38.9** | open (fast) | CI, loop |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.797, 10.621 | 2.857, 7.131 | 8.126, 28.203 | measured | CI, loop |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.25 | 39.25 | 42.24 | met (fast: the failed run) | CI, loop |
-| relock: loop.relock_us | ≤ 2 µs | 1.373 | 1.384 | 1.152 | met (fast: the failed run) | CI, loop |
+| loop_codes: fitted b, d (R30) and the cold start's b, d, f (project row) | one set | 14, 0 and 14, 0, 33 | 6, 0 and 6, 0, 35 | 25, 1 and 25, 1, 32 | met | CI, loop |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.892** | 4.978 | **17.942** | open (tt, fast) | CI, loop |
+| phase_margin: loop.pm_deg | ≥ 55° | 56.5 | 59.1 | **30.4** | open (fast) | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.823, 10.704 | 2.853, 7.119 | 9.986, 37.003 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.24 | 39.48 | 42.51 | met | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.423 | 1.411 | 0.975 | met | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 0.816 | 0.972 | not run | met at tt and slow; fast not run | CI, loop_tran |
-| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | not run | met at tt and slow; fast not run | CI, loop_tran |
-| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | not run | met at tt and slow; fast not run | CI, loop_tran |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.4 | **28.1** | not run | open (slow, fast) | CI, loop_tran |
-| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.15 | 12.59 | not run | measured | CI, loop_tran |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.090 | 0.886 | 0.099 | met | CI, loop_tran |
+| tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
+| tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.8 | **28.2** | **20.3** | open (slow, fast) | CI, loop_tran |
+| loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.15 | 12.59 | 3.32 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
 
-At fast the model's cold start and the loop bench's fit did not end on one set of codes
-(fitted at b = 25 the model's REBAND ended on 24, and at 24 on 25), so that run of the
-loop bench failed after its two refits, and the transistor-cycle bench did not reach its
-transistor runs there; the fast figures of the loop rows above come from that run, fitted
-at b = 25 and run at the cold start's b = 24. The bench was changed after that CI: it
-refits once and then prints the miss as the project row loop_codes (pending), so the
-loop's rows are judged at the cold start's codes; the relock run was dropped from the
-transistor-cycle bench (its row is the loop bench's), the loop bench runs three
-transients side by side, and `.ci/run` lets signoff run twelve jobs at once. These
-changes were run at tt outside signoff, not in a whole CI.
+The loop bench's fit and the model's cold start end on one set of codes at every corner
+with no refit: the model's frequency at each code that BAND and REBAND read on the
+transistors is pinned to that reading, and REBAND's readings through the line start 30
+carrier cycles before their window (doc/failures.md, section Model). The bank table of
+the fit comes from seven codes by the bank law of `benches/model.py` (within 0.65 MHz of
+all 32 codes read). At fast the loop's rows are now judged at the fit's own codes
+(b = 25, d = 1), where the bandwidth reads 17.94 MHz and the margin 30.4°.
 
 The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
 by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, section
 2, gives the drawn detector's findings.
 
-CI prints each bench's time. In that run they were, a corner: bank 12 to 13, inj 11 to
-15, spur 12 to 18 (each mismatch sample 11 to 14), power 10 to 11, loop 30 to 42 (42 at
-fast with two refits), loop_tran 35 and 39 (30 at fast, where it stopped after the fit),
-sspd 14 to 15, lpf and logic under a minute, with 8 benches and up to 20 ngspice runs at
-once, against the budgets of 8 (bank, inj, spur), 6 (each mismatch sample, power), 15
-(loop) and 25 (loop_tran) minutes of the architecture, section 5. Every bench now runs
-its own simulations, where the landed benches took the loop bench's runs into the
-transistor-cycle bench and the faults' copies, and the whole CI took 120 minutes
-against 60 (pending ci_time).
+CI prints each bench's time. In that run every bench and corner started at once (about
+fifty ngspice runs on 8 cores, with the three runs of `make loop` beside them), so each
+bench took several times its time alone, a corner: bank 40 to 41, inj 38 to 49, spur 47
+to 55 (each mismatch sample 49), power 44 to 51, loop 55 to 58, loop_tran 74 to
+80, sspd 47 minutes, against the budgets of 8 (bank, inj, spur), 6 (each mismatch
+sample, power), 15 (loop) and 25 (loop_tran) minutes of the architecture, section 5.
+Their CPU time, a corner: bank 12 to 13, inj 10 to 16, spur 10 to 18 (each sample
+11), power 13 to 18, loop 23 to 32, loop_tran 54 to 66 CPU-minutes; 478 in all besides
+the sampler's bench, 60 minutes on 8 cores with no core idle, before the filter fault's
+loop bench at every corner (18 minutes). The whole CI took 98 minutes against 60 (pending
+ci_time).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit 044fc47, with the codes that the logic's rules found
