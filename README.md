@@ -168,7 +168,8 @@ Run the tests:
 CI (`.ci/run`) installs what it uses, rebuilds the netlists, runs the tests, draws the
 detector's layout (`make layout`) and runs `signoff run` on every configuration in
 `signoff/` at once (`apasilo.toml` for the chip, `sspd.toml` for the drawn detector),
-then prints each bench's time and the pending list.
+each with all its benches and corners started together, then prints each bench's time
+and the pending list.
 
 ## Layout of the project
 
