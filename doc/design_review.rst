@@ -105,7 +105,7 @@ and low where only a figure or a run suffers.
      - medium
      - CI takes the specification's two runs; the whole loop is ``make loop``.
      - CI's time and each bench's time
-     - met: CI takes the two runs; ``make loop`` ran once at each corner on f442843 (lock_ps 4.02 / 16.44 / 4.34 at tt / slow / fast, 52.5 / 47.0 / 60.7 minutes; at slow the window began on the filter zero's tail, README and doc/plots/whole_loop.png)
+     - met: CI takes the two runs; ``make loop`` ran once at each corner on clean clones of c4c97c5 (lock_ps 0.351 / 0.597 / 0.342 ps, output 31.19 / 31.80 / 30.79 ps after the 30 ps step at tt / slow / fast, 204.0 / 205.9 / 182.8 minutes; README and doc/plots/whole_loop.png)
    * - R11
      - With cap ±10 % the bank's ends keep one to three steps of margin.
      - medium

@@ -102,26 +102,26 @@ loop bench at every corner (18 minutes). The whole CI took 98 minutes against 60
 ci_time).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
-corner on a clean clone of commit 044fc47, with the codes that the logic's rules found
+corner on a clean clone of commit c4c97c5, with the codes that the logic's rules found
 in the same run (BAND, CAL and REBAND in `benches/osc.py`). It starts 20 mV above the
 lock level with the first sample about 90° off, and one transient pauses at every REF
 cycle to read the output's phase: the 30 ps REF step is armed once the phase has drifted
-less than 1 ps per 100 ns for ten REF cycles, and the run ends when the stepped phase
+less than 0.25 ps per 100 ns for ten REF cycles, and the run ends when the stepped phase
 holds the same way (40 to 100 REF cycles after the step). A type-II loop ends within
-±2 ps of 30 ps (doc/plots/whole_loop.png).
+±2 ps of 30 ps (doc/plots/whole_loop.png, drawn by `benches/plots.py --whole` from
+these runs).
 
 | corner | codes b, d | Kvco at lock | start | acquisition | lock_ps | drift before the step | output after the step | run time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14, 0 | 150.3 MHz/V | 126.7° | 454 ns | 1.03 ps | 0.76 ps / 100 ns | **32.46 ps** | 131.0 min |
-| slow | 6, 0 | 118.1 MHz/V | 128.1° | 642 ns | 1.17 ps | 0.77 ps / 100 ns | **33.18 ps** | 132.9 min |
-| fast | 25, 1 | 371.4 MHz/V | 118.1° | 343 ns | 1.07 ps | 0.73 ps / 100 ns | 31.74 ps | 127.0 min |
+| tt | 14, 0 | 150.4 MHz/V | 124.1° | 512 ns | 0.351 ps | 0.19 ps / 100 ns | 31.19 ps | 204.0 min |
+| slow | 6, 0 | 118.0 MHz/V | 125.1° | 702 ns | 0.597 ps | 0.20 ps / 100 ns | 31.80 ps | 205.9 min |
+| fast | 25, 1 | 371.9 MHz/V | 115.9° | 354 ns | 0.342 ps | 0.18 ps / 100 ns | 30.79 ps | 182.8 min |
 
-No carrier cycle slipped. At tt and slow the output ended over 32 ps because the
-unstepped phase was still on the filter zero's tail (0.30 to 0.37 µs) with 1.9 to
-2.5 ps left to run when the step was armed; with that tail taken out the output ends
-at 30.4 / 30.7 / 29.9 ps. The script now arms the step at 0.25 ps per 100 ns, with
-1 ps kept as the run's limit (1e94a70); that change has not been run yet
-(doc/failures.md, section Whole loop).
+No carrier cycle slipped, and every corner ends within the ±2 ps band. The step is armed
+at REF cycle 151 / 178 / 127, after the filter zero's tail (0.30 to 0.37 µs) has run out;
+the run of 044fc47, armed at 1 ps per 100 ns, read 32.46 / 33.18 / 31.74 ps because that
+tail was still running (doc/failures.md, section Whole loop). The three runs ran beside
+the CI of 4c98491 for most of its time.
 
 Each block's shortest bench was run once outside CI at the four crossings (ss at 1.14 V
 and −40 °C, ff at 1.14 V and 85 °C, ss with bcs passives at 1.14 V and 85 °C, ff with wcs
@@ -157,7 +157,8 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means every miss is on `signoff/pending
 
 Run the main job, the whole transistor loop at the typical corner from the codes that
 the logic's rules find (acquisition from 20 mV and 90° off, then a 30 ps reference
-step; it prints `lock_ps` and the output's phase after the step; over two hours):
+step; it prints `lock_ps` and the output's phase after the step; about three and a half
+hours):
 
     python3 -m pip install -r requirements.txt && make loop
 

@@ -217,7 +217,7 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **Output duty 69.8 % at slow on the running chip.** The tank swings only 0.446 V peak differential at slow, b = 16, while the output buffer's own bench drives 0.7 V differential, so its duty figure (50.3 %) does not show it. Cause: at ss, 1.14 V, 85 °C an inverter gains only 1.2 to 1.3 at 3.2 GHz at fan-out 1.5 to 2, so the offsets between DC-coupled stages set the duty (70.7 % at 3.057 GHz and 0.223 V a side on obuf alone, no edges at 3.2 GHz with 0.22 V). Pseudo-differential chains with cross-coupled pairs blocked small signals by their hysteresis, self-biasing every early stage gave 27.8 %, and duty loops with an integrating amplifier hunted or had not settled in 150 ns (best 59.3 % at 0.30 V) (own obuf decks, build/h14/v2 to v13). Open: a differential pre-amplifier like the limiting buffer's ahead of the chain, which does not fit 2.5 mW with the present chain.
 - **The model lost the logic in a clone whose path held capitals.** ngspice lowercases the string arguments of a d_cosim model card, so the compiled logic's absolute path no longer named a file ("Unable to open input file"); CTRL stayed in reset, the cold start never locked and the loop and loop_tran rows failed (CI of d3fa40c). Fix: the deck runs in the folder of the compiled logic and names it without a path.
 - **The benches' delay calibration and the logic's differed.** osc.calibrate took the best coarse code's window, while CAL in the logic searches the line's first coarse peak first (the shorter path, design review R22), so a bench could keep a code one period longer than the logic would. Fix: osc.calibrate follows the logic's rule (first peak, then the best one's window where the first reads low by more than the reading error), with tests of both orders.
-- **The step's final read 1.7 to 3.2 ps over with the step armed at 1 ps per 100 ns.** `make loop` on a clean clone of 044fc47 armed the 30 ps REF step once the output phase drifted less than 1 ps per 100 ns for ten REF cycles (0.73 to 0.77 ps at the step) and read 32.46 / 33.18 / 31.74 ps at tt / slow / fast 400 ns after it, with the stepped phase settled (end drift under 0.1 ps per 100 ns). Cause: the unstepped phase was still on the filter zero's tail (0.30 to 0.37 µs) with 1.9 to 2.5 ps left to run, which landed on the step; with that tail taken out the output ends 29.9 to 30.7 ps after the step. Fix: the step is armed at 0.25 ps per 100 ns, 1 ps staying the run's pass limit (1e94a70, not run yet). The earlier notes on the whole loop at slow (lock_ps 16.4 ps, not settled) are superseded: lock_ps is 1.03 / 1.17 / 1.07 ps in these runs.
+- **The step's final read 1.7 to 3.2 ps over with the step armed at 1 ps per 100 ns.** `make loop` on a clean clone of 044fc47 armed the 30 ps REF step once the output phase drifted less than 1 ps per 100 ns for ten REF cycles (0.73 to 0.77 ps at the step) and read 32.46 / 33.18 / 31.74 ps at tt / slow / fast 400 ns after it, with the stepped phase settled (end drift under 0.1 ps per 100 ns). Cause: the unstepped phase was still on the filter zero's tail (0.30 to 0.37 µs) with 1.9 to 2.5 ps left to run, which landed on the step; with that tail taken out the output ends 29.9 to 30.7 ps after the step. Fix: the step is armed at 0.25 ps per 100 ns, 1 ps staying the run's pass limit (1e94a70); `make loop` on clean clones of c4c97c5 then armed it at REF cycle 151 / 178 / 127 and read 31.19 / 31.80 / 30.79 ps at tt / slow / fast. The earlier notes on the whole loop at slow (lock_ps 16.4 ps, not settled) are superseded: lock_ps is 1.03 / 1.17 / 1.07 ps in these runs.
 
 ## Logic
 
