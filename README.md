@@ -27,9 +27,9 @@ its second pair takes the delay line's output.
 
 The table gives every row of the specification and the project's own rows. "CI" is the
 sign-off run of `.ci/run` on a clean clone of commit 4c98491 (`signoff run
-signoff/apasilo.toml`, SIGNOFF OPEN, every miss on `signoff/pending`, and `signoff run signoff/sspd.toml`, SIGNOFF PASS;
-98 minutes on 8 cores: 80 for the benches, 18 for the faults after them). Every figure comes from the IHP SG13G2
-models. The detector and pump (sspd) are drawn, and every bench simulates their
+signoff/apasilo.toml`, SIGNOFF OPEN, every miss on `signoff/pending`, and `signoff run
+signoff/sspd.toml`, SIGNOFF PASS; 98 minutes on 8 cores: 80 for the benches, 18 for the
+faults after them). Every figure comes from the IHP SG13G2 models. The detector and pump (sspd) are drawn, and every bench simulates their
 extraction (capacitance only); the other cells are schematic netlists with estimated
 wire loads between them. Transistor rows come from the leaf cells, model rows from the
 behavioural model fitted in the same bench run at that corner. Every bench runs its own
