@@ -100,9 +100,8 @@ def refine_level(bench, b, d, guess, slope, steps=STEPS_PER_CYCLE):
                                "of the loop's sign")
 
     def read(tag, level):
-        start = osc.READ_START if d == 0 else osc.READ_START_LINE
         return osc.sweep(bench, f"vlock_{tag}_b{b}_d{d}", [dict(b=b, d=d, vctrl=level)],
-                         steps=steps, start=start, measure=osc.READ_CYCLES)[0]
+                         steps=steps, start=osc.read_start(d), measure=osc.READ_CYCLES)[0]
 
     f0 = read("guess", guess)
     move = (target - f0) / slope

@@ -322,14 +322,18 @@ def ladder(bench):
     return np.asarray(levels)
 
 
+def read_start(d):
+    """Carrier cycles from the .ic kick to a single reading's window at line code d."""
+    return READ_START if d == 0 else READ_START_LINE
+
+
 def band(bench, d, level, tag="band"):
     """BAND (d = 0) or REBAND (d held) at the preset level of f = 32: returns (b, f at
     b, {b: f} of the codes the search read)."""
 
     def read_codes(codes):
         jobs = [lambda c=c: sweep(bench, f"{tag}_d{d}_b{c}", [dict(b=c, d=d, vctrl=level)],
-                                  start=READ_START if d == 0 else READ_START_LINE,
-                                  measure=READ_CYCLES,
+                                  start=read_start(d), measure=READ_CYCLES,
                                   limit=READ_LIMIT)[0]
                 for c in codes]
         return side_by_side(jobs)
