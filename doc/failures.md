@@ -246,5 +246,5 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **The ten transistor cycles started out of lock.** Their first REF edge put the sample on the tank's falling zero crossing, while the loop locks where the pump gives no charge; the unstepped run drifted −31 ps in ten cycles and pumped about 5 mV a cycle, so the difference of the two runs was taken about another operating point than the model's (step_agree_pct 23.1 / 21.8 / 32.5). Fix: REF placed at the model's lock place; 12.1 / 13.6 / 21.5.
 - **The model's gain at the lock level read 12 % low.** The injection shape had points at 0.45, 0.6 and 0.75 V, and the curve is steepest near 0.6 V: the model gave 132 MHz/V where the transistor runs' phase and vctrl give 150.8. Fix: shape points 50 mV apart from 0.45 to 0.75 V; the model now gives 147.8 MHz/V at tt, and its bandwidth and margin read closer to the transistors' (5.74 MHz and 59.1° at tt).
 - **The loop bench's bank table took a third of its block runs.** All 32 codes at the injector's least current and every 4th at its full current (41 points, 20 to 28 CPU-minutes a run under CI's load, CI of 3b487cf), in the loop, the transistor-cycle and the filter fault's runs alike. Fix: the bank law of model.py (1/f^2 is L times the capacitance, each bit adding its own part, with a cross term fitted at code 31) from codes 0, 1, 2, 4, 8, 16 and 31, and the gain at every 8th code: 12 points, within 0.65 and 0.45 MHz of the full tables of the CI of 3b487cf at every corner, against a bank step of 18 to 20 MHz.
-- **REBAND's readings through the line were read before they settled.** At fast (b = 24 and 25, d = 1) a reading started by the .ic kick still moved 1.0 to 1.2 MHz within its window after 10 carrier cycles, against a limit of a tenth of a count (0.31 MHz), and read 1.2 to 1.4 MHz low; the bench printed NOT SETTLED and went on. Fix: a reading at d > 0 starts 30 cycles before its window (within the limit there); readings at d = 0 keep 10.
+- **REBAND's readings through the line were read before they settled.** At fast (b = 24 and 25, d = 1) a reading started by the .ic kick still moved 1.0 to 1.2 MHz within its window after 10 carrier cycles, against a limit of a tenth of a count (0.31 MHz), and read 1.2 to 1.4 MHz low; the bench printed NOT SETTLED and went on. loop_tran's lock level, read the same way, moved 1.35 and 1.80 MHz in its windows at fast (b = 25, d = 1). Fix: a reading at d > 0 starts 30 cycles before its window (within the limit there; `osc.read_start`, used by BAND, REBAND and the lock level); readings at d = 0 keep 10.
 - **The model's REBAND alternates between two bands at fast.** The loop bench fits the model at the transistors' REBAND code (b = 25, d = 1, read at −1 count; b = 24 read +4) and the model's own cold start then ends on b = 24; refitted at 24 it ends on 25, and so on (two refits, CI of 3b487cf, which failed the bench there). Cause: the model's frequency at the codes next to the fit's band takes the fit band's injection gain, a few MHz off the transistors' at d = 1, so its readings at b = 24 and 25 differ from the transistors' by more than a count. The bench prints such a miss as the project row loop_codes and judges the loop's rows at the cold start's codes. Fix: the model's frequency at every code that BAND and REBAND read on the transistors is pinned to that reading (tables fcor0 and fcord, the law's error there, held between the codes read); at fast the fit and the cold start then end on b = 25, d = 1 with no refit (`signoff sim` of the loop bench at fast on ccedf21, drawn detector), and on one set of codes at every corner in the CI of 4c98491.
