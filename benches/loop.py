@@ -30,11 +30,11 @@ RTL   = ROOT / "rtl" / "ctrl.sv"
 CELLS = spice.CELLS
 
 # sweeps: carrier cycles a point; a point is settled when its frequency moves less
-# than 1 MHz between the halves of its window.  The tank is started by .ic.  A step
-# of the bank code settles slower than one of vctrl: 4 cycles left a move of 1.6 MHz
-# at b = 8 (tt), where four bits switch at once.
+# than 1 MHz between the halves of its window.  The tank is started by .ic, as in the
+# open-loop sweeps of osc.py.  A step of the bank code settles slower than one of
+# vctrl: 4 cycles left a move of 1.6 MHz at b = 8 (tt), where four bits switch at once.
 STEPS          = osc.STEPS_PER_CYCLE
-START_CYCLES   = 24
+START_CYCLES   = osc.KICK_CYCLES
 SETTLE_CYCLES  = 8
 BANK_SETTLE    = 12
 MEASURE_CYCLES = 8
@@ -46,8 +46,11 @@ COARSE_BANK    = [0, 8, 16, 24, 31]
 # ngspice runs side by side
 LANES = 3
 
-# the logic's band code out of reset; the bias starts with the oscillator off
+# the logic's band code out of reset; the bias starts with the oscillator off.  Its
+# mirror inputs settled within 1 mV 61 ns (tt) and 75 ns (slow) after enable, the same
+# read at 120, 200 or 400 ns.
 RESET_BAND = 16
+T_BIAS_RUN = 200e-9
 
 # refits at the codes of the model's cold start before a miss of loop_codes
 REFITS = 1
@@ -372,7 +375,7 @@ def start_jobs(b, d, vmid):
 
     bias = Job("start_bias", core_deck("loop: start_bias",
                                        fixed_sources(b, d, vmid, {"bias": step_pwl(t_on, 0, vdd)}),
-                                       400e-9, 50e-12, nodes, 0.0), read_bias)
+                                       T_BIAS_RUN, 50e-12, nodes, 0.0), read_bias)
 
     # oscillator from a kick of the tank's kT/C noise, then the injection path
     t_osc_on, t_inj_on, t_stop = 0.5e-9, 40e-9, 60e-9

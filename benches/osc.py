@@ -359,14 +359,14 @@ def fine(levels, volts, freqs, lowers=False):
     return binary_search(read, FINE_BITS, lowers)[0]
 
 
-def loop_codes(bench, settle=STEP_SETTLE, measure=STEP_MEASURE):
+def loop_codes(bench):
     """b and d as the logic's cold start finds them: BAND at d = 0, CAL at its band,
     then REBAND at CAL's code.  With d = 0 kept, REBAND reads what BAND read."""
     levels = ladder(bench)
     level = float(levels[PRESET_CODE])
     first = band(bench, 0, level)
     b_reset = first[0]
-    d, gains, cal_fail = calibrate(bench, b_reset, settle=settle, measure=measure)
+    d, gains, cal_fail = calibrate(bench, b_reset)
     if cal_fail:
         d = 0
     b, f_band, _ = band(bench, d, level, tag="reband") if d != 0 else first
@@ -380,6 +380,12 @@ def loop_codes(bench, settle=STEP_SETTLE, measure=STEP_MEASURE):
 
 # CAL's reading error: two counts of M = 128 REF cycles (200 MHz / 128 each)
 READING_ERROR = 2 * 200e6 / 128
+# Carrier cycles a point of CAL's sweeps.  Run alone at fast (b = 25, where the line
+# settles slowest), 8 settling cycles left at most 0.24 MHz within a 4-cycle window,
+# under CAL_LIMIT, and every gain within 0.15 MHz of 8 + 8 cycles; 6 left 0.36 MHz and
+# 5 left 0.56 MHz after the step from d = 0 to 4.
+CAL_SETTLE    = 8
+CAL_MEASURE   = 4
 # a gain no larger than the reading error cannot be told from none
 GAIN_FLOOR = READING_ERROR
 COARSE_CODES = list(range(0, 29, 4))
@@ -387,7 +393,7 @@ COARSE_CODES = list(range(0, 29, 4))
 CAL_LIMIT = 0.1 * READING_ERROR
 
 
-def calibrate(bench, b, settle=STEP_SETTLE, measure=STEP_MEASURE):
+def calibrate(bench, b):
     """CAL's rule on the assembly at bank code b.  f at VCTRL_MIN once (least injector
     current, no dependence on d), f at VCTRL_MAX at the coarse codes, then at the codes
     about the first peak of the line and, where that reads low, about the best one
@@ -395,7 +401,7 @@ def calibrate(bench, b, settle=STEP_SETTLE, measure=STEP_MEASURE):
     (d, {code: gain in Hz}, cal_fail), gain = f_max(d) - f_min."""
     points = [dict(b=b, d=0, vctrl=VCTRL_MIN)]
     points += [dict(b=b, d=d, vctrl=VCTRL_MAX) for d in COARSE_CODES]
-    f = lanes(bench, f"cal_coarse_b{b}", points, settle=settle, measure=measure,
+    f = lanes(bench, f"cal_coarse_b{b}", points, settle=CAL_SETTLE, measure=CAL_MEASURE,
               limit=CAL_LIMIT)
     f_min = f[0]
     gains = {d: g - f_min for d, g in zip(COARSE_CODES, f[1:])}
@@ -404,7 +410,7 @@ def calibrate(bench, b, settle=STEP_SETTLE, measure=STEP_MEASURE):
         codes = [d for d in codes if d not in gains]
         if codes:
             f = lanes(bench, f"{tag}_b{b}", [dict(b=b, d=d, vctrl=VCTRL_MAX) for d in codes],
-                      settle=settle, measure=measure, limit=CAL_LIMIT)
+                      settle=CAL_SETTLE, measure=CAL_MEASURE, limit=CAL_LIMIT)
             gains.update({d: g - f_min for d, g in zip(codes, f)})
         return codes
 
