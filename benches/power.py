@@ -30,13 +30,11 @@ JOBS          = 2             # ngspice runs side by side
 
 # b and d by BAND, CAL and REBAND, f by FINE; g at its register's reset value
 CODE_G        = 1
-# Short CAL points keep the bench within its time. Every sweep prints the frequency's
-# change within a window, which must stay well inside CAL's 3.1 MHz reading error.
-CODE_SETTLE   = 8             # carrier cycles a point of CAL's sweeps
-CODE_MEASURE  = 8
 
-# tuning curve at the loop's b and d, two lanes side by side
-CURVE_LANES   = ((0.3, 0.54, 0.78), (0.42, 0.66, 0.9))
+# Tuning curve at the loop's b and d, two lanes side by side. The upper lanes run only
+# where the lock level or a level FINE reads lies above the lower ones.
+CURVE_LANES   = (((0.3, 0.54), (0.42, 0.66)),
+                 ((0.78,), (0.9,)))
 CURVE_START   = 12            # carrier cycles before the first window
 CURVE_SETTLE  = 12
 CURVE_MEASURE = 8
@@ -44,20 +42,26 @@ CURVE_MEASURE = 8
 # standby: every filter code class of the ladder
 STANDBY_F     = [0, 21, 32, 42, 63]
 
-# wake from standby: enables in the logic's order, the run ends as pre is released
+# Wake from standby: enables in the logic's order, the run ends as pre is released.
+# A start moves with the tank's phase at its enable, by up to a carrier cycle (div2's
+# by 0.19 ns at tt), so en_div and en_out sit whole cycles earlier than in the 42 ns
+# schedule (16 and 25.6 cycles after en_inj), at the same phases.
 T_OSC         = 0.2e-9
-T_INJ         = 30e-9         # the tank takes about 20 ns to settle at slow
-T_DIV         = 35e-9
-T_OUT         = 38e-9
-T_TRACK       = 42e-9         # pre released, pump on
+T_INJ         = 30e-9         # at slow the tank's start reads the same from 25 ns on
+T_DIV         = T_INJ + 10 / F_CAR
+T_OUT         = T_INJ + 15.6 / F_CAR
+T_TRACK       = T_OUT + 2e-9  # pre released, pump on
 START_KICK    = 0.025e-3      # tank's initial imbalance, each side (about its kT/C)
 
 # The running chip needs no start from noise: its tank is kicked to about its
 # amplitude, the enables follow in the same order, and it runs beside the wake run.
 RUN_KICK      = 0.15          # each side, the assembly sweeps' kick
+# The supply current over a REF cycle settles within 1 ns of track at tt, 1 ns later
+# at slow, and then follows vctrl, which still moves while the loop acquires (about
+# +1 uW a ns at tt, -5 uW a ns at slow). One cycle from 3 ns after track is read.
 RUN_ENABLES   = dict(osc=0.2e-9, inj=3e-9, div=5e-9, out=7e-9, track=10e-9)
-T_POWER       = 18e-9         # power averaged from here over whole REF cycles
-N_POWER       = 2
+T_POWER       = 13e-9         # power averaged from here over whole REF cycles
+N_POWER       = 1
 
 # bias alone
 BIAS_EN_AT    = 100e-9
@@ -414,24 +418,50 @@ def curve_lane(b, d, volts):
     return freqs
 
 
+class ReadLevels:
+    """The filter's preset levels, noting each code read."""
+
+    def __init__(self, levels):
+        self.levels = levels
+        self.codes = []
+
+    def __getitem__(self, code):
+        self.codes.append(code)
+        return self.levels[code]
+
+
 def preset(codes, pool=None):
     """Lock level and FINE's f code on a tuning curve of the open-loop assembly at the
     loop's b and d."""
     b, d = int(codes["b"]), int(codes["d"])
-    if pool is None:
-        lanes = [curve_lane(b, d, volts) for volts in CURVE_LANES]
-    else:
-        jobs = [pool.submit(curve_lane, b, d, volts) for volts in CURVE_LANES]
-        lanes = [job.result() for job in jobs]
-    volts = np.concatenate(CURVE_LANES)
-    freqs = np.concatenate(lanes)
-    order = np.argsort(volts)
-    volts, freqs = volts[order], freqs[order]
+    # FINE reads the other way where CAL failed on a gain of the other sign
+    lowers = bool(codes["cal_fail"]) and codes["gains"][0] < 0
+
+    # The curve grows from its lowest level, so its first crossing of the carrier is
+    # the whole curve's, and FINE's readings at or below its top level are the same.
+    volts, freqs = np.array([]), np.array([])
+    for stage, lanes in enumerate(CURVE_LANES):
+        if pool is None:
+            found = [curve_lane(b, d, lane) for lane in lanes]
+        else:
+            found = [job.result() for job in [pool.submit(curve_lane, b, d, lane) for lane in lanes]]
+        volts = np.concatenate([volts, *lanes])
+        freqs = np.concatenate([freqs, *found])
+        order = np.argsort(volts)
+        volts, freqs = volts[order], freqs[order]
+        if stage == len(CURVE_LANES) - 1:
+            break
+        read = ReadLevels(codes["levels"])
+        try:
+            lock_level(volts, freqs, F_CAR)
+            osc.fine(read, volts, freqs, lowers)
+        except ValueError:
+            continue
+        if max(codes["levels"][c] for c in read.codes) <= volts[-1]:
+            break
     log(f"tuning at b = {b}, d = {d}: " + ", ".join(
         f"{v:.2f} V {f / 1e6:.2f} MHz" for v, f in zip(volts, freqs)))
 
-    # FINE reads the other way where CAL failed on a gain of the other sign
-    lowers = bool(codes["cal_fail"]) and codes["gains"][0] < 0
     try:
         level = lock_level(volts, freqs, F_CAR)
         f_code = osc.fine(codes["levels"], volts, freqs, lowers)
@@ -509,7 +539,7 @@ def main():
     # the blocks alone beside the searches; standby, wake and running side by side
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         alone = pool.submit(blocks_alone, vdd)
-        codes = osc.loop_codes(BENCH, settle=CODE_SETTLE, measure=CODE_MEASURE)
+        codes = osc.loop_codes(BENCH)
         b, d = int(codes["b"]), int(codes["d"])
         if codes["cal_fail"]:
             log(f"CAL found no gain of the loop's sign at b = {codes['b_reset']}: d = 0 is kept")

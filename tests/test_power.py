@@ -185,6 +185,27 @@ def test_preset_reads_the_sign_of_a_failed_cal(monkeypatch):
     assert f_code == 27
 
 
+def test_preset_runs_the_upper_lanes_only_where_read(monkeypatch):
+    lanes = []
+
+    def lane(b, d, volts):
+        lanes.append(volts)
+        return line(volts, F_CAR + offset, 100e6)
+
+    monkeypatch.setattr(power, "curve_lane", lane)
+    # lock at 0.5 V: FINE reads down from 0.6 V, within the lower lanes
+    offset = 0.0
+    assert power.preset(codes_for()) == (pytest.approx(0.5), 27)
+    assert lanes == list(power.CURVE_LANES[0])
+    # lock at 0.75 V: FINE reads up to 0.9 V
+    lanes.clear()
+    offset = -25e6
+    level, f_code = power.preset(codes_for())
+    assert level == pytest.approx(0.75)
+    assert f_code == 40
+    assert lanes == list(power.CURVE_LANES[0]) + list(power.CURVE_LANES[1])
+
+
 def test_preset_without_lock_level(monkeypatch):
     monkeypatch.setattr(power, "curve_lane", lambda b, d, volts: line(volts, F_CAR + 200e6, 100e6))
     with pytest.raises(spice.BenchError):
