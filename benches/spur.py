@@ -27,7 +27,7 @@ KICK        = 0.15          # start kick on each tank node, volts
 DV_K        = 0.05          # Kvco over +-DV_K about the first guess
 START       = 12            # carrier cycles the kicked tank takes to settle
 MEASURE     = 8             # carrier cycles an open-loop level is measured
-T_AFTER     = 1.5e-9        # after the single REF edge: its track pulse ends
+T_AFTER     = 0.75e-9       # after the single REF edge: its track pulse ends
 LOCK_RUNS   = 3             # open-loop runs that may refine the lock level
 LOCK_TOL    = 0.3e6         # open-loop error at which a lock level stands, Hz
 SPACE       = 12            # carrier cycles between the lock run's REF edges
@@ -371,6 +371,16 @@ def closed_run(b, d, vdd, v_lock, lock):
                                f"{np.max(np.abs(offsets)) * 1e12:.0f} ps from its crossing")
     static = float(np.mean(offsets[N_B - N_AN + 1:]))
     mean_vctrl = float(np.mean(run["vctrl"][(run["t"] >= t_from) & (run["t"] <= t_to)]))
+
+    # settling: the window's REF cycles one by one
+    levels, carriers = [], []
+    for k in range(N_AN):
+        a, z = t_from + k * t_ref, t_from + (k + 1) * t_ref
+        levels.append(np.mean(run["vctrl"][(run["t"] >= a) & (run["t"] <= z)]))
+        cycle = zeros[(zeros >= a) & (zeros < z)]
+        carriers.append((len(cycle) - 1) / (cycle[-1] - cycle[0]))
+    log("closed run by REF cycle: vctrl " + " ".join(f"{x:.5f}" for x in levels)
+        + " V, carrier " + " ".join(f"{x / 1e6:.3f}" for x in carriers) + " MHz")
     log(f"closed run: carrier {f_carrier / 1e6:.3f} MHz, vctrl {mean_vctrl:.4f} V, ripple "
         f"{ripple * 1e3:.3f} mV, timing {pm_time * 1e15:.1f} fs; samples after their "
         "crossings " + " ".join(f"{x * 1e12:.2f}" for x in offsets) + " ps")
