@@ -377,10 +377,13 @@ def closed_run(b, d, vdd, v_lock, lock):
     for k in range(N_AN):
         a, z = t_from + k * t_ref, t_from + (k + 1) * t_ref
         levels.append(np.mean(run["vctrl"][(run["t"] >= a) & (run["t"] <= z)]))
-        cycle = zeros[(zeros >= a) & (zeros < z)]
-        carriers.append((len(cycle) - 1) / (cycle[-1] - cycle[0]))
+        carriers.append(osc.even_frequency(run["t"], run["v"], a, z)[0])
     log("closed run by REF cycle: vctrl " + " ".join(f"{x:.5f}" for x in levels)
         + " V, carrier " + " ".join(f"{x / 1e6:.3f}" for x in carriers) + " MHz")
+    change = carriers[-1] - carriers[0]
+    if abs(change) > osc.SETTLE_LIMIT:
+        log(f"closed run: NOT SETTLED: the carrier moved {change / 1e6:+.3f} MHz across the "
+            f"window's REF cycles (limit {osc.SETTLE_LIMIT / 1e6:.2f})")
     log(f"closed run: carrier {f_carrier / 1e6:.3f} MHz, vctrl {mean_vctrl:.4f} V, ripple "
         f"{ripple * 1e3:.3f} mV, timing {pm_time * 1e15:.1f} fs; samples after their "
         "crossings " + " ".join(f"{x * 1e12:.2f}" for x in offsets) + " ps")
