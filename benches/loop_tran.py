@@ -26,7 +26,9 @@ T_REF           = 1 / F_REF
 T_OUT           = T_REF / N_DIV
 STEPS_PER_CYCLE = 50
 STEP            = 30e-12
-JOBS            = 2          # ngspice processes side by side
+# ngspice processes side by side: the settling run beside both ten-cycle runs, so
+# that the bench's last runs are not queued behind each other
+JOBS            = 3
 
 # REF source: a driver of 100 ohm with 30 ps edges
 R_REF           = 100.0
@@ -593,7 +595,7 @@ def model_curve(step_response, cycles=N_CYCLES):
 
 
 def run(model, start, step_response, ref_delta=None, level=None):
-    """Settling run and ten transistor cycles at the codes of `start`, two ngspice
+    """Settling run and ten transistor cycles at the codes of `start`, JOBS ngspice
     processes at most; level is the model's lock level and slope there.  Prints the
     figures."""
     began = time.time()
@@ -606,7 +608,7 @@ def run(model, start, step_response, ref_delta=None, level=None):
     except RuntimeError as e:
         raise spice.BenchError(str(e))
 
-    # the settling run goes beside the ten cycles' setup, then beside one of their runs
+    # the settling run goes beside the ten cycles' setup, then beside their runs
     side = side_folder(BENCH, "settle", SETTLE_CELLS)
     failed = []
     settle = cycles = None
