@@ -46,21 +46,17 @@ def held(b, d):
     return [dict(b=b, d=d, vctrl=osc.VCTRL_MIN), dict(b=b, d=d, vctrl=osc.VCTRL_MAX)]
 
 
-def line_split(codes, held_runs):
-    """Line codes of the first lane and of the second, which runs after the span and
-    drift runs (two points each): cut so that both lanes hold about as many carrier
-    cycles."""
-    point = LINE_SETTLE + LINE_MEASURE
-    held_cycles = osc.KICK_CYCLES + 2 * osc.STEP_MEASURE + osc.STEP_SETTLE
-    n = len(codes)
-    k = int(round((n + held_runs * held_cycles / point) / 2))
-    k = min(max(k, 1), n - 1)
-    return codes[:k], codes[k:]
-
-
 def line_points(b, codes):
     return [dict(b=b, d=d, vctrl=osc.VCTRL_MIN, settle=LINE_SETTLE, measure=LINE_MEASURE,
                  limit=LINE_LIMIT) for d in codes]
+
+
+def corner_points(b, d_cal):
+    """The calibrated code held, then the line codes at the least current.  The held
+    points come first, read as in a run of their own, because a code step at the
+    least current still moved the carrier 0.12 MHz within a window eight cycles
+    later; a line point reads a delay, and the first one follows the step down."""
+    return held(b, d_cal) + line_points(b, LINE_CODES)
 
 
 def delays_in(r, windows, nets):
@@ -111,27 +107,23 @@ def main():
         for d in sorted(gains):
             fh.write(f"{d},{gains[d] / 1e6:.3f}\n")
 
-    # line codes in one lane; span, drift and the rest of the line in the other
+    # span and line at the corner's temperature in one lane, drift in the other
     nets = line_nets()
     saved = tuple(nets[0]) + tuple(nets[1])
     temps = drift_temps(corner["temp"])
     if not temps:
         raise spice.BenchError("no drift temperature inside the range")
-    first, second = line_split(LINE_CODES, 1 + len(temps))
     short = dict(settle=osc.STEP_SETTLE, measure=osc.STEP_MEASURE, start=osc.KICK_CYCLES)
 
-    def line_lane():
-        return osc.waves(BENCH, "line_a", line_points(b, first), nets=saved, **short)
+    def corner_lane():
+        return osc.waves(BENCH, "line", corner_points(b, d_cal), nets=saved, **short)
 
-    def held_lane():
-        f = osc.sweep(BENCH, "span", held(b, d_cal), **short)
-        drift = [osc.sweep(BENCH, f"drift_{temp:+.0f}C", held(b, d_cal), temp=temp, **short)
-                 for temp in temps]
-        return f, drift, osc.waves(BENCH, "line_b", line_points(b, second), nets=saved,
-                                   **short)
+    def drift_lane():
+        return [osc.sweep(BENCH, f"drift_{temp:+.0f}C", held(b, d_cal), temp=temp, **short)
+                for temp in temps]
 
-    (_, r_a, windows_a), (f, drift, (_, r_b, windows_b)) = osc.side_by_side(
-        [line_lane, held_lane])
+    (f_run, r, windows), drift = osc.side_by_side([corner_lane, drift_lane])
+    f, windows = f_run[:2], windows[2:]
     span = f[1] - f[0]
 
     # drift: the calibrated code held at the corner's temperature +-40 K
@@ -150,10 +142,7 @@ def main():
     spice.figure("drift_gain_ratio_min", min(ratios), "{:.3f}")
 
     # the line's delay code by code, from its input to its output in the assembly
-    mod, periods, changes, err = delays_in(r_a, windows_a, nets)
-    if err is None:
-        more, periods_b, changes_b, err = delays_in(r_b, windows_b, nets)
-        mod, periods, changes = mod + more, periods + periods_b, changes + changes_b
+    mod, periods, changes, err = delays_in(r, windows, nets)
     if changes:
         k = int(np.argmax(np.abs(changes)))
         print(f"[{BENCH}] line: largest change of delay within a window "

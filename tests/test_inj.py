@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_inj.py         injection bench: lanes, drift temperatures, line delay
+# test_inj.py         injection bench: runs, drift temperatures, line delay
 # ==============================================================================
 import sys
 from pathlib import Path
@@ -24,17 +24,16 @@ def test_held_runs_full_then_least_current():
     assert a["b"] == b["b"] == 14 and a["d"] == b["d"] == 3
 
 
-@pytest.mark.parametrize("runs", [2, 3])
-def test_line_split_balances_the_lanes(runs):
-    first, second = inj.line_split(inj.LINE_CODES, runs)
-    assert first + second == inj.LINE_CODES
-    point = inj.LINE_SETTLE + inj.LINE_MEASURE
-    held = osc.KICK_CYCLES + 2 * osc.STEP_MEASURE + osc.STEP_SETTLE
-    lane_a = osc.KICK_CYCLES + inj.LINE_MEASURE + point * (len(first) - 1)
-    lane_b = runs * held + osc.KICK_CYCLES + inj.LINE_MEASURE + point * (len(second) - 1)
-    assert abs(lane_a - lane_b) <= point
-    # more runs in the second lane leave fewer line codes to it
-    assert len(second) > len(inj.line_split(inj.LINE_CODES, runs + 1)[1])
+def test_corner_run_reads_the_held_code_then_the_line():
+    points = inj.corner_points(14, 3)
+    held, line = points[:2], points[2:]
+    # the held code takes the run's own settling and its span is f[1] - f[0]
+    assert held == inj.held(14, 3)
+    assert not any("settle" in p or "measure" in p for p in held)
+    assert [p["d"] for p in line] == inj.LINE_CODES
+    assert all(p["b"] == 14 and p["vctrl"] == osc.VCTRL_MIN for p in line)
+    assert all((p["settle"], p["measure"]) == (inj.LINE_SETTLE, inj.LINE_MEASURE)
+               for p in line)
 
 
 def line_record(delays, period=312.5e-12, cycles=8, steps=50):
