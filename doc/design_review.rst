@@ -147,7 +147,7 @@ and low where only a figure or a run suffers.
      - medium
      - Two-run form in CI, faults aimed at short benches, 60 minutes at most.
      - CI's time; each bench's time from the sign-off report
-     - partly: CI prints each bench's time; without shared runs the CI of 4c98491 took 98 minutes (80 for the benches, 18 for the faults after them) on 8 cores (R35)
+     - partly: CI prints each bench's time; without shared runs the CI of 8040de1 took 72 minutes (59 for the benches, 13 for the faults after them) on 8 cores (R35)
    * - R17
      - With en low the limiting buffer's outputs rest mid-rail (0.61 V, 0.58 mA).
      - medium
@@ -251,7 +251,7 @@ and low where only a figure or a run suffers.
      - high
      - No memo: every bench runs its own simulations; CI time is won by shorter sweeps.
      - a clean-clone CI with no kept runs under build/ and every bench's own ngspice logs
-     - met: every bench runs its own simulations and nothing is kept under build/ (.ci/run fails where build/runs exists; CI of 4c98491)
+     - met: every bench runs its own simulations and nothing is kept under build/ (.ci/run fails where build/runs exists; CIs of 4c98491 and 8040de1)
    * - R30
      - Three band rules stood in for the logic's one (range centre, f at 0.6 V, a
        bracket search), so the model's fit and its cold start could sit on different
@@ -263,14 +263,14 @@ and low where only a figure or a run suffers.
        and a refit at the cold start's codes when they differ.
      - loop bench ``fit_b``, ``fit_d`` beside ``b``, ``d`` at every corner; tests of the
        search (``tests/test_osc.py``)
-     - met: inj, spur, power, loop, loop_tran and loop_whole take b and d from ``osc.loop_codes`` or ``osc.band``; the fit and the model's cold start share one set of codes at every corner with no refit (14, 0 / 6, 0 / 25, 1; project row loop_codes, CI of 4c98491), the model's frequency being pinned to the transistors' reading at each code that BAND and REBAND read
+     - met: inj, spur, power, loop, loop_tran and loop_whole take b and d from ``osc.loop_codes`` or ``osc.band``; the fit and the model's cold start share one set of codes at every corner with no refit (14, 0 / 6, 0 / 25, 1; project row loop_codes, CIs of 4c98491 and 8040de1), the model's frequency being pinned to the transistors' reading at each code that BAND and REBAND read
    * - R31
      - The power bench ran at b = 16, d = 0 and vctrl near 0.9 V, while the loop locks
        elsewhere; the duty miss at slow was read at 3.057 GHz.
      - medium
      - The codes of the logic's rules, the lock level and FINE's preset code.
      - power bench prints its codes and the carrier frequency at every corner
-     - met: the power bench prints b, d, f, the lock level and the carrier at every corner (tt 14, 0, 33 at 3197.40 MHz; slow 6, 0, 35 at 3202.65 MHz; fast 25, 1, 31 at 3202.98 MHz; CI of 4c98491); the duty at slow is 58.81 % there, open under R28
+     - met: the power bench prints b, d, f, the lock level and the carrier at every corner (tt 14, 0, 33 at 3198.08 MHz; slow 6, 0, 35 at 3201.31 MHz; fast 25, 1, 31 at 3198.61 MHz; CI of 8040de1); the duty at slow is 58.32 % there, open under R28
    * - R32
      - The crossing table rested on probe scripts outside the repository.
      - medium
@@ -295,7 +295,7 @@ and low where only a figure or a run suffers.
        impedance, as the sspd bench does.
      - loop bench ``det_kpd_mv_per_ps`` and ``det_offset_ps`` beside the sspd bench's
        ``kpd_mv_per_ps`` and ``offset_ps``
-     - met: the loop bench's detector through the tank gives 7.542 / 7.301 / 7.977 mV/ps and −7.01 / −3.66 / −7.16 ps (tt / slow / fast) beside the sspd bench's 9.875 / 9.569 / 10.37 mV/ps and −4.26 / −0.51 / −3.09 ps (CI of 4c98491); the loop bench's tank swings at the corner's own amplitude (545 mV peak differential at tt) and is loaded by the whole assembly, where the sspd bench drives 0.6 V
+     - met: the loop bench's detector through the tank gives 7.542 / 7.301 / 7.977 mV/ps and −7.01 / −3.66 / −7.16 ps (tt / slow / fast) beside the sspd bench's 9.875 / 9.569 / 10.37 mV/ps and −4.26 / −0.51 / −3.09 ps (CIs of 4c98491 and 8040de1); the loop bench's tank swings at the corner's own amplitude (545 mV peak differential at tt) and is loaded by the whole assembly, where the sspd bench drives 0.6 V
    * - R35
      - Without shared runs CI would take 65 to 76 minutes on 8 cores before the flow and
        the jitter runs.
@@ -303,7 +303,7 @@ and low where only a figure or a run suffers.
      - Per-bench budgets a corner (bank and inj 8 minutes, spur 8, each mismatch sample
        6, power 6, loop 15, loop_tran 25); sweeps that no row needs become make targets.
      - CI prints each bench's time
-     - **open**: the CI of 4c98491 took 98 minutes (80 for the benches, 18 for the faults after them) on 8 cores with every bench and corner started at once; its benches used 478 CPU-minutes besides the sampler's bench (60 minutes with no core idle), a corner: bank 12 to 13, inj 10 to 16, spur 10 to 18 and each mismatch sample 11, power 13 to 18, loop 23 to 32, loop_tran 54 to 66 CPU-minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time, doc/attempts/ci_time-1 to 3); bank and inj took 6.0 and 5.8 minutes at tt outside CI, the loop bench 14.6 minutes at fast (``signoff sim``)
+     - **open**: the CI of 8040de1 took 72 minutes (59 for the benches, 13 for the faults after them) on 8 cores, every bench and corner started at once and every bench but the transistor-cycle one at nice 10, so that bench ended first (34 to 36 minutes); under that load its benches used 417 CPU-minutes besides the sampler's bench (52 minutes with no core idle), a corner: bank 11.4 to 12.5, inj 9.0 to 14.3, spur 9.3 to 15.9 and each mismatch sample 10.0 to 10.2, power 10.2 to 14.5, loop 20.0 to 27.6, loop_tran 47.7 to 58.8 CPU-minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time, doc/attempts/ci_time-1 to 4). CAL reads 8 + 4 cycles a point, the loop bench's sweeps start 12 cycles after the kick, the power bench reads one REF cycle of power; the spur bench's closed run cannot be shortened while it still reads the pull-in (pending spur_window), and the bank bench's 20 runs are the least under its turn-on-only rule
    * - R36
      - GAIN from ±4 codes at M = 256 carries ±17 % of reading error, and with a 1.3×
        step of g and the swing's window the bandwidth spans 2.0 to 5.4 MHz.

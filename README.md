@@ -26,9 +26,9 @@ its second pair takes the delay line's output.
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is the
-sign-off run of `.ci/run` on a clean clone of commit 4c98491 (`signoff run
+sign-off run of `.ci/run` on a clean clone of commit 8040de1 (`signoff run
 signoff/apasilo.toml`, SIGNOFF OPEN, every miss on `signoff/pending`, and `signoff run
-signoff/sspd.toml`, SIGNOFF PASS; 98 minutes on 8 cores: 80 for the benches, 18 for the
+signoff/sspd.toml`, SIGNOFF PASS; 72 minutes on 8 cores: 59 for the benches, 13 for the
 faults after them). Every figure comes from the IHP SG13G2 models. The detector and pump (sspd) are drawn, and every bench simulates their
 extraction (capacitance only); the other cells are schematic netlists with estimated
 wire loads between them. Transistor rows come from the leaf cells, model rows from the
@@ -46,33 +46,33 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 | bank.step_pct_min to max | about 0.45 % | 0.437 to 0.585 | 0.447 to 0.611 | 0.420 to 0.550 | measured | CI, bank |
 | inj: b and d from BAND, CAL, REBAND | – | 14, 0 | 6, 0 | 25, 1 | measured | CI, inj |
 | inj_span: inj.span_mhz (after trim) | ≥ 24 MHz | 64.47 | 45.51 | 159.32 | met | CI, inj |
-| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.56** | **line does not toggle** | **38.51** | open | CI, inj |
-| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.45 | +75.84 | +135.98 | met | CI, inj |
+| line_span: inj.line_span_ps | ≥ 312.5 ps | **52.51** | **line does not toggle** | **38.47** | open | CI, inj |
+| inj.gain_d0_mhz_per_v (R1: sign at d = 0) | > 0 | +107.38 | +75.75 | +135.97 | met | CI, inj |
 | inj_drift: inj.drift_gain_ratio_min (project row) | ≥ 0.7 | 0.945 | 1.075 | 0.864 | met | CI, inj |
-| ref_spur: spur.ref_spur_dbc (extracted detector, REF 100 MHz) | ≤ −40 dBc | −63.73 | −59.55 | −56.94 | met | CI, spur |
-| spur: b and d, lock level, carrier in the closed run | – | 14, 0, 0.6146 V, 3200.118 MHz | 6, 0, 0.6180 V, 3199.888 MHz | 25, 1, 0.6321 V, 3199.930 MHz | measured | CI, spur |
+| ref_spur: spur.ref_spur_dbc (extracted detector, REF 100 MHz) | ≤ −40 dBc | −63.73 | −59.54 | −56.95 | met | CI, spur |
+| spur: b and d, lock level, carrier in the closed run | – | 14, 0, 0.6146 V, 3200.118 MHz | 6, 0, 0.6180 V, 3199.891 MHz | 25, 1, 0.6320 V, 3199.929 MHz | measured | CI, spur |
 | ref_spur_mismatch: five samples at tt (extracted) | ≤ −40 dBc | −62.84 to −63.79 | – | – | met | CI, spur |
 | sspd_gain: sspd.kpd_mv_per_ps (drawn cell alone) | ≥ 5 mV/ps | 9.875 | 9.569 | 10.37 | met | CI, sspd |
 | loop.det_kpd_mv_per_ps (R34: the loop bench's detector run through the tank) | – | 7.542 | 7.301 | 7.977 | measured | CI, loop |
 | sspd.kick_fc, sspd.load_delta_ff (drawn cell) | 2 fC, 1 fF (budgets) | **2.897**, 2.496 | **4.237**, 0.116 | **4.104**, −1.12 | open (kick) | CI, sspd |
 | sspd.offset_ps, loop.det_offset_ps (static offset) | – | −4.258, −7.01 | −0.5145, −3.66 | −3.09, −7.16 | measured | CI, sspd and loop |
 | sspd DRC (kit's KLayout decks), LVS, area | 0 errors, match | 0, match, 8249.2 µm² | – | – | met | CI, sspd |
-| power: power.total_mw (obuf loaded, at the loop's codes) | ≤ 36 mW | 15.164 | 13.253 | 17.361 | met | CI, power |
-| power: b, d, f and carrier (R31) | – | 14, 0, 33, 3197.40 MHz | 6, 0, 35, 3202.65 MHz | 25, 1, 31, 3202.98 MHz | measured | CI, power |
+| power: power.total_mw (obuf loaded, at the loop's codes) | ≤ 36 mW | 15.235 | 13.231 | 17.330 | met | CI, power |
+| power: b, d, f and carrier (R31) | – | 14, 0, 33, 3198.08 MHz | 6, 0, 35, 3201.31 MHz | 25, 1, 31, 3198.61 MHz | measured | CI, power |
 | power.standby_mw (R17) | – | 1.5018 | 1.2851 | 1.7508 | measured | CI, power |
-| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.91 | **58.81** | 49.94 | open (slow) | CI, power |
+| power.chip_duty_pct (clk_out on the running chip) | 50 ± 5 % | 51.90 | **58.32** | 50.17 | open (slow) | CI, power |
 | lpf_preset: lpf.preset_settle_ns (project row) | ≤ 500 ns | 274.7 | 337.7 | 222.4 | met | CI, lpf |
 | loop_codes: fitted b, d (R30) and the cold start's b, d, f (project row) | one set | 14, 0 and 14, 0, 33 | 6, 0 and 6, 0, 35 | 25, 1 and 25, 1, 32 | met | CI, loop |
-| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.892** | 4.978 | **17.942** | open (tt, fast) | CI, loop |
+| bandwidth: loop.bw_mhz | 2 to 5 MHz | **6.896** | 4.973 | **17.942** | open (tt, fast) | CI, loop |
 | phase_margin: loop.pm_deg | ≥ 55° | 56.5 | 59.1 | **30.4** | open (fast) | CI, loop |
-| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.823, 10.704 | 2.853, 7.119 | 9.986, 37.003 | measured | CI, loop |
-| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.24 | 39.48 | 42.51 | met | CI, loop |
-| relock: loop.relock_us | ≤ 2 µs | 1.423 | 1.411 | 0.975 | met | CI, loop |
+| loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.825, 10.709 | 2.851, 7.113 | 9.986, 37.002 | measured | CI, loop |
+| cold_start: loop.cold_lock_us | ≤ 60 µs | 42.18 | 39.43 | 42.43 | met | CI, loop |
+| relock: loop.relock_us | ≤ 2 µs | 1.380 | 1.384 | 0.975 | met | CI, loop |
 | jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
-| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.090 | 0.886 | 0.099 | met | CI, loop_tran |
+| tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.089 | 0.883 | 0.099 | met | CI, loop_tran |
 | tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
 | tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
-| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.8 | **28.2** | **20.3** | open (slow, fast) | CI, loop_tran |
+| model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.8 | **28.3** | **20.2** | open (slow, fast) | CI, loop_tran |
 | loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.15 | 12.59 | 3.32 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
 | flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
@@ -89,17 +89,16 @@ The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm,
 by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, section
 2, gives the drawn detector's findings.
 
-CI prints each bench's time. In that run every bench and corner started at once (about
-fifty ngspice runs on 8 cores, with the three runs of `make loop` beside them), so each
-bench took several times its time alone, a corner: bank 40 to 41, inj 38 to 49, spur 47
-to 55 (each mismatch sample 49), power 44 to 51, loop 55 to 58, loop_tran 74 to
-80, sspd 47 minutes, against the budgets of 8 (bank, inj, spur), 6 (each mismatch
+CI prints each bench's time. Every bench and corner starts at once, and every bench but
+the transistor-cycle one runs at nice 10, so that bench, the longest chain of runs, ends
+first (34 to 36 minutes) and the others fill the cores (48 to 59 minutes a corner,
+each mismatch sample 54), against the budgets of 8 (bank, inj, spur), 6 (each mismatch
 sample, power), 15 (loop) and 25 (loop_tran) minutes of the architecture, section 5.
-Their CPU time, a corner: bank 12 to 13, inj 10 to 16, spur 10 to 18 (each sample
-11), power 13 to 18, loop 23 to 32, loop_tran 54 to 66 CPU-minutes; 478 in all besides
-the sampler's bench, 60 minutes on 8 cores with no core idle, before the filter fault's
-loop bench at every corner (18 minutes). The whole CI took 98 minutes against 60 (pending
-ci_time).
+Their CPU time under that load, a corner: bank 11.4 to 12.5, inj 9.0 to 14.3, spur 9.3
+to 15.9 (each sample 10.0 to 10.2), power 10.2 to 14.5, loop 20.0 to 27.6, loop_tran
+47.7 to 58.8 CPU-minutes; 417 in all besides the sampler's bench (52 minutes on 8 cores
+with no core idle), before the filter fault's loop bench at every corner (13 minutes).
+The whole CI took 72 minutes against 60 (pending ci_time).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit c4c97c5, with the codes that the logic's rules found
