@@ -210,7 +210,7 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **The whole loop slipped a carrier cycle while acquiring at fast.** `make loop CORNER=fast` (clean clone of f442843, b = 25, d = 1) started 127° from lock and overshot beyond half a period at 0.12 µs, so it locked one carrier cycle (312.5 ps) away from the cycle it started on; it then locked within 4.34 ps. The loop gain at fast is the largest of the corners (phase margin 41.4°, see bandwidth and phase_margin); the slip costs time, not the lock, because every carrier cycle is a lock point of the sampler.
 - **The whole loop had not settled at slow within its window.** `make loop CORNER=slow` (clean clone of f442843, b = 6, d = 0) started 150° from lock, where the sampled sine gives little charge, overshot to −50 ps and was still on the filter zero's tail (R·C1 about 0.47 µs) at the 75th REF cycle: acquisition ended at 747 ns, inside the lock window, and lock_ps read 16.4 ps. The 30 ps step then moved the output by 38.7 ps over the following 40 cycles for the same reason (the tail went on). Not a row of the specification (tran_lock comes from the settling run, 3.20 ps at slow); the run keeps its window, and a longer acquisition is the way to read the whole loop's lock at slow.
 - **No spur figure at slow with the first injection path.** At slow CAL at b = 2 found at most 9.7 MHz of gain and kept d = 28 (7.5 MHz over 0.3 to 0.9 V), narrower than a bank step, so 3.2 GHz fell between bands. Cause: the code-0 path's injection phase at slow. Fix: the CML reset path with the injector's bypass pair; d = 0 then gives 45.5 MHz at slow and −50.7 dBc.
-- **The spur bench's closed run still reads the pull-in (open).** Its window holds two REF cycles, and between them the carrier moves from 3199.946 to 3200.147 MHz and vctrl from 0.58999 to 0.59131 V at tt (b271058, `make spur`), so the 0.3355 mV ripple is mostly that staircase: each cycle alone reads 0.029 and 0.017 mV. At fast (b = 25, d = 1) the carrier ran 2.1 to 2.7 MHz above 3.2 GHz and the samples walked from 10.4 to 25.2 ps, so −48.55 dBc there reads the pull-in too. Cause: the `.ic` kick pulls vctrl 10 mV down, and vctrl is still 2.5 mV under the lock level at the first REF edge. Scratch runs at tt moved the figure by 0.5 to 3 dB with the window one cycle earlier (−65.05 dBc), REF 2.5 ns earlier (−62.90) or vctrl held at the lock level until the first edge (−67.12), so a steady-state reading needs a longer run, not a shorter one. The bench now prints each window cycle's carrier and vctrl and NOT SETTLED where the carrier moves more than 0.1 MHz between them (signoff/pending spur_window).
+- **The spur bench's closed run still reads the pull-in (open).** Its window holds two REF cycles, and between them the carrier moves from 3199.946 to 3200.147 MHz and vctrl from 0.58999 to 0.59131 V at tt (b271058, `make spur`), so the 0.3355 mV ripple is mostly that staircase: each cycle alone reads 0.029 and 0.017 mV. At fast (b = 25, d = 1) the carrier ran 2.1 to 2.7 MHz above 3.2 GHz and the samples walked from 10.4 to 25.2 ps, so −48.55 dBc there reads the pull-in too. Cause: the `.ic` kick pulls vctrl 10 mV down, and vctrl is still 2.5 mV under the lock level at the first REF edge. Scratch runs at tt moved the figure by 0.5 to 3 dB with the window one cycle earlier (−65.05 dBc), REF 2.5 ns earlier (−62.90) or vctrl held at the lock level until the first edge (−67.12), so a steady-state reading needs a longer run, not a shorter one. The bench now prints each window cycle's carrier and vctrl and NOT SETTLED where the carrier moves more than 0.1 MHz between them; in the CI of 8040de1 (extracted detector) it moved +0.212 / +0.275 / +0.932 MHz (tt / slow / fast) and +0.199 to +0.232 MHz in the five mismatch samples (signoff/pending spur_window).
 - **Standby power with the first limiting buffer** was 2.35 mW at tt (1.33 mW at f = 0), because its stages rested mid-rail with en low (R17). Fix: the new buffer parks its outputs at a rail: 0.48 mW at f = 0, 1.50 mW at f = 21; the rest of the spread over f is the preset ladder, which stays powered in standby.
 - **Clock lost at slow on a wrong-phase delay code.** At b = 16, d = 16 and vctrl 0.9 V the tank fell from 0.385 V to 0.20 V peak differential once the injector came on, and clk_out stopped: at d = 16 the line's gain has the wrong sign, so the full injector current opposes the tank. The power bench now runs at the reset code d = 0.
 - **The slow oscillator start was longer than the power bench's wake schedule** (the tank settles about 23 ns after en_osc at slow, 11.9 at tt, 7.1 at fast, after the first en_inj time of 20 ns). Fix: en_inj at 30 ns in that bench.
