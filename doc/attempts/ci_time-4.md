@@ -12,8 +12,9 @@ power bench reads one REF cycle of running power (two), ends the wake run at 36.
 runs the span and the line's 31 codes as one transient (5 runs of 430 cycles became 3 of
 418). The transistor-cycle bench runs its settling run beside both ten-cycle runs, and
 every other bench runs at nice 10, so that the longest chain of runs is not starved.
-Kept out: a coarser time step (40 steps a carrier cycle read the carrier 2.4 MHz lower,
-moved FINE's code at tt from 32 to 33 and saved 4 % of the loop bench's CPU time), and
+Kept out: a coarser time step (40 steps a carrier cycle read the carrier 2.4 MHz lower;
+the loop bench at tt outside signoff moved FINE's code from 32 to 33 and took 16.7
+CPU-minutes against 17.4, within the spread that the machine's load gives), and
 shorter bank runs (3 settling cycles after b0 and b1 saved 7 % of the bank bench's
 cycles and added five NOT SETTLED prints at tt). The spur bench's closed run could not
 be shortened, because its window still reads the pull-in (pending spur_window).
