@@ -105,6 +105,26 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **A linear V-to-I alone does not bring the loop gain within the bandwidth row.** With the replica V-to-I the gain still spread 8.7-fold (K_PD·Kvco 3.78 / 2.11 / 18.27), because CAL keeps d = 0 at tt and slow and d = 1 at fast, where the first-cut line's code 1 gives three times the gain of d = 0. Open: the full-period line, so that CAL finds θ near 90° at every corner, and a pump gain code chosen from CAL's measured gain.
 - **The injection bench's first line settling check** compared edges of opposite parity (false 1 to 3.6 ps readings) and looked for the output edge within one period of the input edge, which failed at d = 7, where the delay is within a fraction of a picosecond of the period. Fix: edges of the same parity, and the output edge nearest the window's mean delay (854a32a).
 
+The starved CML line with its polarity swap (cells/dly of 0dfde63 and cells/inj of
+c2548d7, on the branch issue14-integration; not in the product yet):
+
+- **Replica-biased PMOS loads lost the signal.** With an amplifier holding the loads to a fixed swing, each cell's gain was about 0.7 and the signal fell from 0.31 to 0.06 V over five cells, because the transistor loads are least resistive near vdd, where the outputs sit. Fix: rppd loads, with a switched resistor and tail a cell.
+- **A delay set by the tail current alone cannot meet both step limits.** The bias spreads 2.25 times over the crossings (31.6 to 71 µA) where the steps allow 1.92 (22 ps at the slowest over 11.5 ps at the fastest). Fix: a starved cell triples its rppd load and about halves its tail, so the step follows R·C and the swing holds; the span of codes 0 to 15 reads 180.7 to 197.6 ps over six conditions (dly bench of 0dfde63).
+- **Switching the extra tails' gates dumped charge onto the shared reference,** and cells collapsed for nanoseconds after a code change. Fix: one switch a group in the extra tails' source path, gates fixed.
+- **Plain self-biased inverters after the line had a gain of 1.2 to 1.7 at 3.2 GHz** and op stuck at slow. Fix: class-AB stages current-biased from ibias, as in lbuf.
+- **Converting one side of the CML to rail-to-rail moved the duty with the code** (0.76 and 0.18 at slow). Fix: a mirror amplifier that takes the differential crossing.
+- **A duty loop around the output stages took about 2 ns to settle after a code change.** Fix: local self-bias on each stage.
+- **One 10/3 µm inverter driving the splitter reached only 1.03 V of 1.14 V** at ss and 85 °C with bcs passives. Fix: two inverters, 8/2.4 µm then 12/4 µm.
+- **The line does not toggle at ss, 1.14 V and −40 °C:** its swing is 0.15 to 0.18 V a side there, because every tail follows the constant-gm bias (31.6 µA), and raising every tail 1.35 times would take ff at 1.14 V and 85 °C past 3 mA. Open: tails held by a replica loop, so that the swing rather than the current is constant.
+- **The injector's amplifier could not turn its reference off** (0.53 mA at vctrl = 0) with simple mirror loads. Fix: both input pairs' currents summed into a rail-to-rail output stage.
+- **The V-to-I rang with R near 36 kΩ.** Fix: R about 12 kΩ, the pass device in fingers, the dominant pole at the amplifier's output.
+- **The range of g came out 5.4 rather than 6,** each step about 1.11, because the tail and its copies compress with current. Fix: nominal steps of 1.147 (g1 g0) and 1.69 (g3 g2); the steps read 1.105 to 1.142 at every condition (vtoi bench of c2548d7).
+- **An enable switch in series with the injector's bias diode starved the bias cell** (15 µA at ss and −40 °C, where it gives 31.6). Fix: the switch closes only the diode's gate.
+- **The select steers only 0.75 to 0.90 of the largest tail at 3.2 GHz** (0.78 static at ss and −40 °C), because its swing follows the bias. Open.
+- **The V-to-I slews:** a step of vctrl from the ladder's top to 0 V settles in about 70 carrier cycles, one from 0 V up in about 40 (assembly at tt, b = 15). The benches' sweeps, made for the first injector, read 3 to 7 MHz off, and CAL read the bypass's gain as −0.1 MHz where it is +84. Fix on the branch: the no-current reading in a run of its own, the shape and drift swept downward, 24 settling cycles a point in CAL.
+- **At the ladder's top the line codes pull the tank unstably.** There the injector carries about 3 mA at g = 8 against the core's 4 mA; at tt (b = 15) code 31 wandered between 3158 and 3191 MHz from cycle to cycle, and at fast code 4 read −744 MHz, so CAL's reading at f = 63 picked such codes (d = 31 at tt, d = 20 at fast) and GAIN then read a flat or falling slope (g = 15, its end). The first injector never met this: its line was six inverters and CAL kept the bypass. Tried on the branch: CAL reads at f = 40, near the lock's current.
+- **The swap does not turn the gain's sign when the injection is strong.** With CAL at f = 40 the line codes that lower the frequency read up to −96 MHz (tt, code 15), −78 (slow, code 3) and −186 (fast, code 1), and CAL took them swapped (d = 31, 19, 17), but swapped they raise the frequency far less: GAIN read 39 / 21 / 15 counts there against the target of 60 (about 50 / 30 / 20 MHz/V) and set g = 12 / 15 / 15 (loop bench on a clone of e34ae68). With the injector near the core's own current the pull is not Adler's sin θ: lowering and raising differ by about twice. Open: CAL reading the swapped codes too (signed gains over all 32 codes), or a weaker injector over a larger g.
+
 ## Detector and filter
 
 - **Sampler body effect (design review R5).** With the sampled side biased at 0.48 V the
@@ -233,6 +253,8 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **A testbench task named `finish` recursed into itself under Verilator** (segmentation fault). Fix: renamed.
 - **The testbench read d on the cycle BAND began again**, before the output flop had taken CAL's choice; Verilator's event order hid it, Icarus read d = 9 where the kept code was 6. Fix: the check waits two cycles.
 - **Icarus 13 needs a cast for a conditional between two enum constants.** Fix: written as if/else.
+- **The wake waits 800 ns for blocks that start within 24 ns** (start_osc 64 and start_path 16 REF cycles, against 16.1 to 23.6 ns for the tank and 3.8 to 4.1 ns for the path in the loop bench, CI of 8040de1), most of the relock time. With 12 and 4 cycles relock read 0.70 µs at tt (loop bench on the branch issue14-integration), but the filter-resistor fault then no longer fails relock: with R1 at a quarter relock read 1.231 / 1.727 / 0.882 µs (tt / slow / fast, loop bench on a patched clone), and with R1 at a tenth the model's loop rang at 15 to 23° of margin and lost lock before the drift case (no figure, which is no catch). Open: the cut waits for a circuit fault that still moves a model row.
+- **With a V-to-I proportional to vctrl, CAL's choice between the bypass and the line at slow was a coin toss** (branch issue14-integration): the span CAL reads doubled, the bypass at θ0 = 71° read 3.08 MHz below the best line code against a tolerance of 3.125 MHz, and 13 of 24 counter phases and seeds took d = 25 (logic bench case delay_kept_slow). Fix on the branch: a code within the reading error or an eighth of the largest |gain| is kept, the shortest first, since GAIN makes up the gain and the bypass drifts least.
 
 ## Model
 
