@@ -90,15 +90,20 @@ by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, s
 2, gives the drawn detector's findings.
 
 CI prints each bench's time. Every bench and corner starts at once, and every bench but
-the transistor-cycle one runs at nice 10, so that bench, the longest chain of runs, ends
-first (34 to 36 minutes) and the others fill the cores (48 to 59 minutes a corner,
-each mismatch sample 54), against the budgets of 8 (bank, inj, spur), 6 (each mismatch
-sample, power), 15 (loop) and 25 (loop_tran) minutes of the architecture, section 5.
-Their CPU time under that load, a corner: bank 11.4 to 12.5, inj 9.0 to 14.3, spur 9.3
-to 15.9 (each sample 10.0 to 10.2), power 10.2 to 14.5, loop 20.0 to 27.6, loop_tran
-47.7 to 58.8 CPU-minutes; 417 in all besides the sampler's bench (52 minutes on 8 cores
-with no core idle), before the filter fault's loop bench at every corner (13 minutes).
-The whole CI took 72 minutes against 60 (pending ci_time).
+the transistor-cycle one runs at nice 10. In the CI of 46d5459 (the circuits, logic and
+benches of 8040de1, whose figures it gave again to the last digit) the transistor-cycle
+bench ended first (25 to 27 minutes a corner) and the others took 38 to 47 minutes a
+corner (each mismatch sample 42.5), against the budgets of 8 (bank, inj, spur), 6 (each
+mismatch sample, power), 15 (loop) and 25 (loop_tran) minutes of the architecture,
+section 5. Their CPU time under that load, a corner: bank 9.1 to 9.9, inj 7.2 to 11.5,
+power 8.3 to 12.0, loop 16.1 to 22.6, loop_tran 36.1 to 44.3 CPU-minutes. The whole CI
+took 59 minutes here (47 for the benches, 12 for the faults after them), against 72 for
+the CI of 8040de1 on this machine and 69.7 for its landing run, so ci_time stays pending.
+
+A starved delay line with its polarity swap, an injector of one pair with an rppd
+replica V-to-I and the gain code g, and the logic's GAIN are drawn on the branch
+issue14-integration; they are not in the product yet (doc/failures.md, sections
+Injection path and Logic, and doc/attempts/line_span-12).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit c4c97c5, with the codes that the logic's rules found
