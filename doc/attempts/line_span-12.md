@@ -16,13 +16,16 @@ Figure: cell bench, loaded by a select pair, span from code 1 to 31 334.29 / 329
 smallest swing 0.260 / 0.241 / 0.233 V a side, 2.25 / 2.01 / 2.45 mA. At the crossings
 322.20 (ff, 1.14 V, 85 °C), 325.61 (ss with bcs passives) and 340.67 ps (ff with wcs
 passives); at ss, 1.14 V and −40 °C the line does not toggle (swing about 0.15 V a
-side). In the oscillator assembly at tt line_span_ps read 329.23 ps (largest step 24.13
-ps with the injection bench's two settling cycles a point).
+side). In the oscillator assembly line_span_ps read 329.23 ps at tt (largest step 24.13
+ps with the injection bench's settling of the first injector), and with the benches'
+settling for the new injector 326.62 ps at tt and 359.51 ps at fast (largest step 16.39
+and 35.15 ps); at slow the line gave one output edge at d = 1 and no figure.
 
 Run: cell bench `CORNER=... python3 benches/dly.py` on commit 0dfde63 (run folders
 build/dly/CORNER and build/crossings/*/dly); injection bench `CORNER=tt python3
 benches/inj.py` on a clone of c241a9e merged with c2548d7 and the benches of the branch
-issue14-integration.
+issue14-integration, and `CORNER=... python3 benches/inj.py` on a clone of e34ae68 (CAL
+at f = 40).
 
 Not taken into the product in this round: besides the crossing where the line stops, at
 CAL's reading level (the ladder's top, about 3 mA of injection) several line codes pull
