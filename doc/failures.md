@@ -123,7 +123,7 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **The select steers only 0.75 to 0.90 of the largest tail at 3.2 GHz** (0.78 static at ss and −40 °C), because its swing follows the bias. Open.
 - **The V-to-I slews:** a step of vctrl from the ladder's top to 0 V settles in about 70 carrier cycles, one from 0 V up in about 40 (assembly at tt, b = 15). The benches' sweeps, made for the first injector, read 3 to 7 MHz off, and CAL read the bypass's gain as −0.1 MHz where it is +84. Fix on the branch: the no-current reading in a run of its own, the shape and drift swept downward, 24 settling cycles a point in CAL.
 - **At the ladder's top the line codes pull the tank unstably.** There the injector carries about 3 mA at g = 8 against the core's 4 mA; at tt (b = 15) code 31 wandered between 3158 and 3191 MHz from cycle to cycle, and at fast code 4 read −744 MHz, so CAL's reading at f = 63 picked such codes (d = 31 at tt, d = 20 at fast) and GAIN then read a flat or falling slope (g = 15, its end). The first injector never met this: its line was six inverters and CAL kept the bypass. Tried on the branch: CAL reads at f = 40, near the lock's current.
-- **The swap does not turn the gain's sign when the injection is strong.** With CAL at f = 40 the line codes that lower the frequency read up to −96 MHz (tt, code 15), −78 (slow, code 3) and −186 (fast, code 1), and CAL took them swapped (d = 31, 19, 17), but swapped they raise the frequency far less: GAIN read 39 / 21 / 15 counts there against the target of 60 (about 50 / 30 / 20 MHz/V) and set g = 12 / 15 / 15 (loop bench on a clone of e34ae68); the injection bench's span at those codes read 7.19 / −0.36 / 7.93 MHz against 24 (injection bench on the same clone). With the injector near the core's own current the pull is not Adler's sin θ: lowering and raising differ by about twice. Open: CAL reading the swapped codes too (signed gains over all 32 codes), or a weaker injector over a larger g.
+- **The swap does not turn the gain's sign when the injection is strong.** With CAL at f = 40 the line codes that lower the frequency read up to −96 MHz (tt, code 15), −78 (slow, code 3) and −186 (fast, code 1), and CAL took them swapped (d = 31, 19, 17), but swapped they raise the frequency far less: GAIN read 39 / 21 / 15 counts there against the target of 60 (about 50 / 30 / 20 MHz/V) and set g = 12 / 15 / 15 (loop bench on a clone of e34ae68); the injection bench's span at those codes read 7.19 / −0.36 / 7.93 MHz against 24 (injection bench on the same clone). With the injector near the core's own current the pull is not Adler's sin θ: lowering and raising differ by about twice. A sweep of every code at f = 40 (tt, b = 15, 32 settling cycles a code, on a clone of a4e4f13) shows why: codes 1 to 15 turn smoothly from +44 to −60 MHz at g = 4 (+62 to −95 at g = 8), but their swapped codes are no mirror: 17 to 21 read −53 to −42 MHz, 22 jumps to +56 MHz and 23 to 31 read +36 to +49 (at g = 8 −76 to −135, then +122 to +46), so the swapped half has no zero crossing, only a jump, on both sides of which the tank pulls strongly. Halving the current (g = 4) does not restore the mirror. Open: CAL reading the swapped codes too (signed gains over all 32 codes), or a shorter line path, so that the self-injection keeps one solution.
 
 ## Detector and filter
 
