@@ -125,11 +125,12 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **At the ladder's top the line codes pull the tank unstably.** There the injector carries about 3 mA at g = 8 against the core's 4 mA; at tt (b = 15) code 31 wandered between 3158 and 3191 MHz from cycle to cycle, and at fast code 4 read −744 MHz, so CAL's reading at f = 63 picked such codes (d = 31 at tt, d = 20 at fast) and GAIN then read a flat or falling slope (g = 15, its end). The first injector never met this: its line was six inverters and CAL kept the bypass. Tried on the branch: CAL reads at f = 40, near the lock's current.
 - **The swap does not turn the gain's sign when the injection is strong.** With CAL at f = 40 the line codes that lower the frequency read up to −96 MHz (tt, code 15), −78 (slow, code 3) and −186 (fast, code 1), and CAL took them swapped (d = 31, 19, 17), but swapped they raise the frequency far less: GAIN read 39 / 21 / 15 counts there against the target of 60 (about 50 / 30 / 20 MHz/V) and set g = 12 / 15 / 15 (loop bench on a clone of e34ae68); the injection bench's span at those codes read 7.19 / −0.36 / 7.93 MHz against 24 (injection bench on the same clone). With the injector near the core's own current the pull is not Adler's sin θ: lowering and raising differ by about twice. A sweep of every code at f = 40 (tt, b = 15, 32 settling cycles a code, on a clone of a4e4f13) shows why: codes 1 to 15 turn smoothly from +44 to −60 MHz at g = 4 (+62 to −95 at g = 8), but their swapped codes are no mirror: 17 to 21 read −53 to −42 MHz, 22 jumps to +56 MHz and 23 to 31 read +36 to +49 (at g = 8 −76 to −135, then +122 to +46), so the swapped half has no zero crossing, only a jump, on both sides of which the tank pulls strongly. Halving the current (g = 4) does not restore the mirror. Open: CAL reading the swapped codes too (signed gains over all 32 codes), or a shorter line path, so that the self-injection keeps one solution.
 - **The proportional V-to-I pulls the tank past its one solution at fast.** With every code swept at f = 40 (fast, b = 26, clone of a4e4f13), g = 2 (about 0.48 of g = 8's current) reads a smooth, mirrored curve (codes 1 to 15 from −41.6 to +45.0 MHz, 17 to 31 from +15.0 to −53.4), while g = 5 jumps next to the codes whose injection opposes the tank (code 1 −244.9, code 3 +95.9, code 29 −119.4, code 31 +95.9 MHz). At slow the same sweep read no curve at all (next finding). Tried on the branch: the V-to-I with an offset (next findings but one).
-- **The line passes a third of the carrier at slow in the assembly,** while its cell bench passes every code there. At b = 7, d = 3, g = 2 and vctrl 0.708 V the eight starved cells still toggle every cycle, but their last outputs carry a three-cycle pattern, the class-AB stages after them toggle every 476 and 953 ps and dp runs at 953 ps; at d = 9 the last cell itself toggles at 541 ps. The tank then runs periods of 353, 292 and 310 ps in turn, and CAL's gains are noise (−21.6 to +12.5 MHz from code to code at g = 2 and 5, settling limit passed by up to 25 MHz). The cell bench drives the line from an exactly periodic source, so it cannot show a pattern that the loop through the tank sustains; the line's gain at 3.2 GHz at slow is the suspect. The replica swing loop of the line (2f4c89a, on the branch) is off at slow and leaves this unchanged (same figures). Open: more gain per cell at slow, and a cell bench whose input carries the tank's period modulation.
-- **An offset V-to-I still read flat at CAL's swapped code.** With an rppd from vdd to the replica node (V0 about 0.25 V, slope 1/1.28 of the proportional one; scratch netlist on a clone of a4e4f13) fast calibrated cleanly (CAL d = 5 at +46.1 MHz, GAIN +87 counts, g = 5, REBAND b = 23; injection bench), and tt's sweep of every code at f = 40 had a zero crossing in each half (+39.2 to −51.5 and −51.5 to +42.2 MHz), but at fast codes 2 (+127.5) and 30 (+69.9) still jumped, and at tt CAL took d = 30, where GAIN read +20 counts (g = 15, its end). A rising sweep of vctrl at d = 30 gives 3212.7 MHz at 0.746 V, while a reading started from the operating point there gives 3186.4 MHz and wanders 3 to 6 MHz within its windows, and in the assembly the injector's current first moved the tank at 0.47 to 0.5 V, not at V0. Open: the V-to-I's start from its operating point in the assembly.
+- **The line passes a third of the carrier at slow in the assembly,** while its cell bench passes every code there. At b = 7, d = 3, g = 2 and vctrl 0.708 V the eight starved cells still toggle every cycle, but their last outputs carry a three-cycle pattern, the class-AB stages after them toggle every 476 and 953 ps and dp runs at 953 ps; at d = 9 the last cell itself toggles at 541 ps. lbuf's copy then runs periods of 353, 292 and 310 ps in turn (the tank 316.9 to 319.5 ps), and a sweep of every code at f = 40 reads no curve (−29.2 to +12.5 MHz from code to code at g = 2 and 5, each window moving by up to 25 MHz). The cell bench drives the line from an exactly periodic source, so it cannot show a pattern that the loop through the tank sustains; the line's gain at 3.2 GHz at slow is the suspect. The replica swing loop of the line (2f4c89a, on the branch) is off at slow and leaves this unchanged (the same figures at d = 3 and 9, g = 2). Open: more gain per cell at slow, and a cell bench whose input carries the tank's period modulation.
+- **An offset V-to-I still read flat at CAL's swapped code.** With an rppd from vdd to the replica node (V0 about 0.25 V, slope 1/1.28 of the proportional one; scratch netlist on a clone of a4e4f13) fast calibrated cleanly (CAL d = 5 at +46.1 MHz, GAIN +87 counts, g = 5, REBAND b = 23; injection bench), and tt's sweep of every code at f = 40 (b = 15) had a zero crossing in each half (+39.2 to −51.5 MHz, and −51.5 to +42.2 MHz swapped), but at fast codes 2 (+127.5) and 30 (+69.9) still jumped, and at tt (b = 14) CAL took d = 30, where GAIN read +20 counts (g = 15, its end). A rising sweep of vctrl at d = 30 gives 3212.7 MHz at 0.75 V, while a reading started from the operating point at 0.746 V gives 3186.4 MHz and wanders 3 to 6 MHz within its windows, and in the assembly the injector's current first moved the tank between 0.45 and 0.5 V, not at V0. Open: the V-to-I's start from its operating point in the assembly.
 - **A replica loop in place of the line's bias** (five-transistor amplifier driving the tails' gate) left 35 to 80 mV between the replica and its reference, because the amplifier's output sat near its pair's common source. Fix: the amplifier drives a PMOS into the tails' diode, which keeps the 1.5 ns recovery after a code step. With a 1u/1u mirror the amplifier's input device ran in triode at ff, 1.14 V, 85 °C (63 mV of error); a 4u/1u mirror brings it within 4 mV.
 - **Holding the line's swing by the replica loop alone failed at slow** (0.177 V a side, a step of −1.9 ps): the loop's current is the swing over R, and hot with wcs rppd it fell below the bias cell's own. Fix: the loop adds to ibias (37 µA at ss and −40 °C, off at tt and slow), so the line toggles at every corner and crossing with at least 0.244 V a side and at most 2.922 mA (dly bench of 2f4c89a).
 - **The offset V-to-I drew 12.6 µA in standby** through R1 and R. Fix: a PMOS on enb in series with R1. With the select's tails at 75 units the select steers 0.984 to 1.03 of the largest tail, but the slope at g = 15 bends by 17.3 to 36.7 % at slow and the hot crossings (the tail runs out of headroom), and a larger start capacitor that brings ss and −40 °C to 16.2 ns overshoots 2.4-fold at ff with wcs passives (start 23.1 ns) (vtoi bench of 2e61bea). Open.
+- **Tries on the offset V-to-I that were dropped** (vtoi bench scratch runs of 2e61bea's helper): an rppd under the tail diode, to match its drain to the tail's, put the diode in triode at high current (spread 13 and 19 % against 7); doubling the amplifier's output mirrors with M0 halved peaked 2.8-fold (48 % overshoot, start 28 ns); Cg at 12u instead of 10u slowed the start at ss and −40 °C to 27.6 ns; a pull-up boost on pg for the falling step fought the start boost, and the start at ss and −40 °C did not finish.
 
 ## Detector and filter
 
