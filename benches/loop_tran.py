@@ -53,7 +53,7 @@ TP    = "x1.xchip.xcore.tp"
 TN    = "x1.xchip.xcore.tn"
 TRK   = "x1.xchip.xcore.xsspd.trk"
 C1N   = "x1.xchip.xlpf.c1n"
-CNT   = [f"x1.xchip.cnt{k}" for k in (3, 2, 1, 0)]
+CNT   = [f"x1.cnt{k}" for k in (3, 2, 1, 0)]
 
 
 def log(msg):

@@ -74,7 +74,7 @@ OBUF_SETTLE   = 32            # carrier cycles
 OBUF_CYCLES   = 32
 
 PINS = ("ref clk_out vctrl vdd 0 b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre "
-        "en_bias en_osc en_inj en_div en_pump en_out")
+        "en_bias en_osc en_inj en_div en_pump en_out cnt3 cnt2 cnt1 cnt0")
 TP  = "x1.xcore.tp"
 TN  = "x1.xcore.tn"
 CK2 = "x1.ck2"

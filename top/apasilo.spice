@@ -10,7 +10,8 @@
 *               osc_core, bank, lbuf, dly, inj, sspd, div2, cgm_bias, obuf). The bank
 *               and injection benches drive its code pins and vctrl directly.
 * apasilo_pins  apasilo_core with the loop filter (lpf) and the counter (div16), with
-*               the digital pins that the logic drives.
+*               the digital pins that the logic drives and the count (cnt3..cnt0) that
+*               it reads.
 * apasilo       apasilo_pins with its codes and enables as parameters at rail level
 *               (b, d, f, g, pre, pump, en_*), for runs without the logic.
 
@@ -51,6 +52,7 @@ Cw_ii ibias_inj vss 10f
 
 .subckt apasilo_pins ref clk_out vctrl vdd vss
 + b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre en_bias en_osc en_inj en_div en_pump en_out
++ cnt3 cnt2 cnt1 cnt0
 Xcore ref ck2 clk_out vctrl vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 g1 g0
 + en_bias en_osc en_inj en_div en_pump en_out apasilo_core
 * loop filter with its preset ladder
@@ -92,5 +94,5 @@ Ven_div en_div vss {vdd*en_div}
 Ven_pump en_pump vss {vdd*pump}
 Ven_out en_out vss {vdd*en_out}
 Xchip ref clk_out vctrl vdd vss b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre
-+ en_bias en_osc en_inj en_div en_pump en_out apasilo_pins
++ en_bias en_osc en_inj en_div en_pump en_out cnt3 cnt2 cnt1 cnt0 apasilo_pins
 .ends apasilo
