@@ -83,7 +83,7 @@ def netlist(tmp_path_factory):
     assert xschem, "xschem is not installed"
     assert XSCHEMRC.exists(), f"missing {XSCHEMRC}"
     out = tmp_path_factory.mktemp("symbol")
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
 
     # The kit's xschemrc sources files of the kit named by $PDK, so it is set to
     # this kit whatever the shell holds.

@@ -58,7 +58,8 @@ schematic.
 
 In the product the delay line is the first cut, which spans 52.51 ps at tt and 38.47 ps
 at fast and does not toggle at slow (CI of 8040de1, section 5). The calibration
-therefore keeps the bypass (d = 0) at tt and slow and d = 1 at fast. Section 7 lists this and every other item that is not met.
+therefore keeps the bypass (d = 0) at tt and slow and d = 1 at fast. Section 7 lists
+this and every other item that is not met.
 
 ## 2. Pins
 
@@ -99,7 +100,7 @@ ref_clk.
 | port | width | direction | function |
 |---|---|---|---|
 | ref_clk | 1 | input | REF, the same clock that drives the macro's ref pin |
-| rst_n | 1 | input | reset, active low, asserted at once and released on the second REF edge after it |
+| rst_n | 1 | input | reset, active low, asserted at once and released on the second REF edge after rst_n rises |
 | cnt | 4 | input | count from the macro's cnt3 to cnt0, sampled at REF rising |
 | stby_req | 1 | input | standby request, asynchronous to REF (two flops) |
 | addr | 4 | input | register address |
@@ -214,7 +215,7 @@ CAL holds the band that BAND found and measures the tuning gain f(63) − f(0) o
 codes. It reads the frequency once at f = 0 (M = 256), where the injector carries no
 current, and then at f = 63 for the coarse codes d = 0, 4, 8 and so on to 28 (M = 128).
 Among the line codes it looks first at the first coarse peak (a code no lower than its
-neighbours, positive and at least a quarter of the best), places the peak by a parabola
+neighbours, positive and at least a quarter of the best line code), places the peak by a parabola
 through that code and its flanks, and reads the codes within two of it. When that
 window reads lower than the best coarse code by more than the reading error (two counts
 at M = 128, 3.125 MHz), the best code's window is read as well. CAL keeps the shortest
@@ -476,7 +477,7 @@ slow / fast).
 
 ![detector layout](plots/sspd_layout.png)
 
-The drawn detector and pump (108.4 × 76.1 µm, 8249.2 µm²) were drawn in Magic by
+The detector and pump (108.4 × 76.1 µm, 8249.2 µm²) are drawn in Magic by
 `layout/sspd.tcl` with the kit's device generators, and the plot by `layout/sspd_png.py`
 from the GDS of `make layout`. The bias decoupling capacitor sits at the top left and
 the two 8 µm coupling capacitors at the top centre, which the tank inputs reach on
@@ -519,5 +520,5 @@ items that are not met.
 | ci_time | CI takes longer than the architecture's budget of 60 minutes | 72 minutes for the CI of 8040de1 on 8 cores and 69.7 for its landing run, 59 for the CI of 46d5459 on the same benches |
 
 A starved delay line with its polarity swap, an injector of one pair with an rppd
-replica V-to-I and a gain code, and the logic's gain step are drawn outside the product
+replica V-to-I and a gain code, and the logic's GAIN state are drawn outside the product
 and are not part of this IP yet.
