@@ -211,16 +211,17 @@ again from START.
 
 ### 4.3 Calibration
 
-CAL holds the band that BAND found and measures the tuning gain f(63) − f(0) of the delay
-codes. It reads the frequency once at f = 0 (M = 256), where the injector carries no
-current, and then at f = 63 for the coarse codes d = 0, 4, 8 and so on to 28 (M = 128).
-Among the line codes it looks first at the first coarse peak (a code no lower than its
-neighbours, positive and at least a quarter of the best line code), places the peak by a parabola
-through that code and its flanks, and reads the codes within two of it. When that
-window reads lower than the best coarse code by more than the reading error (two counts
-at M = 128, 3.125 MHz), the best code's window is read as well. CAL keeps the shortest
-path, code 0 first, among the codes whose gain is within the reading error of the
-largest, because the injection phase drifts with the path's delay after calibration.
+CAL holds the band that BAND found and measures the tuning gain f(63) − f(0) of the
+delay codes. It reads the frequency once at f = 0 (M = 256), where the injector carries
+no current, and then at f = 63 for the coarse codes d = 0, 4, 8 and so on to 28 (M =
+128). Among the line codes it looks first at the first coarse peak (a code no lower than
+its neighbours, positive and at least a quarter of the best line code), places the peak
+by a parabola through that code and its flanks, and reads the codes within two of it.
+When that window reads lower than the best coarse code by more than the reading error
+(two counts at M = 128, 3.125 MHz), the best code's window is read as well. CAL keeps
+the shortest path, code 0 first, among the codes whose gain is within the reading error
+of the largest, because the injection phase drifts with the path's delay after
+calibration.
 
 When no gain exceeds the floor register, CAL sets cal_fail, keeps d = 0, and FINE then
 searches in the direction of the gain read at code 0. The largest gain is kept in the
@@ -373,12 +374,13 @@ yet.
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each
 corner on a clean clone of commit c4c97c5, with the codes that the logic's rules found
-in the same run. Every block is in transistors. The run starts 20 mV above the lock
-level with the first sample about 90° off, and one transient pauses at every REF cycle
-to read the output's phase. The 30 ps REF step is armed once the phase has drifted less
-than 0.25 ps per 100 ns for ten REF cycles, and the run ends when the stepped phase holds
-the same way (40 to 100 REF cycles after the step). A type-II loop ends within ±2 ps of
-30 ps. The table gives the figures of those runs.
+in the same run. Every block is in transistors, from the leaf cells' schematic netlists,
+because the target runs outside the sign-off (the detector too). The run starts 20 mV
+above the lock level with the first sample about 90° off, and one transient pauses at
+every REF cycle to read the output's phase. The 30 ps REF step is armed once the phase
+has drifted less than 0.25 ps per 100 ns for ten REF cycles, and the run ends when the
+stepped phase holds the same way (40 to 100 REF cycles after the step). A type-II loop
+ends within ±2 ps of 30 ps. The table gives the figures of those runs.
 
 | corner | codes b, d | Kvco at lock | start | acquisition | lock_ps | drift before the step | output after the step | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -394,10 +396,10 @@ at REF cycle 151 / 178 / 127 (tt / slow / fast), after the filter zero's tail (0
 
 Each block's shortest bench was run once outside CI at the four crossings that the
 specification's ranges allow, by `make crossings` on a clean clone of commit d29baf3
-(48.4 minutes with two processes). The crossings are ss at 1.14 V and −40 °C, ff at
-1.14 V and 85 °C, ss with bcs passives at 1.14 V and 85 °C, and ff with wcs passives at
-1.26 V and −40 °C. The table gives their figures, and the crossings report (section 3)
-names each figure's deck.
+(48.4 minutes with two processes), on the leaf cells' schematic netlists. The crossings
+are ss at 1.14 V and −40 °C, ff at 1.14 V and 85 °C, ss with bcs passives at 1.14 V and
+85 °C, and ff with wcs passives at 1.26 V and −40 °C. The table gives their figures, and
+the crossings report (section 3) names each figure's deck.
 
 | block and figure | target | ss, −40 °C | ff, 1.14 V, 85 °C | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|
