@@ -1,28 +1,6 @@
 // =============================================================================
 // ctrl.sv            start-up, calibration and lock controller
 // =============================================================================
-//
-// Register map (addr, 8-bit data; reset values in the right column).
-//
-//   addr  name           bits                                            reset
-//   0x0   control        [0] enable [1] standby [2] restart (reads 0)    0x01
-//   0x1   override       [0] b [1] d [2] f [3] open loop                 0x00
-//   0x2   b              write: override code, read: code in use         16
-//   0x3   d              write: override code, read: code in use         0
-//   0x4   f              write: override code, read: code in use         32
-//   0x5   g              pump gain                                       1
-//   0x6   start_bias     REF cycles from en_bias to en_osc               16
-//   0x7   start_osc      REF cycles from en_osc to the path enables      64
-//   0x8   start_path     REF cycles from path enables to BAND or TRACK   16
-//   0x9   settle_preset  REF cycles after a change of f                  50
-//   0xa   settle_code    REF cycles after a change of b or d             8
-//   0xb   watchdog       limit of one wait, 32 REF cycles a unit         32
-//   0xc   floor          least calibrated gain, 0.78125 MHz a unit       4
-//   0xd   status         [3:0] state [4] lock [5] cal_fail [6] no count  (read)
-//   0xe   gain           largest gain read by CAL, 1.5625 MHz a unit     (read)
-//
-// rdata is registered: it shows the register at addr one REF cycle later.
-//
 `timescale 1ns / 1ps
 
 module ctrl (
@@ -75,7 +53,7 @@ module ctrl (
   localparam logic [8:0] M_GAIN  = 9'd128;
   localparam logic [8:0] M_FLOOR = 9'd256;
 
-  // Reading error of a gain: two counts of an M = 128 reading, in half counts.
+  // reading error of a gain, in half counts
   localparam logic signed [13:0] GAIN_TOLERANCE = 14'sd4;
 
   localparam int ENTRIES  = 18;
@@ -84,8 +62,8 @@ module ctrl (
   // ===========================================================================
   // Reset synchronizer
   // ===========================================================================
-  // Asserts at once with rst_n and releases on the second REF edge after it, so a
-  // release while REF is stopped holds the logic in reset until REF runs.
+  // Reset is asserted at once and released on the second REF edge. A release
+  // while REF is stopped holds the logic in reset until REF runs.
   logic [1:0] reset_pipe;
   logic       rst_sync_n;
 
@@ -105,6 +83,7 @@ module ctrl (
   logic [1:0] reg_g;
   logic [7:0] start_bias, start_osc, start_path;
   logic [7:0] settle_preset, settle_code;
+  // watchdog in 32 REF cycles, floor in half counts of M = 128
   logic [7:0] watchdog_limit, gain_floor;
 
   state_t     state;
@@ -149,7 +128,7 @@ module ctrl (
         endcase
     end
 
-  // read back
+  // read back, one REF cycle after addr
   always_ff @(posedge ref_clk or negedge rst_sync_n)
     if (!rst_sync_n) rdata <= 8'h00;
     else
@@ -175,9 +154,9 @@ module ctrl (
   // ===========================================================================
   // Count front end
   // ===========================================================================
-  // cnt is launched by the divider near REF fall and is stable at REF rise, so
-  // it is sampled without a synchronizer (half-cycle path).  The advance is the
-  // count's step over one REF cycle, read as signed: (f_osc/2 - 16 f_ref)/f_ref.
+  // cnt is sampled without a synchronizer, a half-cycle path. The divider
+  // launches it near REF fall and it is stable at REF rise. The advance is the
+  // signed step of the count over one REF cycle, (f_osc/2 - 16 f_ref)/f_ref.
   logic [3:0]        cnt_now, cnt_last;
   logic [3:0]        step;
   logic signed [4:0] advance;
@@ -194,7 +173,7 @@ module ctrl (
   assign step    = cnt_now - cnt_last;
   assign advance = {step[3], step};
 
-  // standby request, asynchronous to REF
+  // standby request synchronizer
   logic [1:0] standby_pipe;
   logic       standby;
 
@@ -207,9 +186,9 @@ module ctrl (
   // ===========================================================================
   // Frequency reading
   // ===========================================================================
-  // A reading waits its settle count, then sums M advances.  The extra two
-  // cycles cover the code's output flop and the two count samples, so the first
-  // advance summed lies wholly after the code change.
+  // The settle count is lengthened by two cycles for the code's output flop and
+  // the two count samples. The first advance summed then lies wholly after the
+  // code change.
   logic                read_start;
   logic [7:0]          read_settle;
   logic [8:0]          read_length;
@@ -254,7 +233,7 @@ module ctrl (
   logic [5:0]  f_code;
   logic        fail_flag, gain_negative;
 
-  // binary search, shared by BAND, REBAND, FINE and STBY_FINE
+  // shared binary search
   logic [2:0]         search_bit;
   logic [5:0]         search_base, search_try;
   logic               search_tail;
@@ -312,12 +291,11 @@ module ctrl (
   // ---------------------------------------------------------------------------
   // first peak of the coarse line codes
   // ---------------------------------------------------------------------------
-  // Code 0 is the bypass, not a point of the line's curve, so peaks are sought
-  // among the line codes 4 .. 28 (entries 1 .. 7).  The line spans a period or
-  // more, so the best coarse code can sit one period beyond a peak of the same
-  // height, whose shorter path drifts less with temperature.  The first coarse
-  // code that is no lower than its neighbours, positive and at least a quarter
-  // of the best is searched first, and the best one only when the first reads
+  // Code 0 is the bypass and not a point of the line, so peaks are sought among
+  // the line codes 4 to 28 (entries 1 to 7). The line spans a period or more,
+  // and a peak one period earlier has a shorter path that drifts less with
+  // temperature. The first local peak that is positive and at least a quarter of
+  // the best is searched first. The best is searched only when the first reads
   // lower by more than the reading error.
   logic signed [13:0] scan_gain, scan_left, scan_right;
   logic               first_peak;
@@ -341,13 +319,13 @@ module ctrl (
   logic signed [6:0]  peak_code;
   logic [5:0]         fine_low, fine_high;
 
-  assign flank_left  = 16'(gain_list[5'(window_index) - 5'd1]);
-  assign flank_mid   = 16'(gain_list[5'(window_index)]);
-  assign flank_right = 16'(gain_list[5'(window_index) + 5'd1]);
-  assign flank_slope = 18'(flank_right) - 18'(flank_left);
-  assign flank_curve = 18'(2 * 18'(flank_mid)) - 18'(flank_left) - 18'(flank_right);
+  assign flank_left     = 16'(gain_list[5'(window_index) - 5'd1]);
+  assign flank_mid      = 16'(gain_list[5'(window_index)]);
+  assign flank_right    = 16'(gain_list[5'(window_index) + 5'd1]);
+  assign flank_slope    = 18'(flank_right) - 18'(flank_left);
+  assign flank_curve    = 18'(2 * 18'(flank_mid)) - 18'(flank_left) - 18'(flank_right);
   assign slope_negative = slope_held[17];
-  assign slope_abs4  = slope_negative ? -(slope_held <<< 2) : slope_held <<< 2;
+  assign slope_abs4     = slope_negative ? -(slope_held <<< 2) : slope_held <<< 2;
 
   // slope and curve are held a cycle (CAL_FLANK) to split the path
   always_comb begin
@@ -437,7 +415,7 @@ module ctrl (
         case (state)
 
           // -------------------------------------------------------------------
-          // START: 16 REF edges, then bias, oscillator, path, each after its start
+          // START, enables in turn
           // -------------------------------------------------------------------
           START:
             if (timer != 9'd0)
@@ -455,7 +433,7 @@ module ctrl (
             end
 
           // -------------------------------------------------------------------
-          // Binary searches: b (BAND, REBAND) and f (FINE, STBY_FINE)
+          // searches of b (BAND, REBAND) and f (FINE, STBY_FINE)
           // -------------------------------------------------------------------
           BAND, REBAND, FINE, STBY_FINE:
             if (phase == 4'd0) begin
@@ -531,7 +509,7 @@ module ctrl (
             end
 
           // -------------------------------------------------------------------
-          // CAL: gain f(63) - f(0) by delay code, shortest path near the best
+          // CAL, gain f(63) - f(0) against delay code
           // -------------------------------------------------------------------
           CAL:
             case (phase)
@@ -627,6 +605,7 @@ module ctrl (
                   end
                 end
 
+              // least code within the reading error of the best
               CAL_PICK:
                 if (scan != entries) begin
                   if (gain_list[scan] >= gain_max - GAIN_TOLERANCE && code_list[scan] < pick)
@@ -644,6 +623,7 @@ module ctrl (
                     d_code        <= pick;
                     gain_negative <= 1'b0;
                   end
+                  // largest gain in counts, clipped to 8 bits
                   gain_status <= gain_max[13] ? 8'd0
                                : (gain_max[13:1] > 13'sd255) ? 8'd255 : 8'(gain_max[8:1]);
                   state <= REBAND;
@@ -654,7 +634,7 @@ module ctrl (
             endcase
 
           // -------------------------------------------------------------------
-          // TRACK: lock after 256 cycles of a still count, loss at 3 counts
+          // TRACK and lock detection
           // -------------------------------------------------------------------
           // The count is judged by its summed advance, not by its value, because a
           // parked REF-to-carrier phase makes it dither by one.
@@ -683,7 +663,7 @@ module ctrl (
           end
 
           // -------------------------------------------------------------------
-          // Standby: codes held, bias and ladder on; wake through each start
+          // standby hold and wake
           // -------------------------------------------------------------------
           STBY_HOLD:
             if (!standby) begin
@@ -721,9 +701,10 @@ module ctrl (
   // ===========================================================================
   // Watchdog
   // ===========================================================================
-  // Every wait but the standby hold and a held lock returns to BAND when it
-  // outstays the limit.  The count restarts at each state, step and reading, so
-  // the limit bounds one wait (a reading takes at most 513 cycles); 0 disables it.
+  // Every wait except the standby hold and a held lock returns to BAND when it
+  // outstays the limit. The count restarts at each state, step and reading, so
+  // the limit bounds a single wait. A reading takes at most 513 cycles, and a
+  // limit of 0 disables the watchdog.
   assign watched = !(state == STBY_HOLD) && !(state == TRACK && (lock || open_loop));
   assign expired = watch >= {watchdog_limit, 5'd0} && watchdog_limit != 8'd0;
 
