@@ -8,20 +8,20 @@ module ctrl_tb;
   // ===========================================================================
   // Constants
   // ===========================================================================
-  localparam real PI          = 3.14159265358979;
-  localparam real F_TARGET    = 3200.0;   // MHz
-  localparam real VDD         = 1.2;
-  localparam real INJ_LOW     = 0.3;      // V, injector starts
-  localparam real INJ_SPAN    = 0.6;      // V, injector full at INJ_LOW + INJ_SPAN
-  localparam real PRESET_STEP = 0.095;    // 1 - exp(-10 ns / 100 ns)
-  localparam real LOOP_P      = 3.2;      // MHz per unit of detector output
-  localparam real LOOP_I      = 0.16;     // MHz per unit, each REF cycle
-  localparam real PHASE_10PS  = 10.0 / 312.5;   // carrier cycles
-  localparam int  COLD_LIMIT  = 6000;     // 60 us
-  localparam real BAND_SLACK  = 6.25;     // MHz, two counts of an M = 64 reading
-  localparam real GAIN_SLACK  = 6.25;     // MHz, reading error plus one count
-  localparam real GAIN_TOLERANCE = 3.125; // MHz, CAL's reading error
-  localparam int  CYCLE_LIMIT = 400000;   // whole bench, 4 ms
+  localparam real PI             = 3.14159265358979;
+  localparam real F_TARGET       = 3200.0;         // MHz
+  localparam real VDD            = 1.2;
+  localparam real INJ_LOW        = 0.3;            // V, injector starts
+  localparam real INJ_SPAN       = 0.6;            // V, injector full at INJ_LOW + INJ_SPAN
+  localparam real PRESET_STEP    = 0.095;          // 1 - exp(-10 ns / 100 ns)
+  localparam real LOOP_P         = 3.2;            // MHz per unit of detector output
+  localparam real LOOP_I         = 0.16;           // MHz per unit, each REF cycle
+  localparam real PHASE_10PS     = 10.0 / 312.5;   // carrier cycles
+  localparam int  COLD_LIMIT     = 6000;           // 60 us
+  localparam real BAND_SLACK     = 6.25;           // MHz, two counts of an M = 64 reading
+  localparam real GAIN_SLACK     = 6.25;           // MHz, reading error plus one count
+  localparam real GAIN_TOLERANCE = 3.125;          // MHz, CAL's reading error
+  localparam int  CYCLE_LIMIT    = 400000;         // whole bench, 4 ms
 
   typedef enum int {
     ST_START = 0, ST_BAND = 1, ST_CAL = 2, ST_REBAND = 3, ST_FINE = 4, ST_TRACK = 5,
@@ -127,7 +127,7 @@ module ctrl_tb;
   assign running  = en_bias && en_osc && osc_age >= osc_start;
   assign counting = running && en_div && div_age >= 2;
 
-  // REF fall: the counter captures ck2's count, which settles about 1.7 ns later
+  // count capture at REF fall, settled 1.7 ns later
   always @(negedge ref_clk) begin
     int total;
     if (running) phase += freq * 0.005;
@@ -138,7 +138,7 @@ module ctrl_tb;
     end
   end
 
-  // REF rise: detector, pump and filter, then the next cycle's frequency
+  // detector, pump and filter at REF rise
   // The pump's correction is scaled by the gain's size, so every case has about
   // the same loop bandwidth, and its sign follows the gain's.
   always @(posedge ref_clk) begin
@@ -291,7 +291,7 @@ module ctrl_tb;
     cycle    = 0;
   endtask
 
-  // runs until lock or the limit; returns the cycle of lock (-1: none)
+  // cycles to lock, -1 without lock
   task automatic wait_lock(input int limit, output int at);
     int start;
     start = cycle;
@@ -326,8 +326,7 @@ module ctrl_tb;
     return best;
   endfunction
 
-  // spans of every delay code, the best, and the shortest path within the
-  // reading error of the best; filled by spans() after a case's tables are set
+  // spans by delay code, the best, and the shortest path near the best
   real span_table [32];
   real span_best;
   int  span_shortest;
@@ -403,7 +402,7 @@ module ctrl_tb;
           $sformatf("en_bias %0d, en_osc %0d, path %0d, BAND %0d", t_bias, t_osc, t_path, t_band));
   endtask
 
-  // R19: the gain's peak between codes, at several counter phases
+  // gain peak between codes, several counter phases
   task automatic peak_case(input real peak, input real count_offset, input real step,
                            input real span);
     real best_distance, distance, period;
@@ -433,7 +432,7 @@ module ctrl_tb;
           $sformatf("d = %0d, %.2f codes from a peak", d, best_distance));
   endtask
 
-  // R22: the first peak of the line near code 1, code 0 outside the reading error
+  // first line peak near code 1, code 0 outside the reading error
   task automatic first_peak_case(input real peak, input real step);
     int at;
     corner("tt");
@@ -451,7 +450,7 @@ module ctrl_tb;
                     d, span_table[d], span_best, span_table[0], span_shortest));
   endtask
 
-  // second review, case 2: the bank's offset across one step
+  // bank offset across one step
   task automatic offset_case(input real shift);
     int at;
     corner("tt");
@@ -464,7 +463,7 @@ module ctrl_tb;
                     band_error(b, d), best_band_error(d), at));
   endtask
 
-  // second review, case 1: a slow slip is declared
+  // slow slip declared
   task automatic slip_case();
     int at, held, lost;
     corner("tt");
@@ -498,7 +497,7 @@ module ctrl_tb;
     check(at >= 0, "slip_relock", $sformatf("lock again after %0d cycles", at));
   endtask
 
-  // second review, cases 3 to 5: drift before standby, held codes, wake
+  // drift before standby, held codes, wake
   task automatic standby_case();
     int at, f_before, f_stored, wake_at, errors;
     corner("tt");
@@ -558,7 +557,7 @@ module ctrl_tb;
                     cal_fail, d, gain_mhz(0), at, settled_since));
   endtask
 
-  // an oscillator that never starts: no lock, the blocks started again
+  // oscillator that never starts
   task automatic dead_oscillator_case();
     logic [7:0] status;
     int at, locks, starts;
@@ -626,7 +625,7 @@ module ctrl_tb;
     check(at >= 0, "unknown_cal_lock", $sformatf("lock at %0d", at));
   endtask
 
-  // a calibration that cannot succeed: every gain below the floor
+  // every gain below the floor
   task automatic cal_fail_case();
     int at;
     corner("tt");
@@ -641,7 +640,7 @@ module ctrl_tb;
           $sformatf("cal_fail %0d, d = %0d, lock at %0d", cal_fail, d, at));
   endtask
 
-  // R8: a count that dithers by one while parked
+  // count dithering by one while parked
   task automatic dither_case();
     int at, held;
     corner("tt");
@@ -657,7 +656,7 @@ module ctrl_tb;
           $sformatf("lock at %0d, held %0d of 3000 cycles", at, held));
   endtask
 
-  // R9: reset released with REF stopped
+  // reset released with REF stopped
   task automatic ref_stopped_case();
     int errors, t_bias;
     corner("tt");
@@ -775,7 +774,7 @@ module ctrl_tb;
     wait_lock(COLD_LIMIT, at);
     check(errors == 0 && at >= 0, "restart_enable", $sformatf("lock again at %0d", at));
 
-    // watchdog: a count that never holds keeps TRACK from locking
+    // watchdog, a count that never holds
     reg_write(4'hb, 8'd40);
     reg_write(4'h0, 8'h05);
     count_noise = 3.0;

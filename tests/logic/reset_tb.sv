@@ -77,7 +77,7 @@ module reset_tb;
   int count;
 
   initial begin
-    // unknown start: flops, reset and counts all x
+    // unknown start
     rst_stopped_n = 1'bx;
     rst_running_n = 1'bx;
     cnt_stopped   = 4'bx;
@@ -88,7 +88,7 @@ module reset_tb;
     we            = 1'bx;
     #103;
 
-    // REF stopped: the reset acts at once
+    // REF stopped, reset at once
     rst_stopped_n = 1'b0;
     cnt_stopped   = 4'd0;
     stby_req      = 1'b0;
@@ -100,7 +100,7 @@ module reset_tb;
     rst_stopped_n = 1'b1;
     #50 sample(0);
 
-    // REF running: reset asserted between edges, held four cycles
+    // REF running, reset between edges
     rst_running_n = 1'b0;
     cnt_running   = 4'd0;
     #1 sample_in_reset(1);
