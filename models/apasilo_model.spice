@@ -1,19 +1,13 @@
 * ==============================================================================
 * apasilo_model.spice behavioural loop: oscillator, detector, filter, counter
 * ==============================================================================
-* Needs the fit of the corner before it (.param and .func lines written by
-* benches/loop.py) and models/osc_phase.va compiled and loaded.
-*
-* Analog logic levels: 0 and 1 V (dac_bridge outputs).
-* Codes as voltages: bcode, dcode, fcode, gcode (0..31, 0..31, 0..63, 0..3).
-* phase: excess carrier phase over fc*t, in cycles.
-* refph: REF's own phase in carrier cycles, fc times its edges' shift.
-* trk, win: REF-timed pulses (track until the hold instant, pump window).
+* The corner's fit (.param and .func lines from benches/loop.py) and the compiled
+* osc_phase must be loaded before this file.
 
 * ------------------------------------------------------------------------------
 * Block start from its enable
 * ------------------------------------------------------------------------------
-* First order: tau = the measured time to settle within 1 %, over ln(100).
+* first order, tau the measured 1 % settling over ln(100)
 .subckt start_model en env tau=1n
 Rs en env 1k
 Cs env 0 {tau / 1k}
@@ -22,13 +16,14 @@ Cs env 0 {tau / 1k}
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
-* f = fc + kf*(fbank(b) + fdrift + einj*gmul*gain*shape), tables in MHz or per
-* unit; fdrift (MHz) and gmul move the bank and the gain with temperature.
-* d = 0 has its own gain by bank code; the line's codes share one gain table,
-* measured at the calibration band and scaled across the bank by fscale.
-* fcor0 and fcord (MHz) put the frequency of every code that BAND (d = 0) and
-* REBAND (d > 0) read at the preset level on the transistors' reading there.
-* ngspice fails on two pwl tables in one expression: one table a source.
+* f = fc + kf*(fbank(b) + fdrift + einj*gmul*gain*shape)
+* Tables are in MHz or per unit, and codes are voltages. fdrift (MHz) and gmul
+* move the bank and the gain with temperature. Code d = 0 has its own gain by
+* bank code. The line's codes share one gain table, measured at the calibration
+* band and scaled across the bank by fscale. fcor0 and fcord (MHz) put every
+* code that BAND (d = 0) and REBAND (d > 0) read at the preset level on the
+* transistors' reading there. ngspice fails on two pwl tables in one expression,
+* so each table has its own source.
 .subckt osc_model bcode dcode vctrl einj fdrift gmul phase tp tn
 Bf0 f0 0 V = fbank(V(bcode))
 Bg0 g0 0 V = fgain0(V(bcode))
@@ -47,15 +42,18 @@ Nosc freq phase tp tn osc_fit
 * ------------------------------------------------------------------------------
 * Sub-sampling detector and pump
 * ------------------------------------------------------------------------------
-* held = det_amp*sin(2*pi*fc*delta + det_phase) + det_offset, delta the REF edge
-* after the tank's falling zero crossing; the carrier's phase at the edge is
-* phase + refph, whose falling crossing is at half a cycle.
+* held = det_amp*sin(2*pi*fc*delta + det_phase) + det_offset
+* delta is the REF edge's delay after the tank's falling zero crossing. The
+* carrier's phase at the edge is phase + refph (REF's own phase in carrier
+* cycles), whose falling crossing is at half a cycle. trk and win are the
+* REF-timed track and pump pulses, and logic levels are 0 and 1 V.
 .subckt sspd_model phase refph trk win eosc epump gcode vctrl
 Bx x 0 V = V(eosc) * det_amp * sin(2 * pi * (V(phase) + V(refph) - 0.5) + det_phase)
 + + det_offset
 
-* track and hold: x moves at the loop's rate, not the carrier's, so a 50 ps
-* tracking constant over the track pulse holds it exactly
+* track and hold
+* x moves at the loop's rate, not the carrier's, so a 50 ps tracking constant
+* over the track pulse holds it exactly.
 Bt 0 hold I = 0.02 * V(trk) * (V(x) - V(hold))
 Ch hold 0 1p
 
@@ -73,7 +71,7 @@ Rf vctrl c1n {r_f}
 C1 c1n 0 {c1_f}
 C2 vctrl 0 {c2_f}
 
-* preset: the ladder level of f onto vctrl and C1 while pre is high
+* preset, ladder level onto vctrl and C1
 Bl level 0 V = flevel(V(fcode))
 Bpv 0 vctrl I = V(pre) * (V(level) - V(vctrl)) / r_pre_v
 Bpc 0 c1n I = V(pre) * (V(level) - V(c1n)) / r_pre_c
@@ -82,9 +80,9 @@ Bpc 0 c1n I = V(pre) * (V(level) - V(c1n)) / r_pre_c
 * ------------------------------------------------------------------------------
 * Helper divider: /2, /16 and the captured count
 * ------------------------------------------------------------------------------
-* The count is captured at the end of each pump window, away from the logic's read
-* at the REF edge; only its advance from cycle to cycle carries the frequency.
-* ck2 has run half of the carrier's cycles.
+* The count is captured at the end of each pump window, away from the logic's
+* read at the REF edge. Only its advance from cycle to cycle carries the
+* frequency. ck2 has run half of the carrier's cycles.
 .subckt div_model phase refph cap ediv c3 c2 c1 c0
 Bt 0 held I = 0.02 * V(cap) * V(ediv) * (V(phase) + V(refph) - V(held))
 Ch held 0 1p

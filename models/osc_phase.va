@@ -1,23 +1,13 @@
 // =============================================================================
 // osc_phase.va       oscillator phase model with a tank-like output
 // =============================================================================
-// freq    in     frequency offset from fc, kf hertz a volt
-// phase   out    excess phase over fc*t, one volt a carrier cycle
-// tp tn   out    vcm +- amp/2*sin(2*pi*(fc*t + phase)), each through rout
-//
-// The phase node is a pure integrator, so its DC level is undefined: every deck
-// must set it with .ic (v(phase) = 0 unless a start phase is wanted). The phase
-// is held against fc*t, so at a REF edge of an exact 100 MHz grid the carrier's
-// phase is the node's value, and the time step needs to follow the carrier only
-// where tp and tn are used.
-
 `include "disciplines.vams"
 `include "constants.vams"
 
 module osc_phase(freq, phase, tp, tn);
-    input freq;
-    output phase;
-    inout tp, tn;
+    input freq;            // offset from fc, kf hertz a volt
+    output phase;          // excess phase over fc*t, one volt a cycle
+    inout tp, tn;          // vcm +- amp/2 sine, each through rout
     electrical freq, phase, tp, tn;
 
     parameter real fc     = 3.2e9   from (0:inf);
@@ -30,10 +20,15 @@ module osc_phase(freq, phase, tp, tn);
     real cycles, wave;
 
     analog begin
-        // phase: d(phase)/dt = kf*v(freq), scaled by cstate into a node current
+        // d(phase)/dt = kf*V(freq), scaled by cstate into a node current
+        // The node is a pure integrator without a DC level, so every deck must set
+        // it with .ic (v(phase) = 0 unless a start phase is wanted).
         I(phase) <+ cstate * ddt(V(phase)) - cstate * kf * V(freq);
 
-        // tank: fc*t folded to one cycle before the sine keeps its argument small
+        // tank
+        // fc*t is folded to one cycle to keep the sine's argument small. At a REF
+        // edge of an exact 100 MHz grid the carrier's phase is the node's value, so
+        // the time step needs to follow the carrier only where tp and tn are used.
         cycles = fc * $abstime;
         cycles = cycles - floor(cycles) + V(phase);
         wave = 0.5 * amp * sin(`M_TWO_PI * cycles);
