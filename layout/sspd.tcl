@@ -38,7 +38,7 @@ proc stack {x y lo hi} {
     }
 }
 
-# TopVia1 landing: TopMetal1 above, Metal5 pad below
+# TopVia1 landing on a Metal5 pad
 proc topvia {x y} {
     rect metal5 [expr {$x-0.4}]  [expr {$y-0.4}]  [expr {$x+0.4}]  [expr {$y+0.4}]
     rect metal6 [expr {$x-0.82}] [expr {$y-0.65}] [expr {$x+0.82}] [expr {$y+0.65}]
@@ -142,7 +142,7 @@ proc sdwire {net x yc wf row} {
     reach $net $x
 }
 
-# one transistor: nets {left gate right}, or {outer gate middle} for two fingers
+# one transistor, nets {left gate right} or {outer gate middle} for two fingers
 # The generator centres its cell on diffusion and gate contact together, so the
 # diffusion is placed off the origin. Under 1.5 um a finger's Via1 sits at the
 # diffusion end, so the gate contact is moved out to keep Via1 and Metal2 apart
@@ -179,7 +179,7 @@ proc mos {name type w l nf x row nets {orient 0}} {
     }
 }
 
-# MIM: top plate to the given site by TopMetal1, bottom plate is the Metal5 plate
+# MIM, top plate to its site on TopMetal1, bottom plate on Metal5
 # Under 2 um the generator leaves no room for a Vmim cut, so one 1.14 um top
 # contact is painted over the plate's centre. A Via4 onto a bottom plate must
 # stay 0.81 um outside the MIM (MIM.i in Magic's rules), so each plate is
@@ -224,7 +224,7 @@ proc rail {kind y x1 x2} {
     }
 }
 
-# rppd bar along x; ends at x -/+ (l/2 + 0.28)
+# rppd bar along x, ends at x -/+ (l/2 + 0.28)
 array set extblock {}
 proc bar {name l x y} {
     global extblock
@@ -237,23 +237,23 @@ proc bar {name l x y} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# row: gate contact line, side of the channel (+1 above), supply rail
+# rows by gate contact line, channel side (+1 above) and supply rail
 array set rowGate  {PA 18.8   NA  5.6   NL -3.6   NW -3.9   PL -10.2}
 array set rowSide  {PA -1     NA  1     NL -1     NW -1     PL  1}
 array set rowRail  {PA 28.5   NA  0.0   NL  0.0   NW  0.0   PL -13.9}
 
-# channel A between the pump's PMOS row and the sampler's NMOS row; the tank
-# side (ap, an) runs next to the switches and the hold side (hp, hn) next to
-# M1 and M2, so the two meet only inside the switch, and pb shields hp and hn
-# from the switching nets below; trk and trkb are a track apart because they
-# switch in opposite directions
+# channel A between the pump's PMOS row and the sampler's NMOS row
+# The tank side (ap, an) runs next to the switches and the hold side (hp, hn)
+# next to M1 and M2, so the two meet only inside the switch. pb shields hp and
+# hn from the switching nets below. trk and trkb are a track apart because they
+# switch in opposite directions.
 channel 6.5 0.6 {
     {ap an xnA xnB xnC} {dp dn wa wc wb} trk {} trkb {} {} {} {}
     out ibias d1 d2 {} {} {} pm pb {s1 s2} {hp hn xpA xpB xpC}
 }
 
-# channel L between the logic's NMOS row and PMOS row; nets that never meet
-# along x share a track
+# channel L between the logic's NMOS and PMOS rows
+# Nets that never meet along x share a track.
 channel -4.5 -0.6 {
     {ck2 h h0 trk_l r1 ND2_s0 ND4_s0 ND3_s0}  {q1b F1x rd ND2_s1}
     {F2x F1y h1 ND1_s0 wab}  {F2n3 F2n2 F2n1 r2 wa_l}
@@ -295,7 +295,7 @@ foreach {x y site net strap} {
 # The switch's tank side joins the dummy's below the diffusions on Metal1
 # and leaves by the dummy's pin, so that no tank-side stack stands next to the
 # hold side's. The switches' contacts cover a quarter of the finger for the
-# same reason (their contact columns face each other); the Metal2 stub
+# same reason, as their contact columns face each other. The Metal2 stub
 # meets the minimum area of the shortened via column.
 foreach {xs xd} {-3.705 -5.555  3.705 5.555} {
     rect metal1 [expr {$xs-0.13}] 2.7 [expr {$xs+0.13}] 3.93
@@ -315,8 +315,9 @@ foreach x {-4.3 4.3} {
     rect  via1 [expr {$x-0.1}] 0.1 [expr {$x+0.1}] 0.3
 }
 
-# coupling capacitors and bias resistors: the inner resistor ends carry ap
-# and an straight down past the empty middle of the PMOS row
+# coupling capacitors and bias resistors
+# The inner resistor ends carry ap and an straight down past the empty middle
+# of the PMOS row.
 mim CCP 8 -5.6 45.5
 mim CCN 8  5.6 45.5
 bar RBP 38 -21 34.5
@@ -350,10 +351,10 @@ foreach {x xg net} {-12.28 -10.9 s1  12.28 10.9 s2} {
     reach $net $xg
 }
 
-# output legs A, C, B side by side; each mirror and its switch face each other
-# across their shared node, which runs on the track next to its own row, and
-# the out track lies halfway between the rows so that the NMOS and PMOS
-# branches are alike
+# output legs A, C and B
+# Each mirror and its switch face each other across their shared node, which
+# runs on the track next to its own row. The out track lies halfway between the
+# rows to keep the NMOS and PMOS branches alike.
 mos MNA   n 2   0.5  1  19.2   NA {vss d1 xnA}
 mos MSNA  n 2   0.13 1  21.2   NA {xnA wa out}
 mos MPA   p 4   0.5  1  23.2   PA {vdd pm xpA}
@@ -370,11 +371,12 @@ mos MSPB  p 4   0.13 1  41.2   PA {xpB wbb out}
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-# one column every 1.45 um from the axis outwards, the track pulse's gate and
-# inverter first so that trk and trkb stay short; a PMOS and an NMOS share a
-# column only where their channel-side pins carry the same nets, or where the
-# NMOS pin's track lies above the PMOS pin's. The three empty columns keep
-# every delay load one capacitor pitch (4.35 um) from the next.
+# columns every 1.45 um from the axis outwards
+# The track pulse's gate and inverter come first to keep trk and trkb short. A
+# PMOS and an NMOS share a column only where their channel-side pins carry the
+# same nets, or where the NMOS pin's track lies above the PMOS pin's. The three
+# empty columns keep every delay load one capacitor pitch (4.35 um) from the
+# next.
 set columns {
     {ND1p0 2   {vdd ref trkb_l}    ND1n0 2   {ND1_s0 ref trkb_l}}
     {ND1p1 2   {vdd rd trkb_l}     ND1n1 2   {ND1_s0 rd vss}}
@@ -410,9 +412,9 @@ foreach column $columns {
     set x [expr {$x - 1.45}]
 }
 
-# delay loads over their own stages, each dropped in the gap between the two
-# columns it joins (a bare Via4, as a 0.4 um pad does not fit); bottom plates
-# on the vss rail
+# delay loads over their own stages, bottom plates on the vss rail
+# Each load drops in the gap between the two columns it joins by a bare Via4,
+# because a 0.4 um pad does not fit there.
 mim CR1 1.3  -8.475 -1.6
 mim CR2 1.3 -12.825 -1.6
 mim CH0 1.3 -17.175 -1.6
@@ -425,8 +427,7 @@ foreach {x net} {-8.475 r1  -12.825 r2  -17.175 h0  -21.525 h1} {
     stack  $x 0.1 1 5
 }
 
-# trunk on the axis: trk on Metal2 and trkb on Metal4 over it, so both reach
-# the two sides by equal branches
+# trunk on the axis, trk on Metal2 and trkb on Metal4 over it
 feed  trk 0 $track(trk_l) $track(trk)
 via   via2 metal2 metal3 0 $track(trk)
 via   via2 metal2 metal3 0 $track(trk_l)
@@ -468,9 +469,10 @@ mos I8p   p 4   0.13 2  34.6   PL {vdd wbb wb_l}
 mos ND3p1 p 2   0.13 1  37.4   PL {wbb g0 vdd}
 mos ND3p0 p 2   0.13 1  39.8   PL {wbb wa_l vdd}
 
-# the PMOS legs' gates run straight down to their drivers' tracks (wab, wcb,
-# wbb); the NMOS legs' gates meet a short feed through the empty columns of
-# the sampler row
+# leg gates to their drivers
+# The PMOS legs' gates run straight down to their drivers' tracks (wab, wcb and
+# wbb). The NMOS legs' gates meet a short feed through the empty columns of the
+# sampler row.
 foreach {net x} {wa 22.6 wc 30.6 wb 38.6} {
     feed  $net $x $track(${net}_l) $track($net)
     via   via2 metal2 metal3 $x $track($net)

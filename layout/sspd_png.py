@@ -1,12 +1,9 @@
 # ==============================================================================
 # sspd_png.py         plot of the sspd layout for the datasheet
 # ==============================================================================
-# Writes doc/plots/sspd_layout.png from build/layout/sspd.gds (run with
-# $PYTHON_EXE, which has the klayout module). Optional arguments: output path,
-# then a window x1 y1 x2 y2 in um.
-
 import sys
 
+# klayout module of $PYTHON_EXE
 import klayout.db as db
 import klayout.lay as lay
 
@@ -30,6 +27,7 @@ LAYERS = [
 ]
 
 
+# optional arguments: output path, then a window x1 y1 x2 y2 in um
 def main(argv):
     out = argv[1] if len(argv) > 1 else PNG
     view = lay.LayoutView()
