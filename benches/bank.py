@@ -12,16 +12,18 @@ import meas  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
 
-BENCH = "bank"
-CODES = list(range(32))
+BENCH  = "bank"
+CODES  = list(range(32))
 LEVELS = (osc.VCTRL_MIN, osc.VCTRL_MAX)
-# Carrier cycles a point.  A bank switch turned off leaves its floating plates to
-# pump up through the junctions, a tail of several MHz and about four cycles, and the
-# injector's current settles more slowly down than up, so each run holds one level
-# and only turns bits on.  A turned-on bit settles within six cycles (b4 at the least
-# current is the slowest); a short window late after the step reads nearer the
-# settled frequency than a long one early.
-SETTLE = 6
+
+# carrier cycles a point
+# A bank switch turned off leaves its floating plates to pump up through the
+# junctions, a tail of several MHz over about four cycles. The injector's current
+# also settles more slowly down than up. Each run therefore holds one level and
+# only turns bits on. A turned-on bit settles within six cycles (b4 at the least
+# current is the slowest), and a short window late after the step reads nearer
+# the settled frequency than a long one early.
+SETTLE  = 6
 MEASURE = 4
 
 
@@ -64,8 +66,8 @@ def chains(bits):
 
 
 def table(points, freqs, codes, levels):
-    """Frequencies [code, level] from points and their frequencies in any order;
-    every code must be read at every level exactly once."""
+    """Frequencies [code, level] from points and their frequencies in any order.
+    Every code must be read once at every level."""
     if len(points) != len(freqs):
         raise ValueError(f"{len(points)} points and {len(freqs)} frequencies")
     out = np.full((len(codes), len(levels)), np.nan)

@@ -1,24 +1,6 @@
-"""div16 bench (R8): div2 + div16 driven by an ideal rail-to-rail carrier clock.
-
-The carrier clock (3.2 GHz, 20 ps edges, as lbuf's op) drives the real div2; its q
-(ck2, 1.6 GHz) clocks div16.  REF (100 MHz, 50 % duty) is swept across one ck2 period
-in STEPS fixed phase steps; each step runs CYCLES REF cycles.  At each REF fall the
-ideal count is the number of ck2 rising edges since en rose, mod 16 (the counter's not-b
-word is 15 after en and reads k-1 after k edges; the capture loads the state one edge
-after REF's fall, so the two offsets cancel).  cnt is read as a binary number at each
-REF rise (where CTRL samples it) and compared with the ideal count of the REF fall
-before it.  One more run with the carrier 50 MHz high checks that successive captures
-advance as predicted (16.25 ck2 edges a REF period).  A toggle sweep of div2 alone
-(with div16 as its load) gives the frequency range.
-
-Figures: count_err_max (counts), count_adv_err_max (counts), cnt_settle_ns_max (latest
-crossing of a cnt bit after REF fall), cnt_stable (1 if no cnt bit crosses mid-rail from
-REF fall + 2 ns to the next REF fall), div2_toggles_2g8, div2_toggles_3g8 (1/0),
-div2_fmin_ghz, div2_fmax_ghz (lowest and highest swept carrier at which q = ck/2, within
-the contiguous range around 3.2 GHz).  Exit 1 if count_err_max > 1, count_adv_err_max
-> 1, cnt_stable = 0, or div2 fails to toggle at 2.8 or 3.8 GHz.
-Environment: CORNER (or SIGNOFF_*), DIV16_STEPS (16), DIV16_CYCLES (4), DIV16_JOBS (2, at most 2).
-"""
+# ==============================================================================
+# div16.py            counter bench: captured count and div2 range
+# ==============================================================================
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,19 +10,19 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 
-BENCH = "div16"
-CELLS = ["div2", "div16"]
-STEPS = int(os.environ.get("DIV16_STEPS", "16"))
-CYCLES = int(os.environ.get("DIV16_CYCLES", "4"))
-JOBS = min(2, int(os.environ.get("DIV16_JOBS", "2")))   # ngspice processes at once (<= 2)
-T_EN = 0.5e-9          # en rises here (div2 and div16 held in their known state before)
-T_REF0 = 2.0e-9        # first REF rise for phase step 0
-TREF = 10e-9
+BENCH   = "div16"
+CELLS   = ["div2", "div16"]
+STEPS   = int(os.environ.get("DIV16_STEPS", "16"))
+CYCLES  = int(os.environ.get("DIV16_CYCLES", "4"))
+JOBS    = min(2, int(os.environ.get("DIV16_JOBS", "2")))   # ngspice runs at once
+T_EN    = 0.5e-9       # en rises, cells held in their known state before
+T_REF0  = 2.0e-9       # first REF rise of phase step 0
+TREF    = 10e-9
 F_SWEEP = [2.0e9, 2.4e9, 2.8e9, 3.2e9, 3.5e9, 3.8e9, 4.1e9, 4.4e9, 5.0e9]
 
 
 def crossings(t, v, level, rising):
-    """Interpolated times where v crosses level (local helper until benches/meas.py)."""
+    """Interpolated times where v crosses level."""
     s = v - level
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
         np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
@@ -61,8 +43,8 @@ Vck ck 0 PULSE(0 {vdd} 0 20p 20p {per/2 - 20e-12:.6e} {per:.6e})
 {ref}
 Xd2 ck ck2 ck2b en vdd vss div2
 Xd16 ck2 ref cnt3 cnt2 cnt1 cnt0 en vdd vss div16
-* wire loads of the top netlist; 10 fF on ck2 stands in for sspd's window-logic input,
-* 2 fF on each cnt for the CTRL input
+* wire loads of the top netlist, with 10 fF on ck2 for sspd's window logic and
+* 2 fF on each cnt for CTRL's input
 Cw_ck2 ck2 0 20f
 Cs_ck2 ck2 0 10f
 Cw_ck2b ck2b 0 20f
@@ -90,7 +72,12 @@ def run_one(head, vdd, name, fck, tph, ncyc, ref_on=True):
 
 
 def analyse(a, vdd):
-    """Count errors, advance errors and cnt crossing times after REF fall for one run."""
+    """Count errors, advance errors and cnt crossing times after REF fall for one run.
+
+    The ideal count at a REF fall is the number of ck2 rises since en, mod 16. The
+    counter's not-b word is 15 after en and reads k-1 after k edges, and the capture
+    loads one edge after REF's fall, so the two offsets cancel. cnt is read at the
+    next REF rise, where CTRL samples it."""
     t, ck2, ref = a[:, 0], a[:, 1], a[:, 2]
     bits = a[:, 3:7]
     edges = crossings(t, ck2, vdd / 2, True)
@@ -138,8 +125,14 @@ def main():
     vdd = c["vdd"]
     head = spice.includes(BENCH, CELLS)
     per2 = 2.0 / 3.2e9
+
+    # REF phase steps across one ck2 period
     jobs = [(f"ph{i:02d}", 3.2e9, i * per2 / STEPS, CYCLES, True) for i in range(STEPS)]
+
+    # carrier 50 MHz high, 16.25 ck2 edges a REF period
     jobs.append(("offset", 3.25e9, 0.0, 2 * CYCLES, True))
+
+    # div2 alone, div16 as its load
     jobs += [(f"tog{int(f/1e8):02d}", f, 0.0, 0, False) for f in F_SWEEP]
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         res = list(ex.map(lambda j: run_one(head, vdd, *j), jobs))

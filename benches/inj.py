@@ -11,19 +11,27 @@ import meas  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
 
-BENCH = "inj"
+BENCH      = "inj"
 LINE_CODES = list(range(1, 32))
-# Line points run at the least injector current, where the carrier hardly moves
-# with d.  A new code reaches the output only after the line's own delay (up to 4.4
-# carrier cycles at slow), and the delay then holds within 0.1 ps from cycle to cycle.
-LINE_SETTLE = 6
+
+# line points
+# They run at the least injector current, where the carrier hardly moves with d.
+# A new code reaches the output only after the line's own delay (up to 4.4
+# carrier cycles at slow), and the delay then holds within 0.1 ps from cycle to
+# cycle.
+LINE_SETTLE  = 6
 LINE_MEASURE = 4
-# a line point's delay may move this much from its window's first edge to its last
+
+# delay change allowed across a line point's window
 LINE_DELAY_LIMIT = 0.5e-12
-# A line point reads a delay, so its carrier is printed as not settled only beyond a
-# count of M = 64; the first one follows the step down to the least current.
+
+# A line point reads a delay, so its carrier is printed as not settled only
+# beyond a count of M = 64. The first one follows the step down to the least
+# current.
 LINE_LIMIT = 2 * osc.F_REF / osc.M_BAND
-DRIFT_K = 40.0
+
+# drift temperatures
+DRIFT_K    = 40.0
 TEMP_RANGE = (-40.0, 85.0)
 
 
@@ -52,18 +60,20 @@ def line_points(b, codes):
 
 
 def corner_points(b, d_cal):
-    """The calibrated code held, then the line codes at the least current.  The held
-    points come first, read as in a run of their own, because a code step at the
-    least current still moved the carrier 0.12 MHz within a window eight cycles
-    later; a line point reads a delay, and the first one follows the step down."""
+    """The calibrated code held, then the line codes at the least current.
+
+    The held points come first, read as in a run of their own, because a code step
+    at the least current still moved the carrier 0.12 MHz within a window eight
+    cycles later. A line point reads a delay, and the first one follows the step
+    down."""
     return held(b, d_cal) + line_points(b, LINE_CODES)
 
 
 def delays_in(r, windows, nets):
     """The line's delay (s) from its input to its output in each window, taken modulo
     the input's period, that period, and the delay's change from the window's first
-    input edge to its last of the same parity; stops with an error text at the first
-    window where the line does not toggle."""
+    input edge to its last of the same parity. Stops with an error text at the
+    first window where the line does not toggle."""
     (inp, inn), (outp, outn) = nets
     t = r["time"]
     v_in = r[f"v(x1.{inp})"] - r[f"v(x1.{inn})"]
@@ -126,7 +136,7 @@ def main():
     f, windows = f_run[:2], windows[2:]
     span = f[1] - f[0]
 
-    # drift: the calibrated code held at the corner's temperature +-40 K
+    # drift, the calibrated code held at the corner's temperature +-40 K
     ratios = []
     for temp, fd in zip(temps, drift):
         ratios.append((fd[1] - fd[0]) / span)
@@ -154,8 +164,8 @@ def main():
                   f"within the window (limit {LINE_DELAY_LIMIT * 1e12:.1f})",
                   file=sys.stderr, flush=True)
     if err is not None:
-        # A line that does not toggle leaves line_span without a figure, and the row
-        # fails; the rows above were measured at the code CAL chose and stand.
+        # A line that does not toggle leaves line_span without a figure, so its row
+        # fails. The rows above were measured at the code CAL chose and stand.
         print(f"[{BENCH}] line delay at d = {LINE_CODES[len(mod)]}: {err}; the line "
               f"does not toggle, no line figures", file=sys.stderr, flush=True)
         osc.clock(BENCH, since)
