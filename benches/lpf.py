@@ -9,16 +9,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-BENCH = "lpf"
-F_CODE = 32
-T_PRE = 10e-9                   # pre rises
+BENCH     = "lpf"
+F_CODE    = 32
+T_PRE     = 10e-9               # pre rises
 T_RELEASE = 1000e-9             # pre falls
-T_STOP = 1100e-9
-T_LEVEL = 50e-9                 # level averaged over this window before the release
-EDGE = 100e-12
-R_PIN = 500                     # logic output resistance on pre and the code pins
-TOL = 5e-3
-V_HOLD = (0.3, 0.9)             # ends of the vctrl range
+T_STOP    = 1100e-9
+T_LEVEL   = 50e-9               # level averaged before the release
+EDGE      = 100e-12
+R_PIN     = 500                 # logic output resistance on pre and the code pins
+TOL       = 5e-3
+V_HOLD    = (0.3, 0.9)          # ends of the vctrl range
 LSB_CODES = 64
 
 
@@ -165,7 +165,7 @@ def main():
     worst, step = ladder_figures(levels, vdd)
     ladder = supply
 
-    # hold: what C1 and vctrl lose through the open switches
+    # hold leakage through the open switches
     d = spice.run(BENCH, "hold", hold_deck())
     text = (d / "hold.log").read_text(errors="replace")
     leak = worst_magnitude([printed(text, f"hold_leak{k}") for k in range(len(V_HOLD))])

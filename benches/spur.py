@@ -27,7 +27,7 @@ KICK        = 0.15          # start kick on each tank node, volts
 DV_K        = 0.05          # Kvco over +-DV_K about the first guess
 START       = 12            # carrier cycles the kicked tank takes to settle
 MEASURE     = 8             # carrier cycles an open-loop level is measured
-T_AFTER     = 0.75e-9       # after the single REF edge: its track pulse ends
+T_AFTER     = 0.75e-9       # after the single REF edge, past its track pulse
 LOCK_RUNS   = 3             # open-loop runs that may refine the lock level
 LOCK_TOL    = 0.3e6         # open-loop error at which a lock level stands, Hz
 SPACE       = 12            # carrier cycles between the lock run's REF edges
@@ -40,8 +40,9 @@ WORKERS     = 2             # ngspice runs side by side
 
 T_OPEN      = (START + MEASURE) / F_NOM     # end of an open-loop window, first REF edge
 
-# Lock run: samples this long after the tank's falling crossing.  The first edge
-# starts the sampler and pump, whose first charge differs, and is not read.
+# lock run's samples after the tank's falling crossing
+# The first edge starts the sampler and pump, whose first charge differs, and is
+# not read.
 PROBES      = (30e-12, 30e-12, 0.0, 60e-12)
 
 TP  = "x1.xchip.xcore.tp"
@@ -106,9 +107,9 @@ def lock_level(v, f, kvco, v_min, v_max, target=F_NOM):
 
 
 def pump_zero(offsets, charges):
-    """Offset at which the pump's charge falls through zero as the sample comes later:
-    between the adjacent offsets whose charges bracket it, else on the line through
-    every point."""
+    """Offset at which the pump's charge falls through zero as the sample comes later.
+    It is interpolated between the adjacent offsets whose charges bracket it, else
+    taken on the line through every point."""
     offsets = np.asarray(offsets, float)
     charges = np.asarray(charges, float)
     if len(offsets) < 2 or len(charges) != len(offsets):
@@ -230,7 +231,7 @@ def window(run, name):
 
 
 def open_run(name, b, d, vdd, v):
-    """vctrl held at v: the tank over its window, and the delay from one REF edge at
+    """vctrl held at v, the tank over its window, and the delay from one REF edge at
     the window's end to the end of its track pulse."""
     tstop = T_OPEN + T_AFTER
     folder = spice.run(BENCH, name, live_deck(name, b, d, vdd, ref_pwl(vdd, [T_OPEN]),
@@ -258,7 +259,7 @@ def predicted_tank(low, high, v):
 
 
 def lock_run(name, b, d, vdd, v, guide):
-    """vctrl held at v: the tank over its window, then REF edges whose samples fall
+    """vctrl held at v, the tank over its window, then REF edges whose samples fall
     PROBES after its falling crossings, placed from the guide (the tank predicted from
     the open runs).  Returns the window, REF to sample at the first edge, and the
     offset at which the pump's charge falls through zero."""
@@ -372,7 +373,7 @@ def closed_run(b, d, vdd, v_lock, lock):
     static = float(np.mean(offsets[N_B - N_AN + 1:]))
     mean_vctrl = float(np.mean(run["vctrl"][(run["t"] >= t_from) & (run["t"] <= t_to)]))
 
-    # settling: the window's REF cycles one by one
+    # settling by REF cycle
     levels, carriers = [], []
     for k in range(N_AN):
         a, z = t_from + k * t_ref, t_from + (k + 1) * t_ref

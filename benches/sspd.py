@@ -10,15 +10,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-BENCH = "sspd"
-F0 = 3.2e9
-TREF = 10e-9
-T0 = 2e-9              # first REF edge (a warm-up cycle)
-TR = 50e-12            # REF and ck2 source edges, ahead of their inverters
-AMP = 0.3              # tank swing, peak a side
+BENCH  = "sspd"
+F0     = 3.2e9
+TREF   = 10e-9
+T0     = 2e-9          # first REF edge (a warm-up cycle)
+TR     = 50e-12        # REF and ck2 source edges, ahead of their inverters
+AMP    = 0.3           # tank swing, peak a side
 
-# tank: the coil model (its loss sets Q) with a capacitance that tunes it to F0,
-# driven by a current so that the sampler sees the tank's own impedance
+# tank
+# The coil model, tuned to F0 by a capacitance, is driven by a current so that
+# the sampler sees the tank's own impedance.
 L_DIFF = 1.209e-9      # coil's differential inductance at F0 (coil model)
 Q_TANK = 11            # coil's Q at 27 C (coil model)
 C_SIDE = 2 / ((2 * np.pi * F0) ** 2 * L_DIFF) - 30e-15
@@ -142,7 +143,7 @@ def main():
     log(f"sspd bench at {c['name']}: vdd {vdd} V, {c['temp']} C")
     per = 1 / F0
 
-    # coarse: one carrier period in 12 steps
+    # coarse sweep, one carrier period in 12 steps
     steps = np.arange(12) * per / 12
     offs = np.concatenate([[0.0], steps])
     r1 = run(offs, vdd, "coarse")
@@ -160,7 +161,7 @@ def main():
     dt0 = ((-phi - np.arcsin(np.clip(-cm / amp, -1, 1))) % (2 * np.pi)) / w
     log(f"zero crossing at REF offset {dt0*1e12:.1f} ps")
 
-    # fine: 5 ps steps about the zero crossing
+    # fine sweep, 5 ps steps about the zero crossing
     fine = np.arange(-40, 41, 5) * 1e-12
     offs2 = np.concatenate([[dt0], dt0 + fine])
     r2 = run(offs2, vdd, "fine")
@@ -178,14 +179,14 @@ def main():
             rng = x
     qv = np.polyfit(vs2[core], q2[core], 1)[0]
 
-    # static offset: the tank's phase where the pump's charge is zero, from the held
-    # voltage there less the sampler's own offset (the fitted sine's mean)
+    # static offset, from the held voltage at zero pump charge less the sampler's
+    # own offset (the fitted sine's mean)
     x_q0 = zero_of(fine, q2)
     v_q0 = np.interp(x_q0, fine, vs2)
     offset = np.arcsin(np.clip((v_q0 - cm) / amp, -1, 1)) / w
     log(f"pump charge zero at REF offset {x_q0*1e12:+.2f} ps, held {v_q0*1e3:+.2f} mV")
 
-    # kick: at lock, less the same run with REF held low
+    # kick at lock, less the same run with REF held low
     nk = 4
     offs3 = np.full(nk, dt0 + x_q0)
     r3 = run(offs3, vdd, "lock")
@@ -202,7 +203,7 @@ def main():
         log(f"  track {t[idx[0]]*1e9:.3f}..{t[idx[-1]]*1e9:.3f} ns "
             f"({(t[idx[-1]]-t[idx[0]])*1e12:.0f} ps)")
 
-    # kick over the track pulse and 50 ps after it; what is left 1 ns after it
+    # kick up to 50 ps after the track pulse, and what is left 1 ns after it
     tg = np.arange(T0, T0 + nk * TREF, 0.5e-12)
     kick, knet = [], []
     for key in ("itp", "itn"):
@@ -213,9 +214,9 @@ def main():
             kick.append(np.max(np.abs(qrun[tg[m] < t_off + 50e-12])))
             knet.append(abs(qrun[-1]))
 
-    # tank load: fit i = C dv/dt + G v + I0 while tracking and while holding
-    # a fit over less than about a third of a carrier period is ill-conditioned, so a
-    # shorter pulse leaves the load figures out
+    # tank load, i = C dv/dt + G v + I0 while tracking and while holding
+    # A fit over less than about a third of a carrier period is ill-conditioned, so
+    # a shorter pulse leaves the load figures out.
     v, i = r3["tp"], r3["itp"]
     dv = np.gradient(v, t)
     ctr, cho = [], []
