@@ -10,21 +10,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
 import spice  # noqa: E402
 
-BENCH = "dly"
-F_CAR = 3.2e9
-TC = 1 / F_CAR
+BENCH           = "dly"
+F_CAR           = 3.2e9
+TC              = 1 / F_CAR
 STEPS_PER_CYCLE = 50
 CYCLES_PER_CODE = 8
-SKIP_CYCLES = 4
-MARK_SLOT = 20               # cycles of code 1's slot (the first)
-MARK_CYCLE = 8               # the input cycle left out in it
-T_START = 100e-12            # input starts toggling (from rest) at this time
-T_EDGE = 20e-12              # input and code edges
-ORDER = list(range(1, 32)) + [0]
+SKIP_CYCLES     = 4
+MARK_SLOT       = 20         # cycles of code 1's slot (the first)
+MARK_CYCLE      = 8          # the input cycle left out in it
+T_START         = 100e-12    # input starts toggling from rest
+T_EDGE          = 20e-12     # input and code edges
+ORDER           = list(range(1, 32)) + [0]
 
 
 def slot(k):
-    """Start and end of the k-th code slot (seconds); slot 0 (code 1) is MARK_SLOT
+    """Start and end of the k-th code slot (seconds). Slot 0 (code 1) is MARK_SLOT
     cycles long."""
     if k == 0:
         return T_START, T_START + MARK_SLOT * TC
@@ -33,8 +33,8 @@ def slot(k):
 
 
 def input_pwl(vdd, invert):
-    """PWL of ip (or in, inverted): a square wave from T_START, 20 ps edges, with the
-    input cycle MARK_CYCLE left out (held in its first half's state... held low for ip)."""
+    """PWL of ip (or in, inverted), a square wave from T_START with T_EDGE edges. The
+    input cycle MARK_CYCLE is left out, so ip stays low through it."""
     lo, hi = (vdd, 0.0) if invert else (0.0, vdd)
     pts = [(0.0, lo)]
     n = MARK_SLOT + (len(ORDER) - 1) * CYCLES_PER_CODE
@@ -84,7 +84,7 @@ def deck(includes, vdd, subckt="dly"):
     lines += [f"Xd ip in op on d4 d3 d2 d1 d0 ibias en vdd 0 {subckt}",
               "Cop op 0 20f",
               "Con on 0 20f",
-              "* the injector as the load: its line pair on op/on, its drains at vdd through 100 Ohm",
+              "* the injector as the load, line pair on op/on, drains at vdd through 100 Ohm",
               injector(),
               "Vbq bq 0 0",
               "Rtp tp vdd 100",
@@ -121,7 +121,7 @@ def delays(path):
     to = meas.crossings(t, vo)
     if len(ti) < 10 or len(to) < 10:
         raise spice.BenchError("dly: the input or the output does not toggle")
-    # the drivers' own delay: the mean lag of ip - in behind the sources
+    # drivers' own delay, the mean lag of ip - in behind the sources
     lag = ti[ti > T_START + 2 * TC] - T_START - T_EDGE / 2
     lag = np.angle(np.mean(np.exp(2j * np.pi * lag / TC))) % (2 * np.pi) / (2 * np.pi) * TC
     mod = {}
@@ -134,7 +134,7 @@ def delays(path):
         ph = 2 * np.pi * ((sel - T_START - T_EDGE / 2 - lag) % TC) / TC
         m = np.angle(np.mean(np.exp(1j * ph))) % (2 * np.pi)
         mod[c] = m / (2 * np.pi) * TC
-    # code 1: absolute, from the left-out input cycle and the output's missing edge
+    # code 1 absolute, from the left-out input cycle and the output's missing edge
     t_mark = T_START + MARK_CYCLE * TC + T_EDGE / 2 + lag
     out1 = to[(to > T_START + 2 * TC) & (to < slot(0)[1])]
     gaps = np.diff(out1)

@@ -4,6 +4,10 @@
 import numpy as np
 
 
+# ==============================================================================
+# Crossings, phase and tones
+# ==============================================================================
+
 def crossings(t, v, level=0.0, rising=True):
     """Times at which v crosses `level` (rising or falling), linearly interpolated."""
     t = np.asarray(t, float)
@@ -58,8 +62,8 @@ def span(f_low_ctrl, f_high_ctrl):
 def overlap(ranges):
     """Least overlap, over adjacent codes, of the frequency shared by their ranges.
 
-    ranges: sequence of (f_a, f_b) per code, in code order; each range is
-    [min(f_a,f_b), max(f_a,f_b)].  A gap gives a negative overlap."""
+    ranges holds (f_a, f_b) per code in code order, each range spanning
+    [min(f_a,f_b), max(f_a,f_b)]. A gap gives a negative overlap."""
     r = [(min(a, b), max(a, b)) for a, b in ranges]
     if len(r) < 2:
         raise ValueError("need two codes or more for an overlap")
@@ -152,9 +156,9 @@ def _line_coarse(gains):
 
 
 def first_peak(gains):
-    """Coarse line codes whose windows CAL reads: the first that is no lower than its
-    coarse neighbours, positive and at least a quarter of the best, and the best.
-    Code 0 is the bypass, never a point of the line's curve.  Returns (first, best)."""
+    """Coarse line codes whose windows CAL reads, as (first, best). The first is no
+    lower than its coarse neighbours, positive and at least a quarter of the best.
+    Code 0 is the bypass, never a point of the line's curve."""
     codes, values = _line_coarse(gains)
     k_best = int(np.argmax(values))
     for k, g in enumerate(values):
@@ -169,9 +173,9 @@ def first_peak(gains):
 
 def peak_window(gains, code):
     """Codes about the peak near coarse line code `code`, placed by a parabola through
-    it and its coarse flanks: the vertex rounds to the nearest code of the coarse step
-    (offsets of one half and three halves to the even one, at most two codes), and the
-    window is that code +-2.  The end codes 4 and 28 take codes 1..6 and 26..31."""
+    it and its coarse flanks. The vertex rounds to the nearest code, at most two codes
+    away, and offsets of one half and three halves round to the even one. The window
+    is that code +-2, and the end codes 4 and 28 take codes 1..6 and 26..31."""
     codes, _ = _line_coarse(gains)
     if code not in codes:
         raise ValueError(f"{code} is not a coarse line code")
@@ -192,9 +196,9 @@ def peak_window(gains, code):
 
 
 def cal_pick(gains, reading_error, floor):
-    """CAL's choice from measured gains {code: gain}, gains of the loop's sign positive:
-    the shortest path (lowest code) among the codes within reading_error of the
-    largest gain.  Returns (code, cal_fail); a failed calibration keeps code 0."""
+    """CAL's choice from measured gains {code: gain}, gains of the loop's sign positive.
+    It is the shortest path (lowest code) among the codes within reading_error of the
+    largest gain. Returns (code, cal_fail), and a failed calibration keeps code 0."""
     if not gains:
         raise ValueError("no gains")
     values = np.array(list(gains.values()), float)
