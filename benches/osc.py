@@ -11,22 +11,26 @@ import numpy as np
 import meas
 import spice
 
-# assembly cells: the filter and the counter load neither the tank nor the line
+# assembly cells, without the filter and counter, which load neither tank nor line
 CORE_CELLS = ["osc_core", "bank", "lbuf", "dly", "inj", "sspd", "div2", "cgm_bias", "obuf"]
+
 # injector control range
 VCTRL_MIN = 0.3
 VCTRL_MAX = 0.9
-F_NOM = 3.2e9
-T_C = 1 / F_NOM
-STEPS_PER_CYCLE = 50
-EDGE = 20e-12
 
-# carrier cycles a point of a sweep; the first point also lets the tank start
+F_NOM           = 3.2e9
+T_C             = 1 / F_NOM
+STEPS_PER_CYCLE = 50
+EDGE            = 20e-12
+
+# carrier cycles a point of a sweep, the first also starting the tank
 START_CYCLES   = 40
 SETTLE_CYCLES  = 24
 MEASURE_CYCLES = 16
-# Short sweeps: the tank started by the .ic kick runs within about 0.1 MHz of its
-# final frequency 12 cycles later, so the first point needs little more than a later
+
+# short sweeps
+# The tank started by the .ic kick runs within about 0.1 MHz of its final
+# frequency 12 cycles later. The first point then needs little more than a later
 # one needs after a step of one control (code or level).
 KICK_CYCLES    = 12
 STEP_SETTLE    = 8
@@ -56,11 +60,12 @@ def _pwl(times, levels, vdd):
 
 def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(),
          temp=None, start=None, raw="sweep.raw"):
-    """One transient through `points` [{'b','d','vctrl'}]; returns (deck, windows).
+    """One transient through `points` [{'b','d','vctrl'}], as (deck, windows).
+
     The first point holds start + measure carrier cycles, every later one settle +
     measure (a point's own 'settle' and 'measure' keys take precedence), and its
-    window is the last measure cycles of its hold.  nets are extra assembly nets to
-    save; temp overrides the corner's temperature."""
+    window is the last measure cycles of its hold. nets are extra assembly nets to
+    save, and temp overrides the corner's temperature."""
     settle = SETTLE_CYCLES if settle is None else settle
     measure = MEASURE_CYCLES if measure is None else measure
     start = START_CYCLES if start is None else start
@@ -89,7 +94,7 @@ def deck(bench, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, nets=(
               "Ven_div en_div 0 {vdd}", "Ven_pump en_pump 0 0", "Ven_out en_out 0 {vdd}",
               "x1 ref ck2 clk_out vctrl vdd 0 b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 g1 g0",
               "+ en_bias en_osc en_inj en_div en_pump en_out apasilo_core",
-              # a differential kick starts the oscillator at once; released after the op
+              # differential kick, released after the op
               f".ic v(x1.tp)={vdd + 0.15:.4f} v(x1.tn)={vdd - 0.15:.4f}",
               f".save {saved}",
               ".control",
@@ -140,7 +145,7 @@ def waves(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, 
         out.append(f)
         drift.append(change)
 
-    # settling: the frequency's change between the two halves of each window
+    # settling, the change between the two halves of each window
     k = int(np.argmax(np.abs(drift)))
     print(f"[{bench}] {tag}: {len(points)} points; largest change within a window "
           f"{drift[k] / 1e6:+.3f} MHz at {points[k]}", file=sys.stderr, flush=True)
@@ -160,7 +165,7 @@ def sweep(bench, tag, points, steps=STEPS_PER_CYCLE, settle=None, measure=None, 
 
 
 def side_by_side(jobs):
-    """Run the callables `jobs` in LANES threads (each runs ngspice); results in order."""
+    """Results of the callables `jobs`, in order, from LANES threads running ngspice."""
     with ThreadPoolExecutor(max_workers=LANES) as pool:
         return [f.result() for f in [pool.submit(job) for job in jobs]]
 
@@ -177,8 +182,8 @@ def split(points, lanes=LANES):
 
 def lanes(bench, tag, points, settle=STEP_SETTLE, measure=STEP_MEASURE, temp=None,
           limit=SETTLE_LIMIT):
-    """A short sweep of `points` cut into LANES transients run side by side (tags
-    tag_a, tag_b, ..); frequencies (Hz) in the order of points."""
+    """Frequencies (Hz) in the order of points from a short sweep cut into LANES
+    transients run side by side (tags tag_a, tag_b, ..)."""
     parts = split(points)
     jobs = [lambda k=k, part=part: sweep(bench, f"{tag}_{'abcdefgh'[k]}", part,
                                          settle=settle, measure=measure, temp=temp,
@@ -205,9 +210,9 @@ def clock_start():
 # ==============================================================================
 # The logic's searches
 # ==============================================================================
-# BAND, REBAND and FINE of rtl/ctrl.sv as the benches run them: the same binary
-# search on readings of whole counts, each reading a transient of its own at the code
-# the search asks for.
+# BAND, REBAND and FINE of the logic as the benches run them. The binary search is
+# the same, on readings of whole counts, and each reading is a transient of its own
+# at the code the search asks for.
 
 F_REF       = 100e6
 M_BAND      = 64            # REF cycles a BAND reading
@@ -215,16 +220,20 @@ M_FINE      = 128           # REF cycles a FINE reading
 PRESET_CODE = 32            # f at which BAND and REBAND read
 BAND_BITS   = 5
 FINE_BITS   = 6
-# a single reading: the tank started by .ic settles to 0.1 MHz within 10 cycles; a
-# reading through the line (d > 0) still moved 1.0 to 1.2 MHz after 10 cycles at fast
-# (b = 24 and 25, d = 1), less than 0.31 MHz after 30
+
+# single reading
+# The tank started by .ic settles to 0.1 MHz within 10 cycles. A reading through
+# the line (d > 0) still moved 1.0 to 1.2 MHz after 10 cycles at fast (b = 24 and
+# 25, d = 1), and less than 0.31 MHz after 30.
 READ_START      = 10
 READ_START_LINE = 30
 READ_CYCLES     = 8
+
 # a reading's settling limit, a tenth of a count at M = 64
-READ_LIMIT  = 0.1 * 2 * F_REF / M_BAND
+READ_LIMIT = 0.1 * 2 * F_REF / M_BAND
+
 # a bank code's relative step, used only to guess the search's next code
-BANK_STEP   = 0.0045
+BANK_STEP  = 0.0045
 
 
 def reading(f, m, target=F_NOM):
@@ -236,11 +245,13 @@ def reading(f, m, target=F_NOM):
 
 
 def binary_search(read, bits, lowers):
-    """The logic's binary search: from the top bit down, a tried bit is kept while the
-    reading is of the sign that asks for it (positive where a code up lowers the
-    frequency, negative where it raises it); where no try was kept, code 0 is read
-    last.  read(code) gives the reading in counts.  Returns the read code of least
-    |reading| (the first of equals) and {code: reading} in the order read."""
+    """The logic's binary search, from the top bit down.
+
+    A tried bit is kept while the reading is of the sign that asks for it, positive
+    where a code up lowers the frequency and negative where it raises it. Where no
+    try was kept, code 0 is read last. read(code) gives the reading in counts.
+    Returns the read code of least |reading| (the first of equals) and
+    {code: reading} in the order read."""
     base, bit, tail = 0, bits - 1, False
     code = 1 << bit
     best, seen = None, {}
@@ -262,8 +273,8 @@ def binary_search(read, bits, lowers):
 
 def guess_next(freqs, code, bits=BAND_BITS, target=F_NOM):
     """The code BAND will ask for after `code`, on a straight line in log f through
-    the frequencies read so far ({code: Hz}; with fewer than two, a bank of
-    BANK_STEP a code).  None where the search ends at `code`."""
+    the frequencies read so far ({code: Hz}). With fewer than two, a bank of
+    BANK_STEP a code is assumed. None where the search ends at `code`."""
     known = sorted(freqs)
     if len(known) >= 2:
         slope, offset = np.polyfit(known, np.log([freqs[c] for c in known]), 1)
@@ -289,7 +300,7 @@ def guess_next(freqs, code, bits=BAND_BITS, target=F_NOM):
 
 def band_search(read_codes, bits=BAND_BITS, target=F_NOM):
     """BAND's binary search where every asked code is read beside the code guessed to
-    come next; read_codes(codes) gives their frequencies (Hz).  The path and the
+    come next. read_codes(codes) gives their frequencies (Hz). The path and the
     result are the plain search's, since a guess only fills the readings' table.
     Returns (code, {code: reading} in the order the search asked, {code: Hz} read)."""
     freqs = {}
@@ -328,8 +339,8 @@ def read_start(d):
 
 
 def band(bench, d, level, tag="band"):
-    """BAND (d = 0) or REBAND (d held) at the preset level of f = 32: returns (b, f at
-    b, {b: f} of the codes the search read)."""
+    """BAND (d = 0) or REBAND (d held) at the preset level of f = 32, as (b, f at b,
+    {b: f} of the codes the search read)."""
 
     def read_codes(codes):
         jobs = [lambda c=c: sweep(bench, f"{tag}_d{d}_b{c}", [dict(b=c, d=d, vctrl=level)],
@@ -347,7 +358,7 @@ def band(bench, d, level, tag="band"):
 
 def fine(levels, volts, freqs, lowers=False):
     """FINE's f code on a tuning curve measured at (volts, freqs), read at the preset
-    levels; lowers where the gain has the other sign."""
+    levels. lowers is set where the gain has the other sign."""
     volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
     order = np.argsort(volts)
     if len(volts) < 2 or np.any(np.diff(volts[order]) <= 0):
@@ -378,19 +389,23 @@ def loop_codes(bench):
 # Delay calibration
 # ==============================================================================
 
-# CAL's reading error: two counts of M = 128 REF cycles (200 MHz / 128 each)
+# CAL's reading error, two counts of M = 128 (200 MHz / 128 each)
 READING_ERROR = 2 * 200e6 / 128
-# Carrier cycles a point of CAL's sweeps.  Run alone at fast (b = 25, where the line
-# settles slowest), 8 settling cycles left at most 0.24 MHz within a 4-cycle window,
-# under CAL_LIMIT, and every gain within 0.15 MHz of 8 + 8 cycles; 6 left 0.36 MHz and
-# 5 left 0.56 MHz after the step from d = 0 to 4.
+
+# carrier cycles a point of CAL's sweeps
+# Run alone at fast (b = 25, where the line settles slowest), 8 settling cycles
+# left at most 0.24 MHz within a 4-cycle window, under CAL_LIMIT, and every gain
+# within 0.15 MHz of 8 + 8 cycles. Six cycles left 0.36 MHz and five left 0.56 MHz
+# after the step from d = 0 to 4.
 CAL_SETTLE    = 8
 CAL_MEASURE   = 4
+
 # a gain no larger than the reading error cannot be told from none
-GAIN_FLOOR = READING_ERROR
-COARSE_CODES = list(range(0, 29, 4))
+GAIN_FLOOR    = READING_ERROR
+COARSE_CODES  = list(range(0, 29, 4))
+
 # a gain's settling limit, a tenth of the reading error
-CAL_LIMIT = 0.1 * READING_ERROR
+CAL_LIMIT     = 0.1 * READING_ERROR
 
 
 def calibrate(bench, b):
@@ -414,8 +429,8 @@ def calibrate(bench, b):
             gains.update({d: g - f_min for d, g in zip(codes, f)})
         return codes
 
-    # first peak's window, then the best one's if the first reads lower by more than
-    # the reading error; the second window starts past the first one's last code
+    # first peak's window, then the best one's if the first reads lower by more
+    # than the reading error, starting past the first one's last code
     first, best = meas.first_peak(gains)
     window = meas.peak_window(gains, first)
     window_max = max(gains[d] for d in [first] + read("cal_fine", window))
