@@ -30,9 +30,9 @@ N_RESPONSE     = 40           # least REF cycles after the step
 N_RESPONSE_MAX = 100          # most REF cycles after the step
 STEP_BAND      = 2e-12        # final output phase within this of the step
 
-# The loop's last tail decays with 0.30 to 0.37 us, so a step armed at 1 ps per 100 ns
-# still had 1.9 to 2.5 ps of it to come (make loop on 044fc47). Arming at ARM_LIMIT
-# leaves less than 1 ps.
+# The loop's last tail decays with 0.30 to 0.37 us. A step armed at 1 ps per 100 ns
+# still had 1.9 to 2.5 ps of it to come (make loop on 044fc47), and arming at
+# ARM_LIMIT leaves less than 1 ps.
 
 # top-level nets of the deck's own REF switch and phase meter
 ARM   = "arm"
@@ -57,7 +57,7 @@ def ref_lines(t0, n_edges, vdd):
 
 
 def meter_lines(t0, vdd):
-    """clk_out times the REF grid's quadratures at 32 x REF; their means over one REF
+    """clk_out times the REF grid's quadratures at 32 x REF. Their means over one REF
     cycle give the output's phase without the pattern the sampler repeats each cycle."""
     w = 2 * np.pi * N_DIV / T_REF
     return [f"B{net} {net} 0 V = (v(clk_out) - {vdd / 2:.4g}) * {fn}({w:.10e} * "
@@ -250,7 +250,7 @@ def drift(edges, grid, end):
 
 def settle_time(edges, grid, t0, t_step, limit=DRIFT_LIMIT):
     """Earliest reading time, REF cycles before the step, from which every drift
-    reading up to the step lies under the limit; None where the last one does not."""
+    reading up to the step lies under the limit. None where the last one does not."""
     ends = t_step - T_REF * np.arange(0, int((t_step - t0) / T_REF) - N_DRIFT)
     settled = None
     for end in ends:
@@ -301,11 +301,11 @@ def main():
     v0 = vlock + DV_START
     fall, period, delay = loop_tran.prerun(BENCH, codes, v0)
 
-    # first sample a quarter period ahead of the falling crossing: 90 degrees off
+    # first sample a quarter period (90 degrees) ahead of the falling crossing
     t0 = loop_tran.first_edge(fall, period, delay, offset=-period / 4)
     setup = time.time() - began
 
-    # closed loop, one transient; the step is armed inside it
+    # closed loop in one transient, the step armed inside it
     folder = spice.run_dir(BENCH)
     deck = whole_deck(spice.includes(BENCH, spice.CELLS), codes, v0, t0, vdd, "loop")
     lines = run_paused(folder, "loop", deck)
