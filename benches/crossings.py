@@ -54,7 +54,7 @@ CLEARED = ("CORNER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_D
            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "APASILO_PROCESS", "APASILO_PASSIVES",
            "DIV16_STEPS", "DIV16_CYCLES", "DIV16_JOBS")
 
-# jobs: own decks of this file, or a bench run whole; longest first
+# jobs, own decks of this file or whole benches, longest first
 OWN_JOBS = ("osc", "peak", "div2", "counter", "obuf", "bias")
 BENCH_JOBS = ("sspd", "dly", "lpf")
 ORDER = ("osc", "peak", "sspd", "counter", "div2", "dly", "obuf", "lpf", "bias")
@@ -78,8 +78,9 @@ OBUF_LOAD   = 120e-15
 OBUF_SETTLE = 32
 OBUF_CYCLES = 32
 CORE_B      = 16            # mid band for the driven decks
-# start from rest, the power bench's kick: the .ic of osc.deck (0.15 V a side) drives
-# 0.14 A through the coil at the operating point and rings the tank to 2.3 V at release
+# start from rest with the power bench's kick
+# The .ic of osc.deck (0.15 V a side) drives 0.14 A through the coil at the
+# operating point and rings the tank to 2.3 V at release.
 PEAK_CODES  = (0, 31)
 PEAK_KICK   = power.START_KICK
 PEAK_ENABLE = 0.2e-9
@@ -122,8 +123,8 @@ def admittance(t, tank, sink, f, t_from, t_to):
 
 def phase(y, f):
     """theta = 180 deg - 360 deg * tau / T of a drawn current y (over the tank voltage),
-    tau its delay (0 to T) behind the tank; the injector is inverting, so the injected
-    current is the drawn one turned over.  Returns (theta in degrees within
+    tau its delay (0 to T) behind the tank. The injector is inverting, so the injected
+    current is the drawn one turned over. Returns (theta in degrees within
     (-180, 180], tau in seconds)."""
     if not np.isfinite(y) or y == 0:
         raise ValueError(f"phase: no current ({y})")
@@ -140,9 +141,9 @@ def injection_phase(t, tank, sink, f, t_from, t_to):
 
 
 def bank_figures(freqs, band_low, band_high):
-    """Margins (MHz) and end steps (%) from {(b, vctrl): f in MHz} over codes 0, 1, 30,
-    31 at VCTRL_MIN and VCTRL_MAX: high = f_max - band_high, low = band_low - f_min,
-    steps at VCTRL_MIN as the bank bench takes them."""
+    """Margins (MHz) and end steps (%) from {(b, vctrl): f in MHz} over codes 0, 1, 30
+    and 31 at VCTRL_MIN and VCTRL_MAX. The high margin is f_max - band_high, the low
+    one band_low - f_min, and the steps are taken at VCTRL_MIN as by the bank bench."""
     need = [(b, v) for b in (0, 1, 30, 31) for v in (osc.VCTRL_MIN, osc.VCTRL_MAX)]
     missing = [k for k in need if k not in freqs]
     if missing:
@@ -194,9 +195,9 @@ def failure(rc, stderr):
 # ==============================================================================
 
 def core_variant(name, drop=(), probe=False, ports=()):
-    """apasilo_core of the top netlist as subcircuit `name`: the instances in `drop`
-    left out, ammeters Vinjp and Vinjn in the injector's tank pins (probe), and nets
-    `ports` made pins ahead of the others."""
+    """apasilo_core of the top netlist as subcircuit `name`, with the instances in
+    `drop` left out, ammeters Vinjp and Vinjn in the injector's tank pins (probe), and
+    nets `ports` made pins ahead of the others."""
     text = spice.TOP.read_text()
     m = re.search(r"^\.subckt apasilo_core (.*?)^\.ends apasilo_core", text, re.S | re.M | re.I)
     if not m:
@@ -329,8 +330,9 @@ def job_osc():
         except ValueError as e:
             raise spice.BenchError(f"osc point {p}: {e}")
 
-    # the pin current at full injector current, and the part that vctrl moves: the pin
-    # current also holds the displacement current of the pairs' drains and coupling caps
+    # pin current at full injector current, and the part that vctrl moves
+    # The pin current also holds the displacement current of the pairs' drains and
+    # coupling capacitors.
     theta, moved = {}, {}
     try:
         for b in PHASE_CODES:
@@ -454,7 +456,7 @@ def environment(env, folder, job):
 
 
 def run_job(condition, env, job):
-    """One job in its own process; returns its figures, failure and wall time."""
+    """Figures, failure and wall time of one job run in its own process."""
     folder = RUNS / condition / job
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -487,7 +489,7 @@ def fmt(value, form):
 
 
 def cell(result, names, form, join=" / ", check=None):
-    """Figures `names` of a job's result, or why they are missing; bold where check
+    """Figures `names` of a job's result, or why they are missing, in bold where check
     says the value misses."""
     found = result["figures"]
     if not all(n in found for n in names):
