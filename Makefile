@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 all: netlists test
 
 # xschem netlists
-# The sch_path line is made repository-relative and the file is marked as generated;
+# The sch_path line is made repository-relative and the file is marked as generated.
 # `rebuilt` writes the same into build/netlists for the sign-off's [[rebuilt]] check.
 define xschem_netlist
 	@mkdir -p $(HOME)/.xschem build/xschem/$(@D) $(@D)
