@@ -1,4 +1,6 @@
-"""Each leaf cell's netlist holds only kit devices and has the planned ports."""
+# ==============================================================================
+# test_cells.py       leaf netlists: ports, kit devices, generated mark
+# ==============================================================================
 import os
 import re
 from pathlib import Path
@@ -8,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-# Ports of each leaf cell, in order (the architecture's block table; buses MSB first)
+# ports of each leaf cell in order, buses MSB first (the architecture, block table)
 PORTS = {
     "osc_core": "tp tn ibias en vss",
     "bank": "tp tn b4 b3 b2 b1 b0 vss",

@@ -1,9 +1,6 @@
-"""The coil model alone: differential Q and L at 3.2 GHz at -40, 27 and 85 C.
-
-Runs ngspice .ac (one thread, its own temporary folder) on models/coil.spice with the
-centre tap grounded and a 1 A AC current between tn and tp; Z = V(tp) - V(tn).
-Fails (does not skip) when ngspice is missing or its run fails.
-"""
+# ==============================================================================
+# test_coil.py        coil model: differential Q and L at 3.2 GHz
+# ==============================================================================
 import math
 import shutil
 import subprocess
@@ -19,7 +16,8 @@ Q_TARGET = {-40: 12.0, 27: 11.0, 85: 10.0}
 
 
 def coil_z(tmp_path, temp):
-    """Differential impedance (complex) of the coil at F0 and temperature temp."""
+    """Differential impedance (complex) of the coil at F0 and temperature temp, centre
+    tap grounded and 1 A AC driven between tn and tp."""
     exe = shutil.which("ngspice")
     assert exe, "ngspice not found on PATH"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
@@ -49,7 +47,7 @@ quit
     assert "APASILO_DONE" in log, f"ngspice did not finish:\n{log[-2000:]}"
     assert out.exists() and out.stat().st_size > 0, "ngspice wrote no data"
     row = [float(x) for x in out.read_text().split()]
-    # wrdata: freq re(z) freq im(z)
+    # wrdata columns freq, re(z), freq, im(z)
     return complex(row[1], row[3])
 
 

@@ -115,9 +115,9 @@ def test_pwl_func_checks():
 
 def test_frequency_law_branches():
     m = synthetic()
-    # d = 0: bank plus gain0 at b = 0 times the shape
+    # d = 0, bank plus gain0 at b = 0 times the shape
     assert m.frequency(0, 0, 0.6) == pytest.approx(3.42e9 + 30e6 * 0.5)
-    # d = 1 at b_cal: no scaling
+    # d = 1 at b_cal, no scaling
     assert m.frequency(16, 1, 0.9) == pytest.approx(m.bank[16] + 40e6)
     # scaled by (f/f_cal)^2 elsewhere
     ratio = (m.bank[0] / m.bank[16]) ** 2
@@ -127,7 +127,7 @@ def test_frequency_law_branches():
 
 def test_lock_delta_follows_the_sign():
     m = synthetic()
-    # charge = -90 fC/V * 0.4 V * sin(w delta): a falling zero at delta = 0 for kvco > 0
+    # charge = -90 fC/V * 0.4 V * sin(w delta), a falling zero at delta = 0 for kvco > 0
     delta, slope = m.lock_delta(+1e8)
     assert min(delta, T_C - delta) < T_C / 1000
     assert slope < 0
@@ -145,7 +145,7 @@ def analytic_loop(k, r, c1, c2, freq):
 def test_loop_figures_known_answer():
     r, c1, c2 = 8e3, 50e-12, 2e-12
     freq = np.logspace(4, 9, 4001)
-    # K chosen so the crossover lands at 2 MHz: |K Z / s| = 1 there
+    # K chosen so that |K Z / s| = 1 at 2 MHz
     w = 2 * np.pi * 2e6
     k = w / abs(mdl.filter_impedance(r, c1, c2, 1j * w))
     fc, pm, bw = mdl.loop_figures(freq, analytic_loop(k, r, c1, c2, freq))
@@ -260,7 +260,7 @@ meas tran vmax max vd
     out = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True,
                          text=True).stdout
     val = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s+=\s+(\S+)", out, re.M)}
-    # 2 V at 1 MHz a volt: 3.202 GHz, and 0.04 cycles gained over 20 ns
+    # 2 V at 1 MHz a volt gives 3.202 GHz and 0.04 cycles gained over 20 ns
     assert 50 / (val["t2"] - val["t1"]) == pytest.approx(3.202e9, rel=2e-5)
     assert val["ph"] == pytest.approx(0.29, abs=1e-6)
     # first rising crossing a quarter cycle before the second whole cycle
@@ -284,7 +284,7 @@ def test_model_step_follows_the_reference(tmp_path, monkeypatch, step):
     m = synthetic()
     osdi = mdl.compile_va(tmp_path)
     t, resp = loop.step_response(m, dict(b=16, d=1, f=32, g=1), osdi, step, 300)
-    # a type-II loop takes the whole step; ten cycles in, most of it
+    # a type-II loop takes the whole step, most of it ten cycles in
     assert resp[-1] == pytest.approx(step, abs=0.3e-12)
     early = resp[np.searchsorted(t, 100e-9)]
     assert 0.4 < early / step < 1.0
@@ -295,7 +295,7 @@ def test_model_counter_advance(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     m = synthetic()
     osdi = mdl.compile_va(tmp_path)
-    # b = 0, d = 0, vctrl held at 0: 3.42 GHz, so ck2 gains 1.1 counts a REF cycle
+    # b = 0, d = 0 and vctrl at 0 give 3.42 GHz, 1.1 counts of ck2 a REF cycle
     deck = loop.model_deck(m, "count", 30 * mdl.T_REF, osdi, codes=dict(b=0, d=0, f=0, g=1),
                            ic={"vctrl": 0.0, "xlpf.c1n": 0.0},
                            extra=["v(c3)", "v(c2)", "v(c1)", "v(c0)"])
@@ -305,7 +305,7 @@ def test_model_counter_advance(tmp_path, monkeypatch):
     count = sum(np.round(np.interp(reads, r["time"], r[f"v(c{k})"])) * 2 ** k
                 for k in range(4))
     advance = np.diff(count) % 16
-    # 1.1 counts a cycle: ten cycles of 1 and one of 2 in every eleven
+    # 1.1 counts a cycle, ten cycles of 1 and one of 2 in every eleven
     assert set(advance) <= {1, 2}
     assert np.sum(advance) == pytest.approx(1.1 * len(advance), abs=1.01)
 
@@ -346,7 +346,7 @@ def test_tank_parts_resonate_at_fc():
     y = 1 / (half_r + 1j * w * half_l) + 1j * w * (c_side + shunt)
     assert abs(y.imag) < 1e-6 * y.real
     assert r_diff == pytest.approx(2 / y.real, rel=1e-6)
-    # the coil model's Q of 11: about 267 Ohm differential, 4.06 pF a side
+    # the coil model's Q of 11, about 267 Ohm differential and 4.06 pF a side
     assert r_diff == pytest.approx(11 * w * 1.209e-9, rel=0.02)
     assert c_side == pytest.approx(4.06e-12, rel=0.01)
 
@@ -395,7 +395,7 @@ def test_detector_figures_known(zero, sign):
     m.pump_q = -90e-15 * (m.pump_v - zero)
     gain, offset = loop.detector_figures(m)
     w = 2 * np.pi * F_C
-    # 0.4 V peak: 8.04 mV/ps at the zero
+    # 0.4 V peak gives 8.04 mV/ps at the zero
     assert gain * 1e3 / 1e12 == pytest.approx(w * 0.4 * 1e-9, rel=1e-9)
     assert offset == pytest.approx(sign * np.arcsin(0.25) / w, rel=1e-6)
 
@@ -493,7 +493,7 @@ def test_bank_jobs_read_each_bit_and_the_gain_every_8th_code(monkeypatch):
 
 def test_bank_law_known_answer():
     # a tank of 1 nH whose bits add 0 .. 16 fF, each bit 3 % larger than its binary
-    # share, and a cross term of 1e-3 a (fF)^2: the law returns every code exactly
+    # share, and a cross term of 1e-3 a (fF)^2, returned exactly by the law
     unit = 0.5e-15 * np.array([1.0, 2.0, 4.0, 8.0, 16.0]) * 1.03
     bits = np.array([[(b >> k) & 1 for k in range(5)] for b in range(32)])
     c = 1e-12 + bits @ unit

@@ -120,7 +120,7 @@ def test_agreement_pct_short_model_fails():
 
 
 def test_drift_of_a_frequency_error():
-    # 1 MHz above 3.2 GHz: each output edge comes T_OUT*(1e6/3.2e9) early
+    # 1 MHz above 3.2 GHz, each output edge T_OUT*(1e6/3.2e9) early
     edges = T0 + 5e-12 + T_OUT / (1 + 1e6 / 3.2e9) * np.arange(10 * lt.N_DIV)
     want = -(T_OUT - T_OUT / (1 + 1e6 / 3.2e9)) * 9 * lt.N_DIV
     assert lt.drift(edges, T0) == pytest.approx(want, rel=1e-6)

@@ -25,7 +25,7 @@ def exponential(tau, t_start=10e-9, start=0.0, level=0.6, t_end=1e-6):
 # ==============================================================================
 
 def test_settle_of_an_exponential():
-    # 0.6 V to 5 mV: tau * ln(120)
+    # 0.6 V to 5 mV in tau * ln(120)
     t, v = exponential(60e-9)
     got = lpf.settle_time(t, [v], 0.6, 5e-3, 10e-9)
     assert got == pytest.approx(60e-9 * np.log(120), abs=0.5e-9)

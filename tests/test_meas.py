@@ -1,4 +1,6 @@
-"""The measurement functions on synthetic waveforms with known answers."""
+# ==============================================================================
+# test_meas.py        measurements on waveforms with known answers
+# ==============================================================================
 import sys
 from pathlib import Path
 
@@ -67,7 +69,7 @@ def test_lock_error_offset_near_half_period():
 
 
 def test_lock_error_sees_frequency_error():
-    # 1 MHz off over 200 ns slips 0.2 cycle * 312 ps = 62 ps: not locked
+    # 1 MHz off over 200 ns slips 0.2 cycle * 312 ps = 62 ps, not locked
     f = F0 + 1e6
     edges = np.arange(640) / f
     err, _ = meas.lock_error(edges, 1 / F0, 0.0)
@@ -93,7 +95,7 @@ def test_tone_amplitude():
 
 
 def test_spur_from_pm_spectrum():
-    # carrier phase-modulated at 100 MHz with beta = 0.02: sidebands at -40 dBc
+    # carrier phase-modulated at 100 MHz with beta = 0.02, sidebands at -40 dBc
     beta = 0.02
     t = np.arange(0, 400e-9, 1 / (F0 * 50))
     v = np.sin(2 * np.pi * F0 * t + beta * np.sin(2 * np.pi * 100e6 * t))
@@ -103,7 +105,7 @@ def test_spur_from_pm_spectrum():
 
 
 def test_spur_from_ripple():
-    # 1 mV of ripple at 100 MHz through 60 MHz/V: beta = 6e-4, sideband -70.5 dBc
+    # 1 mV of ripple at 100 MHz through 60 MHz/V, beta = 6e-4 and -70.5 dBc
     assert meas.spur_dbc_from_ripple(1e-3, 60e6, 100e6) == pytest.approx(
         20 * np.log10(3e-4), abs=1e-6)
 

@@ -21,7 +21,7 @@ def band_of(target, table=bank):
 
 
 def test_reading_counts():
-    # one count is 200 MHz / M: 3.125 MHz at M = 64
+    # one count is 200 MHz / M, 3.125 MHz at M = 64
     assert osc.reading(3.2e9 + 6.25e6, 64) == 2
     assert osc.reading(3.2e9 - 6.25e6, 64) == -2
     assert osc.reading(3.2e9 + 6.25e6, 128) == 4
@@ -34,7 +34,7 @@ def test_reading_refuses(bad):
 
 
 def test_band_visits_the_logic_path():
-    # 16 reads 48.8 MHz low, so its bit is dropped; then 8, 12, 14 and 13
+    # 16 reads 48.8 MHz low and its bit is dropped, then 8, 12, 14 and 13 follow
     best, seen = band_of(3.2e9)
     assert list(seen) == [16, 8, 12, 14, 13]
     assert best == 14
@@ -178,7 +178,7 @@ def test_band_search_follows_the_plain_search(table, target):
 
 def test_guess_next_on_a_straight_bank():
     freqs = {16: bank(16), 8: bank(8)}
-    # 16 reads low and 8 high at 3.2 GHz: 12 is asked next, then 14 (12 reads high)
+    # 16 reads low and 8 high at 3.2 GHz, then 12 is asked and 14 (12 reads high)
     assert osc.guess_next(freqs, 12) == 14
     assert osc.guess_next({c: bank(c) for c in (16, 8, 12, 14)}, 13) is None
     with pytest.raises(ValueError):

@@ -171,7 +171,7 @@ def codes_for(cal_fail=False, gain_d0=60e6):
 
 
 def test_preset_known(monkeypatch):
-    # lock at 0.5 V; the level of f = 27 (0.50625 V) reads 0.6 MHz high, zero counts
+    # lock at 0.5 V, where f = 27 (0.50625 V) reads 0.6 MHz high, zero counts
     monkeypatch.setattr(power, "curve_lane", lambda b, d, volts: line(volts, F_CAR, 100e6))
     level, f_code = power.preset(codes_for())
     assert level == pytest.approx(0.5)
@@ -193,11 +193,11 @@ def test_preset_runs_the_upper_lanes_only_where_read(monkeypatch):
         return line(volts, F_CAR + offset, 100e6)
 
     monkeypatch.setattr(power, "curve_lane", lane)
-    # lock at 0.5 V: FINE reads down from 0.6 V, within the lower lanes
+    # lock at 0.5 V, FINE reading down from 0.6 V within the lower lanes
     offset = 0.0
     assert power.preset(codes_for()) == (pytest.approx(0.5), 27)
     assert lanes == list(power.CURVE_LANES[0])
-    # lock at 0.75 V: FINE reads up to 0.9 V
+    # lock at 0.75 V, FINE reading up to 0.9 V
     lanes.clear()
     offset = -25e6
     level, f_code = power.preset(codes_for())

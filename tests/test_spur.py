@@ -95,7 +95,7 @@ def test_spur_rejects_bad_index():
 # ------------------------------------------------------------------------------
 
 def test_lock_level_known():
-    # 80 MHz/V: 10 MHz short of the target needs 0.125 V more, 10 MHz over 0.125 V less
+    # at 80 MHz/V, 10 MHz short of the target needs 0.125 V more and 10 MHz over less
     low = spur.lock_level(0.6, 3.19e9, 80e6, 0.3, 0.9, target=3.2e9)
     high = spur.lock_level(0.6, 3.21e9, 80e6, 0.3, 0.9, target=3.2e9)
     assert low == pytest.approx(0.725, abs=1e-9)
@@ -163,7 +163,7 @@ def test_first_edge_needs_a_phase():
 # ------------------------------------------------------------------------------
 
 def test_pump_zero_between_bracketing_offsets():
-    # +16 fC at 9 ps and -1 fC at 29 ps: zero 16/17 of the way
+    # +16 fC at 9 ps and -1 fC at 29 ps, zero 16/17 of the way
     offsets = np.array([29e-12, 9e-12, 49e-12])
     charges = np.array([-1e-15, 16e-15, -11e-15])
     zero = 9e-12 + 20e-12 * 16 / 17
