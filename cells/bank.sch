@@ -100,16 +100,16 @@ T {Unit step 20.9 fF diff. at tt (29.4 on, 8.5 off): 31 steps span the corners' 
 T {Ms w=30u ng=15 l=0.13u: ~24 ohm on, branch Q ~70 at 3.2 GHz. Code 31 at slow loads the tank with 0.38 mS (24u: 0.47).} 900 220 0 0 0.2 0.2 {}
 T {Off it leaves 8.5 fF a unit (junctions, overlap and the resistors, in series with the MIMs).} 900 240 0 0 0.2 0.2 {}
 T {Ra, Rb rppd w=0.5u l=80u (~42 kohm), m scaled with the bit: they hold the switch nodes at vss.} 900 420 0 0 0.2 0.2 {}
-T {The switch's channel charge kicks those nodes by ~0.2 V at every code change; one bias resistor per bit} 900 440 0 0 0.2 0.2 {}
+T {The switch's channel charge kicks those nodes by ~0.2 V at every code change. One bias resistor per bit} 900 440 0 0 0.2 0.2 {}
 T {gave bit 4 a 50 ns recovery and steps of 9.5 to 23 MHz. Scaled, every bit settles with 3.2 ns (10 cycles).} 900 460 0 0 0.2 0.2 {}
 T {Shorter costs Q at code 0, where the off units load the tank through them (0.2 mS diff. here).} 900 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=Cf w=14.92u l=14.92u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 1 {name=l61 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 0 1130 0 1 {name=l62 sig_type=std_logic lab=tn}
 T {Cf 4 x 14.92u x 14.92u (~1.34 pF diff.): fixed MIM, sets the band's centre (see the budget below).} 60 1060 0 0 0.2 0.2 {}
-T {Code: b = sum bk*2^k; code up = more C = frequency down.} -400 1200 0 0 0.2 0.2 {}
+T {Code: b = sum bk*2^k, code up = more C = frequency down.} -400 1200 0 0 0.2 0.2 {}
 T {Tank capacitance, differential, tt (a node-to-vss C counts half): Cf ~1.34 pF, off units 31 x 8.5 fF,} -400 1220 0 0 0.2 0.2 {}
-T {coil arms 15 fF, wires 25 fF, pair ~65 fF, clamp ~33 fF, the other cells the rest; +20.9 fF a code.} -400 1240 0 0 0.2 0.2 {}
+T {coil arms 15 fF, wires 25 fF, pair ~65 fF, clamp ~33 fF, the other cells the rest, +20.9 fF a code.} -400 1240 0 0 0.2 0.2 {}
 T {Centre: set by Cf so that f_high at slow and f_low at fast keep about equal margins beyond one step.} -400 1260 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=tn}

@@ -9,19 +9,19 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {M3: mirror of M4 into M1; W/L 16 gives Vsg ~0.63 V at 50 uA, L=1u for output resistance} 40 -220 0 0 0.15 0.15 {}
+T {M3: mirror of M4 into M1, W/L 16 gives Vsg ~0.63 V at 50 uA, L=1u for output resistance} 40 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {M4: diode of the beta multiplier; sets pb for every output} 340 -220 0 0 0.15 0.15 {}
+T {M4: diode of the beta multiplier, sets pb for every output} 340 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=1u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l9 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 130 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {M1: reference diode; W/L 7 gives Vov ~0.2 V at 50 uA, gm/Id ~10; L=1u for matching} 40 80 0 0 0.15 0.15 {}
+T {M1: reference diode, W/L 7 gives Vov ~0.2 V at 50 uA, gm/Id ~10, L=1u for matching} 40 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 l=1u w=7u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=nb}
@@ -97,13 +97,13 @@ C {lab_pin.sym} -780 -530 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l60 sig_type=std_logic lab=en}
 C {lab_pin.sym} -780 -470 0 1 {name=l61 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -780 -500 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {MI1: enable inverter; small, static} -760 -520 0 0 0.15 0.15 {}
+T {MI1: enable inverter, small, static} -760 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -200 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l63 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -820 -200 0 0 {name=l64 sig_type=std_logic lab=en}
 C {lab_pin.sym} -780 -170 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 -200 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {MI2: enable inverter; small, static} -760 -220 0 0 0.15 0.15 {}
+T {MI2: enable inverter, small, static} -760 -220 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=ibias_osc}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=ibias_dly}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias_inj}

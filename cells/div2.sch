@@ -9,13 +9,13 @@ C {lab_pin.sym} 20 -330 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l74 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 20 -270 0 1 {name=l75 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 20 -300 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {MB1P 1u: input inverter; restores lbuf's copy (1.1 V peak at ss, bcs, 3.8 GHz) to a full-swing clock} 60 -260 0 0 0.15 0.15 {}
+T {MB1P 1u: input inverter, restores lbuf's copy (1.1 V peak at ss, bcs, 3.8 GHz) to a full-swing clock} 60 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l77 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 380 -300 0 0 {name=l78 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 420 -270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -300 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {MB1N 1u: 2u of gate on cp instead of 8.4u; a wider NMOS lowers the trip, lengthens cki high and fails at ss (3.6 GHz hot, 3.8 GHz cold)} 460 -260 0 0 0.15 0.15 {}
+T {MB1N 1u: 2u of gate on cp instead of 8.4u. A wider NMOS lowers the trip, lengthens cki high and fails at ss (3.6 GHz hot, 3.8 GHz cold)} 460 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MB2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l82 sig_type=std_logic lab=ckb}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {M1 2.4u: stage-1 pull-up stack of 2 PMOS; x must rise in < 130 ps at slow, 3.8 GHz} 60 40 0 0 0.15 0.15 {}
+T {M1 2.4u: stage-1 pull-up stack of 2 PMOS, x must rise in < 130 ps at slow, 3.8 GHz} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=cki}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {M3E 1.6u: enable in the stage-1 pull-down; off when en low so x can be held high} 1260 40 0 0 0.15 0.15 {}
+T {M3E 1.6u: enable in the stage-1 pull-down, off when en low so x can be held high} 1260 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MEX l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {MEX 0.3u: en low holds x high (known state); off in operation, small to load x little} 1660 40 0 0 0.15 0.15 {}
+T {MEX 0.3u: en low holds x high (known state), off in operation, small to load x little} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=cki}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l25 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {M5 2.0u: evaluate stack of 2 NMOS; y falls in < 50 ps at slow} 2460 40 0 0 0.15 0.15 {}
+T {M5 2.0u: evaluate stack of 2 NMOS, y falls in < 50 ps at slow} 2460 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l29 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=cki}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {M7 3.0u: n3 pull-up; n3 drives M1, M3 and the qb inverter (~7 fF) within ck high at 3.8 GHz} 60 340 0 0 0.15 0.15 {}
+T {M7 3.0u: n3 pull-up, n3 drives M1, M3 and the qb inverter (~7 fF) within ck high at 3.8 GHz} 60 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M8 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=cki}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {MEN 0.3u: en low holds n3 high, so qb = 0, q = 1 static; consistent with x high, no fight} 1260 340 0 0 0.15 0.15 {}
+T {MEN 0.3u: en low holds n3 high, so qb = 0, q = 1 static, consistent with x high, no fight} 1260 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M10P l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 300 0 0 {name=l50 sig_type=std_logic lab=n3}

@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {dly: lean delay line for the injection path. Code 0 bypasses the line (design review R2); codes 1..31 take a chain of 6 CMOS inverters (S1..S6), all six nodes carry} -400 -700 0 0 0.3 0.3 {}
+T {dly: lean delay line for the injection path. Code 0 bypasses the line. Codes 1..31 take a chain of 6 CMOS inverters (S1..S6), and all six nodes carry} -400 -700 0 0 0.3 0.3 {}
 T {MIM unit capacitors (1.14u x 1.14u, the smallest MIM) switched to vss by NMOS switches on their bottom plates, binary weights spread so no stage carries more than 6 units:} -400 -660 0 0 0.3 0.3 {}
-T {d4 = 16 units as 4 x 4 (a1..a4), d3 = 8 as 4 (a5) + 2 + 2 (a1, a2), d2 = 4 as 2 x 2 (a3, a4), d1 = 2 (a5), d0 = 1 (a6); a1..a5 carry 6 units each. delay(d) = line + weighted units for d >= 1; 0 -> 1 is the bypass jump (by design).} -400 -620 0 0 0.3 0.3 {}
-T {Limit met while sizing: a stage whose 50 % delay passes ~T/4 (78 ps at 3.2 GHz) cannot swing rail to rail in half a period and the line collapses (outputs stuck); at slow a 1u/2u stage} -400 -580 0 0 0.3 0.3 {}
+T {d4 = 16 units as 4 x 4 (a1..a4), d3 = 8 as 4 (a5) + 2 + 2 (a1, a2), d2 = 4 as 2 x 2 (a3, a4), d1 = 2 (a5), d0 = 1 (a6). a1..a5 carry 6 units each. delay(d) = line + weighted units for d >= 1. 0 -> 1 is the bypass jump (by design).} -400 -620 0 0 0.3 0.3 {}
+T {Limit met while sizing: a stage whose 50 % delay passes ~T/4 (78 ps at 3.2 GHz) cannot swing rail to rail in half a period and the line collapses (outputs stuck). At slow a 1u/2u stage} -400 -580 0 0 0.3 0.3 {}
 T {is ~45 ps with no unit on, so 1u/2u stages died at 4 units (slow). Stages are 2.5u/5u: the smallest unit then adds ~1.5-2 ps (tt), the line survives slow at every code, and the span is ~55-70 ps.} -400 -540 0 0 0.3 0.3 {}
-T {Not starved: the starving devices (4 a stage) did not fit the ~60-device budget, and starving only slows the stages further against the T/4 limit; the ibias pin is terminated in its own diode (contract).} -400 -500 0 0 0.3 0.3 {}
-T {Outputs: op and on are tristate inverters (the 2:1 selection and the output stage in one gate, so the bypass is one gate from ip/in): op = not(in) at d = 0, not(lb) else; on = not(ip) / not(lt).} -400 -460 0 0 0.3 0.3 {}
-T {Unit placement tried (build/work_dly2): d4 4 units moved a4 -> a5 (d3, d1 to a4) gave tt steps <= 5.5 ps but slow steps to -6.3 ps (a unit at a5 adds little or negative delay at slow); d3 4 + d1 2 on a6 (7 units, a5 empty) failed the slow bench (code-1 mark lost). Kept: this placement.} -400 -380 0 0 0.3 0.3 {}
-T {en: not used inside; with en_inj low lbuf holds ip = in = low, so the line and the outputs are static (op, on high) and draw no current. Off-state bottom plates float (transient only).} -400 -420 0 0 0.3 0.3 {}
+T {Not starved. The starving devices (4 a stage) did not fit the ~60-device budget, and starving only slows the stages further against the T/4 limit. The ibias pin is terminated in its own diode.} -400 -500 0 0 0.3 0.3 {}
+T {Outputs: op and on are tristate inverters (the 2:1 selection and the output stage in one gate, so the bypass is one gate from ip/in): op = not(in) at d = 0, not(lb) else. on = not(ip) / not(lt).} -400 -460 0 0 0.3 0.3 {}
+T {Other unit placements failed. Moving d4's 4 units from a4 to a5 (d3, d1 to a4) gave tt steps <= 5.5 ps but slow steps to -6.3 ps, because a unit at a5 adds little or negative delay at slow. d3 4 + d1 2 on a6 (7 units, a5 empty) failed the slow bench (code-1 mark lost).} -400 -380 0 0 0.3 0.3 {}
+T {en: not used inside. With en_inj low lbuf holds ip = in = low, so the line and the outputs are static (op, on high) and draw no current. Off-state bottom plates float (transient only).} -400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=Mb1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -320 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -280 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Mb1 1u/0.5u: terminates the 50 uA bias in a diode to vss (interface contract); the line is not starved} -300 60 0 0 0.2 0.2 {}
+T {Mb1 1u/0.5u: terminates the 50 uA bias in a diode to vss, as the line is not starved} -300 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=P1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 sig_type=std_logic lab=ip}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {P1..P5 5u, N1..N5 2.5u, l=0.13u: line stages S1..S5. Minimum length for speed (T/4 limit); 2.5u/5u so 6 units at one stage stay under ~75 ps at slow (1u/2u and 1.5u/3u collapsed at slow)} 380 60 0 0 0.2 0.2 {}
+T {P1..P5 5u, N1..N5 2.5u, l=0.13u: line stages S1..S5. Minimum length for speed (T/4 limit). 2.5u/5u so 6 units at one stage stay under ~75 ps at slow (1u/2u and 1.5u/3u collapsed at slow)} 380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=P2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -200 0 0 {name=l14 sig_type=std_logic lab=a1}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l49 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {P6/N6 6u/3u: S6, carries only d0 (1 unit); drives the splitter directly (Pl/Nl 9 um and, through the TG, the on-driver's 18 um gates), ~fan-out 3} 2380 60 0 0 0.2 0.2 {}
+T {P6/N6 6u/3u: S6, carries only d0 (1 unit). Drives the splitter directly (Pl/Nl 9 um and, through the TG, the on-driver's 18 um gates), ~fan-out 3} 2380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=Pt l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 1 {name=l69 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 3580 -200 0 0 {name=l70 sig_type=std_logic lab=vss}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 3620 -30 0 1 {name=l73 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 3580 0 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3620 30 0 1 {name=l75 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 3620 0 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {Pt/Nt 6u/3u: always-on transmission gate, the splitter's non-inverting arm (lt = a6 in phase with ip, delayed about one gate to match Pl/Nl); drives the on-driver's gates (18 um) directly. Line to lt/lb is 6 stages + TG/inverter: 2 stages fewer than the first cut (8): code 1 279 ps at tt (329 ps before), build/dly/tt} 3580 60 0 0 0.2 0.2 {}
+T {Pt/Nt 6u/3u: always-on transmission gate, the splitter's non-inverting arm (lt = a6 in phase with ip, delayed about one gate to match Pl/Nl). Drives the on-driver's gates (18 um) directly. Line to lt/lb is 6 stages + TG/inverter, 2 stages fewer than the first cut (8), for code 1 at 279 ps at tt (329 ps before)} 3580 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -200 0 0 {name=Pl l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -230 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 -200 0 0 {name=l86 sig_type=std_logic lab=a6}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 4420 -30 0 1 {name=l89 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 4380 0 0 0 {name=l90 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 4420 30 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 0 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {Pl/Nl 6u/3u: lb = complement of the line (inverter from a6, the splitter's inverting arm); drives the op-driver's gates (18 um)} 4380 60 0 0 0.2 0.2 {}
+T {Pl/Nl 6u/3u: lb = complement of the line (inverter from a6, the splitter's inverting arm), drives the op-driver's gates (18 um)} 4380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C0 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 1 {name=l93 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 400 330 0 1 {name=l94 sig_type=std_logic lab=k0}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 420 470 0 1 {name=l95 sig_type=std_logic lab=k0}
 C {lab_pin.sym} 380 500 0 0 {name=l96 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 420 530 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 500 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {C0..C4 m=4: 4 units (1.14u square, the smallest MIM) at a1..a4 for d4 and a5 for d3; K0..K4 3u bottom-plate switches (0.75u a unit: R_on x C << LSB); the bottom plate (not the stage node) is switched so an on unit loads the whole swing at slow too (a top-plate NMOS passed only ~Vdd - Vth and lost the units at slow)} 380 560 0 0 0.2 0.2 {}
+T {C0..C4 m=4: 4 units (1.14u square, the smallest MIM) at a1..a4 for d4 and a5 for d3. K0..K4 3u bottom-plate switches (0.75u a unit: R_on x C << LSB). The bottom plate (not the stage node) is switched so an on unit loads the whole swing at slow too (a top-plate NMOS passed only ~Vdd - Vth and lost the units at slow)} 380 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 1 {name=l99 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 800 330 0 1 {name=l100 sig_type=std_logic lab=k1}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 420 970 0 1 {name=l131 sig_type=std_logic lab=k6}
 C {lab_pin.sym} 380 1000 0 0 {name=l132 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 420 1030 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1000 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {C6 m=1 / K6 0.75u: d0, 1 unit at a6; C7 m=2 / K7 1.5u: d1, 2 units at a5; C8, C9 m=2 / K8, K9 1.5u: d2, 2 + 2 units at a3, a4 (a1..a5: 6 units each at most)} 380 1060 0 0 0.2 0.2 {}
+T {C6 m=1 / K6 0.75u: d0, 1 unit at a6. C7 m=2 / K7 1.5u: d1, 2 units at a5. C8, C9 m=2 / K8, K9 1.5u: d2, 2 + 2 units at a3, a4 (a1..a5: 6 units each at most)} 380 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C7 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l135 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 800 830 0 1 {name=l136 sig_type=std_logic lab=k7}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 2820 1570 0 1 {name=l169 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 2780 1600 0 0 {name=l170 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 2820 1630 0 1 {name=l171 sig_type=std_logic lab=z}
 C {lab_pin.sym} 2820 1600 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {ZP0..ZP4 2u, ZN0..ZN4 0.5u: static NOR5, z = 1 at d = 0 (bypass). Static code: speed only matters at a code change; 2u series PMOS charge z (~25 fF of driver gates) in ~0.4 ns} 2780 1660 0 0 0.2 0.2 {}
+T {ZP0..ZP4 2u, ZN0..ZN4 0.5u: static NOR5, z = 1 at d = 0 (bypass). Static code: speed only matters at a code change. 2u series PMOS charge z (~25 fF of driver gates) in ~0.4 ns} 2780 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 800 0 0 {name=ZN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 770 0 1 {name=l173 sig_type=std_logic lab=z}
 C {lab_pin.sym} 3180 800 0 0 {name=l174 sig_type=std_logic lab=d4}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 4020 1770 0 1 {name=l213 sig_type=std_logic lab=tan}
 C {lab_pin.sym} 3980 1800 0 0 {name=l214 sig_type=std_logic lab=z}
 C {lab_pin.sym} 4020 1830 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1800 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {Driver a (Tap1/Tap2 12u, Tan2/Tan1 6u; stacks of two, as a 3u/6u inverter): op = not(in) when z (d = 0, the bypass: one gate from the lbuf); drives the injector's 18u gates (~30 fF) plus 20 fF of wire. Twice this width was not used: it puts ~50 fF on lbuf's outputs} 3980 1860 0 0 0.2 0.2 {}
+T {Driver a (Tap1/Tap2 12u, Tan2/Tan1 6u, stacks of two, as a 3u/6u inverter): op = not(in) when z (d = 0, the bypass: one gate from the lbuf). Drives the injector's 18u gates (~30 fF) plus 20 fF of wire. Twice this width was not used: it puts ~50 fF on lbuf's outputs} 3980 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1200 0 0 {name=Tbp1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1170 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 1200 0 0 {name=l218 sig_type=std_logic lab=z}

@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l97 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {Mb 2u/0.5u: diode for the 50 uA bias; gate node for the driver tail Msd} 60 1180 0 0 0.2 0.2 {}
+T {Mb 2u/0.5u: diode for the 50 uA bias, gate node for the driver tail Msd} 60 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=D1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l101 sig_type=std_logic lab=gbn}
 C {lab_pin.sym} 580 1200 0 0 {name=l102 sig_type=std_logic lab=bp}
@@ -160,7 +160,7 @@ T {Mse: driver tail switch, on only at d = 0 (selb)} 2460 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 1200 0 0 {name=Rd1 w=1u l=5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 3000 1170 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3000 1230 0 1 {name=l118 sig_type=std_logic lab=gb}
-T {Rd1/Rd2 ~1.37 kOhm: driver loads; with the bypass pair gates and Cx (~40 fF) they add ~30 ps by R*C, so the reset path is ~60 to 70 ps (theta0 ~100 deg)} 3060 1180 0 0 0.2 0.2 {}
+T {Rd1/Rd2 ~1.37 kOhm: driver loads. With the bypass pair gates and Cx (~40 fF) they add ~30 ps by R*C, so the reset path is ~60 to 70 ps (theta0 ~100 deg)} 3060 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=Rd2 w=1u l=5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1530 0 1 {name=l120 sig_type=std_logic lab=gbn}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1820 1470 0 1 {name=l125 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1780 1500 0 0 {name=l126 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1820 1530 0 1 {name=l127 sig_type=std_logic lab=csb}
 C {lab_pin.sym} 1820 1500 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {M1/M2 24u: bypass steering pair, inverting; same size as M5/M6 so the tank load is the same whichever pair is active (~15 fF of drain on each tank node)} 1860 1480 0 0 0.2 0.2 {}
+T {M1/M2 24u: bypass steering pair, inverting. Same size as M5/M6 so the tank load is the same whichever pair is active (~15 fF of drain on each tank node)} 1860 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l129 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2380 1500 0 0 {name=l130 sig_type=std_logic lab=gbn}
@@ -191,7 +191,7 @@ T {M3 120u: V-to-I of the bypass tail, wide so Vgs stays near Vth: Iinj 9 uA at 
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R1 w=10u l=1.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l137 sig_type=std_logic lab=rsb}
 C {lab_pin.sym} 0 1830 0 1 {name=l138 sig_type=std_logic lab=reb}
-T {R1 ~40 Ohm rppd: degeneration; the slope dI/dvctrl ~1/R follows rppd, like the constant-gm bias resistor} 60 1780 0 0 0.2 0.2 {}
+T {R1 ~40 Ohm rppd: degeneration. The slope dI/dvctrl ~1/R follows rppd, like the constant-gm bias resistor} 60 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=M4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l139 sig_type=std_logic lab=reb}
 C {lab_pin.sym} 580 1800 0 0 {name=l140 sig_type=std_logic lab=selb}
@@ -201,7 +201,7 @@ T {M4: bypass tail switch (selb), wide so its ~20 Ohm stays small against R1} 66
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=Cx3 w=1.8u l=1.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 1 {name=l143 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1200 1830 0 1 {name=l144 sig_type=std_logic lab=tn}
-T {Cx3/Cx4 (~5 fF): neutralise the line pair as well. Without them the rail-to-rail dp fed ~0.1 mA through Cgd into the tank, and f at vctrl 0.3 V moved by ~10 MHz between d = 0 and d != 0 (tt, b = 16); with them ~4.5 MHz} 1260 1780 0 0 0.2 0.2 {}
+T {Cx3/Cx4 (~5 fF): neutralise the line pair as well. Without them the rail-to-rail dp fed ~0.1 mA through Cgd into the tank, and f at vctrl 0.3 V moved by ~10 MHz between d = 0 and d != 0 (tt, b = 16). With them ~4.5 MHz} 1260 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=Cx4 w=1.8u l=1.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1800 1770 0 1 {name=l145 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1800 1830 0 1 {name=l146 sig_type=std_logic lab=tp}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2420 1770 0 1 {name=l147 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2380 1800 0 0 {name=l148 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2420 1830 0 1 {name=l149 sig_type=std_logic lab=csl}
 C {lab_pin.sym} 2420 1800 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {M5/M6 24u: line pair, driven rail to rail by dly (dp/dn); dp drains tp (inverting)} 2460 1780 0 0 0.2 0.2 {}
+T {M5/M6 24u: line pair, driven rail to rail by dly (dp/dn), dp drains tp (inverting)} 2460 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1770 0 1 {name=l151 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2980 1800 0 0 {name=l152 sig_type=std_logic lab=dn}
@@ -246,6 +246,6 @@ C {iopin.sym} -400 240 0 0 {name=p13 lab=ibias}
 C {iopin.sym} -400 260 0 0 {name=p14 lab=en}
 C {iopin.sym} -400 280 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -400 300 0 0 {name=p16 lab=vss}
-T {inj: inverting current-steering injector with two pairs on the tank. d = 0: the bypass driver (D1/D2) amplifies bp/bn into gb/gbn for M1/M2;} -400 2580 0 0 0.25 0.25 {}
+T {inj: inverting current-steering injector with two pairs on the tank. d = 0: the bypass driver (D1/D2) amplifies bp/bn into gb/gbn for M1/M2.} -400 2580 0 0 0.25 0.25 {}
 T {d != 0: M5/M6 take dp/dn from the delay line. Each tail follows vctrl through a degenerated V-to-I and is switched by the decode of d.} -400 2610 0 0 0.25 0.25 {}
 T {The tank load is the same whichever pair is active. en low: both tails and the driver off.} -400 2640 0 0 0.25 0.25 {}

@@ -28,7 +28,7 @@ T {Mr 0.5u: replica of one pair device near its current density, so vb = Vgs + I
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=Rrt w=0.5u l=19u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l15 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2400 30 0 1 {name=l16 sig_type=std_logic lab=vf}
-T {Rrt ~10 kOhm: Rt scaled ~10x; the tail current follows Ir, (vdd - Vgs) over rppd} 2460 -20 0 0 0.2 0.2 {}
+T {Rrt ~10 kOhm: Rt scaled ~10x. The tail current follows Ir, (vdd - Vgs) over rppd} 2460 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=Md l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l17 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2980 0 0 0 {name=l18 sig_type=std_logic lab=en}
@@ -38,7 +38,7 @@ T {Md: replica off with en low (vb floats to vdd)} 3060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cp w=2.5u l=2.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l21 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 0 330 0 1 {name=l22 sig_type=std_logic lab=gp}
-T {Cp 2.5x2.5 um (~10 fF): AC coupling from the tank. With ~10 fF on gp the tank sees 4.8 fF (limit 5) and gp gets about half the tank swing; the tank common mode (vdd) stays off the pair, which ran in triode with its gates on the tank} 60 280 0 0 0.2 0.2 {}
+T {Cp 2.5x2.5 um (~10 fF): AC coupling from the tank. With ~10 fF on gp the tank sees 4.8 fF (limit 5) and gp gets about half the tank swing. The tank common mode (vdd) stays off the pair, which ran in triode with its gates on the tank} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=Cn w=2.5u l=2.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l23 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 600 330 0 1 {name=l24 sig_type=std_logic lab=gn}
@@ -46,7 +46,7 @@ T {Cn: as Cp, tn to gn} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rbp w=0.5u l=40u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 1 {name=l25 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1200 330 0 1 {name=l26 sig_type=std_logic lab=gp}
-T {Rbp ~21 kOhm: gate bias from vb; R*C ~0.4 ns against T/2pi = 50 ps, so the coupling advances the phase by only ~7 deg (~6 ps)} 1260 280 0 0 0.2 0.2 {}
+T {Rbp ~21 kOhm: gate bias from vb, R*C ~0.4 ns against T/2pi = 50 ps, so the coupling advances the phase by only ~7 deg (~6 ps)} 1260 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=Rbn w=0.5u l=40u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 1 {name=l27 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1800 330 0 1 {name=l28 sig_type=std_logic lab=gn}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 2420 270 0 1 {name=l29 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2380 300 0 0 {name=l30 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2420 330 0 1 {name=l31 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2420 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {M1/M2 4u: CML pair; bp rises with tp (M2 on gn). 4u keeps gp near 10 fF for the 5 fF tank limit; wider pairs lost more coupling than they gained in gm} 2460 280 0 0 0.2 0.2 {}
+T {M1/M2 4u: CML pair. bp rises with tp (M2 on gn). 4u keeps gp near 10 fF for the 5 fF tank limit. Wider pairs lost more coupling than they gained in gm} 2460 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l33 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2980 300 0 0 {name=l34 sig_type=std_logic lab=gn}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 3020 300 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rt w=4u l=15u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l37 sig_type=std_logic lab=s}
 C {lab_pin.sym} 0 630 0 1 {name=l38 sig_type=std_logic lab=st}
-T {Rt ~1 kOhm: tail, ~0.27 mA at tt; I*RL ~0.37 V keeps the bp/bn common mode near 1.0 V for the DC-coupled bypass driver (inj) and copy amplifiers} 60 580 0 0 0.2 0.2 {}
+T {Rt ~1 kOhm: tail, ~0.27 mA at tt. I*RL ~0.37 V keeps the bp/bn common mode near 1.0 V for the DC-coupled bypass driver (inj) and copy amplifiers} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Mt l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l39 sig_type=std_logic lab=st}
 C {lab_pin.sym} 580 600 0 0 {name=l40 sig_type=std_logic lab=en}
@@ -75,7 +75,7 @@ T {Mt: tail switch, en low parks bp/bn at vdd} 660 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RLp w=1u l=5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 630 0 1 {name=l44 sig_type=std_logic lab=bp}
-T {RLp ~1.37 kOhm: load; with ~35 fF on bp (20 fF wire, bypass driver, copy amplifiers) the stage takes 34 to 36 ps at tt, set by R*C. A smaller RL trims the delay but cuts the swing that the copy path needs at ss} 1260 580 0 0 0.2 0.2 {}
+T {RLp ~1.37 kOhm: load. With ~35 fF on bp (20 fF wire, bypass driver, copy amplifiers) the stage takes 34 to 36 ps at tt, set by R*C. A smaller RL trims the delay but cuts the swing that the copy path needs at ss} 1260 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RLn w=1u l=5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 630 0 1 {name=l46 sig_type=std_logic lab=bn}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 2420 570 0 1 {name=l47 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 2380 600 0 0 {name=l48 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2420 630 0 1 {name=l49 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2420 600 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {Aa1..Aa4, Ab1..Ab4: two mirror-loaded amplifiers turn bp/bn (~0.2 V) into yp/yn (~0.3..0.8 V); NMOS 4u, PMOS mirror 8u} 2460 580 0 0 0.2 0.2 {}
+T {Aa1..Aa4, Ab1..Ab4: two mirror-loaded amplifiers turn bp/bn (~0.2 V) into yp/yn (~0.3..0.8 V), NMOS 4u, PMOS mirror 8u} 2460 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=Aa2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l51 sig_type=std_logic lab=yn}
 C {lab_pin.sym} 2980 600 0 0 {name=l52 sig_type=std_logic lab=bp}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 3020 1170 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 1200 0 0 {name=l96 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3020 1230 0 1 {name=l97 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3020 1200 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {Bq 1u + Br ~16 kOhm: PMOS bias vbp = vdd - |Vgs| at ~38 uA; each class-AB PMOS (Pa) mirrors it by width, so the stages run ~0.15 / 0.3 / 0.6 mA} 3060 1180 0 0 0.2 0.2 {}
+T {Bq 1u + Br ~16 kOhm: PMOS bias vbp = vdd - |Vgs| at ~38 uA. Each class-AB PMOS (Pa) mirrors it by width, so the stages run ~0.15 / 0.3 / 0.6 mA} 3060 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=Br w=0.5u l=30u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l99 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 1530 0 1 {name=l100 sig_type=std_logic lab=vbq}
@@ -169,7 +169,7 @@ T {Bu: holds vbp at vdd with en low, every Pa off} 1260 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=Ca1p w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1800 1470 0 1 {name=l109 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1800 1530 0 1 {name=l110 sig_type=std_logic lab=an1p}
-T {Ca/Cb 3x3 um (~14 fF): each class-AB stage takes its input on both gates, the NMOS self-biased through Rf from its own output and the PMOS from vbp. Both devices then sit well above threshold at every corner; plain self-biased inverters sit near Vth at ss, 1.14 V, -40 C and had no gain at 3.2 GHz} 1860 1480 0 0 0.2 0.2 {}
+T {Ca/Cb 3x3 um (~14 fF): each class-AB stage takes its input on both gates, the NMOS self-biased through Rf from its own output and the PMOS from vbp. Both devices then sit well above threshold at every corner. Plain self-biased inverters sit near Vth at ss, 1.14 V, -40 C and had no gain at 3.2 GHz} 1860 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1500 0 0 {name=Cb1p w=3u l=3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 1470 0 1 {name=l111 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 2400 1530 0 1 {name=l112 sig_type=std_logic lab=ap1p}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 1820 3870 0 1 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 3900 0 0 {name=l262 sig_type=std_logic lab=ap3p}
 C {lab_pin.sym} 1820 3930 0 1 {name=l263 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1820 3900 0 1 {name=l264 sig_type=std_logic lab=vdd}
-T {Pa3/Na3 16u/8u: third class-AB stage; four inversions from yp keep cp in phase with tp} 1860 3880 0 0 0.2 0.2 {}
+T {Pa3/Na3 16u/8u: third class-AB stage, four inversions from yp keep cp in phase with tp} 1860 3880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3900 0 0 {name=Na3p l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 3870 0 1 {name=l265 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 2380 3900 0 0 {name=l266 sig_type=std_logic lab=an3p}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1820 4470 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 4500 0 0 {name=l302 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1820 4530 0 1 {name=l303 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1820 4500 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {P4/N4 25u/10u: drives cp (~20 fF wire, dly input, div2 clock); ratio 2.5 centres its trip on the class-AB output level. div2 divides correctly at every corner and crossing with 0.15 V on each tank node} 1860 4480 0 0 0.2 0.2 {}
+T {P4/N4 25u/10u: drives cp (~20 fF wire, dly input, div2 clock). Ratio 2.5 centres its trip on the class-AB output level. div2 divides correctly at every corner and crossing with 0.15 V on each tank node} 1860 4480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 4500 0 0 {name=N4p l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 4470 0 1 {name=l305 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2380 4500 0 0 {name=l306 sig_type=std_logic lab=mp}

@@ -11,19 +11,19 @@ T {Cp: AC coupling ~58 fF, several times the input stage gate, so a keeps ~90% o
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rp w=0.5u l=20u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=a}
 C {lab_pin.sym} 300 30 0 1 {name=l4 sig_type=std_logic lab=s1}
-T {Rp: self-bias 10.3 kOhm: a sits at the trip point of P1/N1; high-pass corner ~270 MHz} 340 -20 0 0 0.15 0.15 {}
+T {Rp: self-bias 10.3 kOhm: a sits at the trip point of P1/N1, high-pass corner ~270 MHz} 340 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=E1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {E1: disabled: a to vss; with H1 off s1 goes low, so clk_out is low and no current flows} 340 -420 0 0 0.15 0.15 {}
+T {E1: disabled: a to vss. With H1 off s1 goes low, so clk_out is low and no current flows} 340 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=H1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 -270 0 1 {name=l11 sig_type=std_logic lab=h}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {H1: enable header of the input stage; 12u keeps its drop small, P1 5u restores duty 50 %} 640 -320 0 0 0.15 0.15 {}
+T {H1: enable header of the input stage, 12u keeps its drop small, P1 5u restores duty 50 %} 640 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=I1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -400 0 0 {name=l14 sig_type=std_logic lab=en}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l21 sig_type=std_logic lab=h}
 C {lab_pin.sym} 580 0 0 0 {name=l22 sig_type=std_logic lab=a}
 C {lab_pin.sym} 620 30 0 1 {name=l23 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {P1: self-biased input stage: gain ~2 at 3.2 GHz into P2/N2; 5u with header H1 sets duty 50 %} 640 -20 0 0 0.15 0.15 {}
+T {P1: self-biased input stage: gain ~2 at 3.2 GHz into P2/N2, 5u with header H1 sets duty 50 %} 640 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=N1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l25 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=a}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l54 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 sig_type=std_logic lab=clk_out}
 C {lab_pin.sym} 1820 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {P5: driver: fan-out ~4 into 100 fF plus wire; P/N 2 balances rise and fall, duty 50 +- 1% over corners} 1840 -20 0 0 0.15 0.15 {}
+T {P5: driver: fan-out ~4 into 100 fF plus wire, P/N 2 balances rise and fall, duty 50 +- 1% over corners} 1840 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=N5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l57 sig_type=std_logic lab=clk_out}
 C {lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=s4}

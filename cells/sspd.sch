@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_MB0_D sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l_MB0_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l_MB0_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l_MB0_B sig_type=std_logic lab=vss}
-T {MB0: ibias 50uA diode; L=0.5u for mirror accuracy (Vgs~0.48V)} 50 -60 0 0 0.15 0.15 {}
+T {MB0: ibias 50uA diode, L=0.5u for mirror accuracy (Vgs~0.48V)} 50 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l_MB1_D sig_type=std_logic lab=pb}
 C {lab_pin.sym} 380 0 0 0 {name=l_MB1_G sig_type=std_logic lab=ibias}
@@ -21,11 +21,11 @@ C {lab_pin.sym} 820 30 0 1 {name=l_MB2_D sig_type=std_logic lab=pb}
 C {lab_pin.sym} 780 0 0 0 {name=l_MB2_G sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -30 0 1 {name=l_MB2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l_MB2_B sig_type=std_logic lab=vdd}
-T {MB2: PMOS diode 50uA; tails mirror it 1:2} 850 -60 0 0 0.15 0.15 {}
+T {MB2: PMOS diode 50uA, tails mirror it 1:2} 850 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RV1 w=0.5u l=103u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l_RV1_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 30 0 1 {name=l_RV1_M sig_type=std_logic lab=vb}
-T {RV1: 54k: vb = vdd/4 ~0.3V, 17uA; NMOS switches conduct there (R5)} 1250 -60 0 0 0.15 0.15 {}
+T {RV1: 54k: vb = vdd/4 ~0.3V, 17uA, where the NMOS switches conduct} 1250 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RV2 w=0.5u l=34.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l_RV2_P sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1600 30 0 1 {name=l_RV2_M sig_type=std_logic lab=vss}
@@ -37,7 +37,7 @@ T {CVB: 0.6pF: decouples vb (divider 13.5k Thevenin)} 2050 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CCP w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l_CCP_c0 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 2400 30 0 1 {name=l_CCP_c1 sig_type=std_logic lab=ap}
-T {CCP: 100fF coupling >= 5*Cs: k ~ Cc/(Cc+Cs+Cp) ~ 0.8; tank sees ~20fF, constant} 2450 -60 0 0 0.15 0.15 {}
+T {CCP: 100fF coupling >= 5*Cs: k ~ Cc/(Cc+Cs+Cp) ~ 0.8, tank sees ~20fF, constant} 2450 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CCN w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 1 {name=l_CCN_c0 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2800 30 0 1 {name=l_CCN_c1 sig_type=std_logic lab=an}
@@ -65,7 +65,7 @@ T {MSN: as MSP} 1250 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CSP w=1.2u l=1.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 1 {name=l_CSP_c0 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1600 330 0 1 {name=l_CSP_c1 sig_type=std_logic lab=vss}
-T {CSP: Cs: ~3fF MIM + ~5fF pump gate + switch = ~10fF: kT/C 0.6mV = 0.06ps; kick ~ Cs*k*A ~ 2fC} 1650 240 0 0 0.15 0.15 {}
+T {CSP: Cs: ~3fF MIM + ~5fF pump gate + switch = ~10fF: kT/C 0.6mV = 0.06ps, kick ~ Cs*k*A ~ 2fC} 1650 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CSN w=1.2u l=1.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 1 {name=l_CSN_c0 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 2000 330 0 1 {name=l_CSN_c1 sig_type=std_logic lab=vss}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 820 2370 0 1 {name=l_I7n_D sig_type=std_logic lab=wa}
 C {lab_pin.sym} 780 2400 0 0 {name=l_I7n_G sig_type=std_logic lab=wab}
 C {lab_pin.sym} 820 2430 0 1 {name=l_I7n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2400 0 1 {name=l_I7n_B sig_type=std_logic lab=vss}
-T {I7n: unit A on in the window; 2u/4u, like the NANDs, for the drawn gate track} 850 2340 0 0 0.15 0.15 {}
+T {I7n: unit A on in the window, 2u/4u, like the NANDs, for the drawn gate track} 850 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=I7p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2430 0 1 {name=l_I7p_D sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1180 2400 0 0 {name=l_I7p_G sig_type=std_logic lab=wab}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 1620 2370 0 1 {name=l_ND3n0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1580 2400 0 0 {name=l_ND3n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 1620 2430 0 1 {name=l_ND3n0_S sig_type=std_logic lab=ND3_s0}
 C {lab_pin.sym} 1620 2400 0 1 {name=l_ND3n0_B sig_type=std_logic lab=vss}
-T {ND3n0: unit B (x0.5) adds with g0; NMOS 3u, PMOS 2u for the drawn gate track (about 9 fF on wbb)} 1650 2340 0 0 0.15 0.15 {}
+T {ND3n0: unit B (x0.5) adds with g0, NMOS 3u, PMOS 2u for the drawn gate track (about 9 fF on wbb)} 1650 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=ND3p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2430 0 1 {name=l_ND3p0_D sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 1980 2400 0 0 {name=l_ND3p0_G sig_type=std_logic lab=wa}
@@ -369,7 +369,7 @@ C {lab_pin.sym} 2780 2400 0 0 {name=l_ND3p1_G sig_type=std_logic lab=g0}
 C {lab_pin.sym} 2820 2370 0 1 {name=l_ND3p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 2400 0 1 {name=l_ND3p1_B sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=I8n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {I8n: unit B's NMOS gate; 2u/4u as I7} 50 2640 0 0 0.15 0.15 {}
+T {I8n: unit B's NMOS gate, 2u/4u as I7} 50 2640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2670 0 1 {name=l_I8n_D sig_type=std_logic lab=wb}
 C {lab_pin.sym} -20 2700 0 0 {name=l_I8n_G sig_type=std_logic lab=wbb}
 C {lab_pin.sym} 20 2730 0 1 {name=l_I8n_S sig_type=std_logic lab=vss}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 820 2670 0 1 {name=l_ND4n0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 780 2700 0 0 {name=l_ND4n0_G sig_type=std_logic lab=wa}
 C {lab_pin.sym} 820 2730 0 1 {name=l_ND4n0_S sig_type=std_logic lab=ND4_s0}
 C {lab_pin.sym} 820 2700 0 1 {name=l_ND4n0_B sig_type=std_logic lab=vss}
-T {ND4n0: unit C (x1) adds with g1: units = 1+g; sized as ND3} 850 2640 0 0 0.15 0.15 {}
+T {ND4n0: unit C (x1) adds with g1: units = 1+g, sized as ND3} 850 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=ND4p0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2730 0 1 {name=l_ND4p0_D sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 1180 2700 0 0 {name=l_ND4p0_G sig_type=std_logic lab=wa}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1980 2700 0 0 {name=l_ND4p1_G sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2020 2670 0 1 {name=l_ND4p1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2700 0 1 {name=l_ND4p1_B sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2700 0 0 {name=I9n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {I9n: unit C's NMOS gate; 2u/4u as I7} 2450 2640 0 0 0.15 0.15 {}
+T {I9n: unit C's NMOS gate, 2u/4u as I7} 2450 2640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 2670 0 1 {name=l_I9n_D sig_type=std_logic lab=wc}
 C {lab_pin.sym} 2380 2700 0 0 {name=l_I9n_G sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 2420 2730 0 1 {name=l_I9n_S sig_type=std_logic lab=vss}
@@ -416,7 +416,7 @@ C {lab_pin.sym} 20 3030 0 1 {name=l_MT1_D sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 3000 0 0 {name=l_MT1_G sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 2970 0 1 {name=l_MT1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 3000 0 1 {name=l_MT1_B sig_type=std_logic lab=vdd}
-T {MT1: tail 25uA each side; separate tails so Rdeg carries no DC} 50 2940 0 0 0.15 0.15 {}
+T {MT1: tail 25uA each side, separate tails so Rdeg carries no DC} 50 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=MT2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3030 0 1 {name=l_MT2_D sig_type=std_logic lab=s2}
 C {lab_pin.sym} 380 3000 0 0 {name=l_MT2_G sig_type=std_logic lab=pb}
@@ -426,13 +426,13 @@ T {MT2: as MT1} 450 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 3000 0 0 {name=RDG w=0.5u l=24u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 800 2970 0 1 {name=l_RDG_P sig_type=std_logic lab=s1}
 C {lab_pin.sym} 800 3030 0 1 {name=l_RDG_M sig_type=std_logic lab=s2}
-T {RDG: Rdeg 12.5k: Gm = 1/(Rdeg/2+1/gm) ~ 0.14mS, mostly set by rppd like the filter R (R7); Gm x 625ps = 89 fC/V for 2MHz at Kpd 9.2mV/ps} 850 2940 0 0 0.15 0.15 {}
+T {RDG: Rdeg 12.5k: Gm = 1/(Rdeg/2+1/gm) ~ 0.14mS, mostly set by rppd like the filter R. Gm x 625ps = 89 fC/V for 2MHz at Kpd 9.2mV/ps} 850 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=M1 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3030 0 1 {name=l_M1_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 3000 0 0 {name=l_M1_G sig_type=std_logic lab=hp}
 C {lab_pin.sym} 1220 2970 0 1 {name=l_M1_S sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1220 3000 0 1 {name=l_M1_B sig_type=std_logic lab=vdd}
-T {M1: input pair: gate ~8fF is part of Cs; gate at 0.3V, source ~0.8V} 1250 2940 0 0 0.15 0.15 {}
+T {M1: input pair: gate ~8fF is part of Cs, gate at 0.3V, source ~0.8V} 1250 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=M2 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3030 0 1 {name=l_M2_D sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1580 3000 0 0 {name=l_M2_G sig_type=std_logic lab=hn}
@@ -444,13 +444,13 @@ C {lab_pin.sym} 2020 2970 0 1 {name=l_MD1_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1980 3000 0 0 {name=l_MD1_G sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2020 3030 0 1 {name=l_MD1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3000 0 1 {name=l_MD1_B sig_type=std_logic lab=vss}
-T {MD1: diode load 25uA; mirrored to the sink units} 2050 2940 0 0 0.15 0.15 {}
+T {MD1: diode load 25uA, mirrored to the sink units} 2050 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3000 0 0 {name=MD2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2970 0 1 {name=l_MD2_D sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2380 3000 0 0 {name=l_MD2_G sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2420 3030 0 1 {name=l_MD2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 3000 0 1 {name=l_MD2_B sig_type=std_logic lab=vss}
-T {MD2: diode load 25uA; mirrored to the PMOS diode} 2450 2940 0 0 0.15 0.15 {}
+T {MD2: diode load 25uA, mirrored to the PMOS diode} 2450 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3000 0 0 {name=MM2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 2970 0 1 {name=l_MM2_D sig_type=std_logic lab=pm}
 C {lab_pin.sym} 2780 3000 0 0 {name=l_MM2_G sig_type=std_logic lab=d2}
@@ -462,7 +462,7 @@ C {lab_pin.sym} 20 3330 0 1 {name=l_MPD_D sig_type=std_logic lab=pm}
 C {lab_pin.sym} -20 3300 0 0 {name=l_MPD_G sig_type=std_logic lab=pm}
 C {lab_pin.sym} 20 3270 0 1 {name=l_MPD_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 3300 0 1 {name=l_MPD_B sig_type=std_logic lab=vdd}
-T {MPD: PMOS diode 25uA; mirrored to the source units} 50 3240 0 0 0.15 0.15 {}
+T {MPD: PMOS diode 25uA, mirrored to the source units} 50 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3270 0 1 {name=l_MNA_D sig_type=std_logic lab=xnA}
 C {lab_pin.sym} 380 3300 0 0 {name=l_MNA_G sig_type=std_logic lab=d1}
