@@ -27,6 +27,10 @@ SETTLE  = 6
 MEASURE = 4
 
 
+# ==============================================================================
+# Limits, steps and chains
+# ==============================================================================
+
 def band_limits(path=spice.LIMITS):
     """Lower and upper edge of the band (MHz), from the locked rows bank_low and
     bank_high."""
@@ -80,6 +84,10 @@ def table(points, freqs, codes, levels):
         raise ValueError("a code was not read at every level")
     return out
 
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 
 def main():
     since = osc.clock_start()

@@ -23,6 +23,10 @@ T_EDGE          = 20e-12     # input and code edges
 ORDER           = list(range(1, 32)) + [0]
 
 
+# ==============================================================================
+# Decks
+# ==============================================================================
+
 def slot(k):
     """Start and end of the k-th code slot (seconds). Slot 0 (code 1) is MARK_SLOT
     cycles long."""
@@ -113,6 +117,10 @@ def injector():
     raise spice.BenchError("no inj subcircuit in cells/inj.spice")
 
 
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
 def delays(path):
     """Per-code delays (s), in code order 0..31, from the wrdata file."""
     a = spice.read_wrdata(path)
@@ -166,6 +174,10 @@ def figures(dl, run):
     spice.figure("dly_span_periods", ps[31] / (TC * 1e12), "{:.3f}")
     spice.figure("dly_monotonic", 1 if (steps > 0).all() else 0, "{:d}")
 
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 
 def main():
     vdd = spice.corner()["vdd"]

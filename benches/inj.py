@@ -35,6 +35,10 @@ DRIFT_K    = 40.0
 TEMP_RANGE = (-40.0, 85.0)
 
 
+# ==============================================================================
+# Points and line delay
+# ==============================================================================
+
 def line_nets():
     """Input and output nets of the delay line in the assembly, from the top netlist."""
     for line in spice.TOP.read_text().splitlines():
@@ -96,6 +100,10 @@ def delays_in(r, windows, nets):
         changes.append(own[1] - own[0])
     return mod, periods, changes, None
 
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 
 def main():
     since = osc.clock_start()

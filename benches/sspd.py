@@ -30,6 +30,10 @@ def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
+# ==============================================================================
+# Decks
+# ==============================================================================
+
 def includes():
     """Corner header, the sspd netlist, and the coil and filter that load it."""
     d = spice.run_dir(BENCH)
@@ -112,6 +116,10 @@ def run(offsets, vdd, name, static=False):
                 trk=a[:, 11], tp=a[:, 13], tn=a[:, 15])
 
 
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
 def per_cycle(r, offsets, vdd):
     """Held differential voltage and pump charge into the filter of each cycle. The
     held voltage is the mean over two carrier periods from 3 ns after the edge, as the
@@ -136,6 +144,10 @@ def zero_of(x, y):
     j = i[np.argmin(np.abs(x[i]))]
     return x[j] - y[j] * (x[j + 1] - x[j]) / (y[j + 1] - y[j])
 
+
+# ==============================================================================
+# Bench
+# ==============================================================================
 
 def main():
     c = spice.corner()
