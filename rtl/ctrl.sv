@@ -83,7 +83,7 @@ module ctrl (
   logic [1:0] reg_g;
   logic [7:0] start_bias, start_osc, start_path;
   logic [7:0] settle_preset, settle_code;
-  // watchdog in 32 REF cycles, floor in half counts of M = 128
+  // watchdog in units of 32 REF cycles, floor in half counts of M = 128
   logic [7:0] watchdog_limit, gain_floor;
 
   state_t     state;
