@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
-# ports of each leaf cell in order, buses MSB first (the architecture, block table)
+# ports of each leaf cell in order, buses MSB first (the architecture, section 3)
 PORTS = {
     "osc_core": "tp tn ibias en vss",
     "bank": "tp tn b4 b3 b2 b1 b0 vss",
