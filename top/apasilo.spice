@@ -2,19 +2,8 @@
 * apasilo.spice       top netlist: leaf cells, coil and wire loads
 * ==============================================================================
 * Hand-written. The benches include the leaf cells and the coil model ahead of it.
-* Wire loads stand in for the wiring between blocks that are not drawn yet: tank
-* nodes 50 fF, fast clocks 20 fF, other nets 10 fF. The sspd cell is drawn and its
-* extraction carries its own wiring, so ref and ibias_sspd (its nets alone) have none.
-*
-* apasilo_core  the tank and every block on it or on the injection path (coil,
-*               osc_core, bank, lbuf, dly, inj, sspd, div2, cgm_bias, obuf). The bank
-*               and injection benches drive its code pins and vctrl directly.
-* apasilo_pins  apasilo_core with the loop filter (lpf) and the counter (div16), with
-*               the digital pins that the logic drives and the count (cnt3..cnt0) that
-*               it reads.
-* apasilo       apasilo_pins with its codes and enables as parameters at rail level
-*               (b, d, f, g, pre, pump, en_*), for runs without the logic.
 
+* tank and every block on it or on the injection path
 .subckt apasilo_core ref ck2 clk_out vctrl vdd vss
 + b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 g1 g0 en_bias en_osc en_inj en_div en_pump en_out
 * tank: coil (pi model, centre tap at vdd), core, bank
@@ -32,7 +21,8 @@ Xdiv2 cp ck2 ck2b en_div vdd vss div2
 * bias and output buffer
 Xbias ibias_osc ibias_dly ibias_inj ibias_sspd en_bias vdd vss cgm_bias
 Xobuf tp tn clk_out en_out vdd vss obuf
-* wire loads (estimated, for the blocks not drawn)
+* wire loads, estimated for the blocks not drawn: tank nodes 50 fF, fast clocks 20 fF,
+* other nets 10 fF. The drawn sspd brings its own wiring, so ref and ibias_sspd have none.
 Cw_tp tp vss 50f
 Cw_tn tn vss 50f
 Cw_bp bp vss 20f
@@ -50,6 +40,7 @@ Cw_id ibias_dly vss 10f
 Cw_ii ibias_inj vss 10f
 .ends apasilo_core
 
+* the macro: the core with the loop filter and the counter
 .subckt apasilo_pins ref clk_out vctrl vdd vss
 + b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre en_bias en_osc en_inj en_div en_pump en_out
 + cnt3 cnt2 cnt1 cnt0
@@ -65,6 +56,7 @@ Cw_cnt1 cnt1 vss 10f
 Cw_cnt0 cnt0 vss 10f
 .ends apasilo_pins
 
+* the macro with its codes and enables as parameters, for runs without the logic
 .subckt apasilo ref clk_out vctrl vdd vss
 + b=16 d=0 f=32 g=1 pre=0 pump=1 en_bias=1 en_osc=1 en_inj=1 en_div=1 en_out=1
 * code bits at rail level: bit k of n is floor(n/2^k) - 2*floor(n/2^(k+1))
