@@ -10,22 +10,26 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "apasilo.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-COIL = ROOT / "models" / "coil.spice"
-TOP = ROOT / "top" / "apasilo.spice"
-CELLS = ["osc_core", "bank", "lbuf", "dly", "inj", "sspd", "lpf", "div2", "div16",
-         "cgm_bias", "obuf"]
+KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+COIL   = ROOT / "models" / "coil.spice"
+TOP    = ROOT / "top" / "apasilo.spice"
+CELLS  = ["osc_core", "bank", "lbuf", "dly", "inj", "sspd", "lpf", "div2", "div16",
+          "cgm_bias", "obuf"]
 
-
-# Simulator options of every bench: trapezoidal integration; rshunt (100 GOhm from each
-# node to ground, 12 pA at 1.2 V) and a longer first iteration limit let the whole
-# chip's operating point converge (gmin and source stepping fail without them: the
-# dividers' dynamic nodes); KLU solves the transient's matrix faster (not for .noise).
+# simulator options of every bench
+# The whole chip's operating point converges only with rshunt (10 GOhm from each node
+# to ground, 0.12 nA at 1.2 V) and a longer first iteration limit, because gmin and
+# source stepping fail on the dividers' dynamic nodes. KLU solves the transient's
+# matrix faster (not for .noise).
 OPTIONS = ".option method=trap rshunt=1e10 itl1=500 klu"
 
+
+# ==============================================================================
+# Corner and run folder
+# ==============================================================================
 
 class BenchError(RuntimeError):
     """A bench that cannot produce its figure."""
@@ -49,12 +53,16 @@ def run_dir(bench):
     return p
 
 
+# ==============================================================================
+# Includes
+# ==============================================================================
+
 def _own_header(path):
     """Model header for a run outside signoff, from the limits file's corner row."""
     c = corner()["row"]
-    # crossings run outside signoff: APASILO_PROCESS (tt, ss, ff) and APASILO_PASSIVES
-    # (typ, bcs, wcs) replace the corner's, SIGNOFF_VDD and SIGNOFF_TEMP its supply and
-    # temperature
+    # The crossings run outside signoff. APASILO_PROCESS (tt, ss, ff) and
+    # APASILO_PASSIVES (typ, bcs, wcs) then replace the corner's process and passives,
+    # and SIGNOFF_VDD and SIGNOFF_TEMP its supply and temperature.
     proc = os.environ.get("APASILO_PROCESS", c["process"])
     rc = {k: os.environ.get("APASILO_PASSIVES", c.get(k, "typ")) for k in ("res", "cap", "hbt")}
     m = KIT / "models"
@@ -72,8 +80,8 @@ def _own_header(path):
 
 
 def _own_cells(path, cells=None):
-    """Leaf cells for a run outside signoff: the committed xschem netlists, every one
-    of them whatever the deck uses, so that decks of one folder share one file."""
+    """Leaf cells for a run outside signoff. Every committed xschem netlist is
+    included whatever the deck uses, so that the decks of one folder share one file."""
     text = []
     for cell in CELLS:
         f = ROOT / "cells" / f"{cell}.spice"
@@ -110,6 +118,10 @@ def includes(bench, cells):
             + OPTIONS + "\n")
 
 
+# ==============================================================================
+# Runs
+# ==============================================================================
+
 def _spiceinit(d):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {KIT / 'osdi' / o}" for o in OSDI]
@@ -124,7 +136,7 @@ def run(bench, name, deck):
 
 
 def run_in(folder, name, deck):
-    """ngspice on deck `name` in `folder`, whose init file is already there.  Returns
+    """ngspice on deck `name` in `folder`, whose init file is already there. Returns
     the folder."""
     folder = Path(folder)
     _run_ngspice(folder, name, deck)
@@ -132,7 +144,7 @@ def run_in(folder, name, deck):
 
 
 def _run_ngspice(folder, name, deck):
-    """ngspice in batch, one thread.  Raises BenchError on a non-zero exit, an
+    """ngspice in batch, one thread. Raises BenchError on a non-zero exit, an
     ngspice error line, or a run that did not reach the end of its control block (it
     prints 'APASILO_DONE' as its last command)."""
     sp = folder / f"{name}.sp"
@@ -150,9 +162,13 @@ def _run_ngspice(folder, name, deck):
         raise BenchError(f"ngspice run {sp} failed (exit {rc}): {bad[:3]}\n{tail}")
 
 
+# ==============================================================================
+# Results
+# ==============================================================================
+
 def read_wrdata(path):
-    """Columns of an ngspice wrdata file (one x column, then y columns; pairs are
-    collapsed to the first x)."""
+    """Columns of an ngspice wrdata file (x and y in pairs, or one x column and then
+    the y columns where wr_singlescale is set)."""
     p = Path(path)
     if not p.exists() or p.stat().st_size == 0:
         raise BenchError(f"ngspice wrote no data to {p}")
@@ -168,7 +184,7 @@ def figure(name, value, fmt="{:.4g}"):
 
 
 def main_guard(fn):
-    """Run a bench's main; a BenchError ends it with a message and exit 1."""
+    """Run a bench's main. A BenchError ends it with a message and exit 1."""
     try:
         fn()
     except BenchError as e:
