@@ -28,7 +28,8 @@ R_REF         = 50.0          # REF source impedance
 EDGE          = 50e-12        # REF edges
 JOBS          = 2             # ngspice runs side by side
 
-# b and d by BAND, CAL and REBAND, f by FINE; g at its register's reset value
+# g at its register's reset value
+# BAND, CAL and REBAND set b and d, and FINE sets f, as the logic does.
 CODE_G        = 1
 
 # Tuning curve at the loop's b and d, two lanes side by side. The upper lanes run only
@@ -39,12 +40,13 @@ CURVE_START   = 12            # carrier cycles before the first window
 CURVE_SETTLE  = 12
 CURVE_MEASURE = 8
 
-# standby: every filter code class of the ladder
+# standby at one f code of each ladder class
 STANDBY_F     = [0, 21, 32, 42, 63]
 
-# Wake from standby: enables in the logic's order, the run ends as pre is released.
-# A start moves with the tank's phase at its enable, by up to a carrier cycle (div2's
-# by 0.19 ns at tt), so en_div and en_out sit whole cycles earlier than in the 42 ns
+# wake from standby
+# The enables follow the logic's order, and the run ends as pre is released. A start
+# moves with the tank's phase at its enable by up to a carrier cycle (0.19 ns for div2
+# at tt). en_div and en_out are therefore placed whole cycles earlier than in the 42 ns
 # schedule (16 and 25.6 cycles after en_inj), at the same phases.
 T_OSC         = 0.2e-9
 T_INJ         = 30e-9         # at slow the tank's start reads the same from 25 ns on
@@ -53,12 +55,15 @@ T_OUT         = T_INJ + 15.6 / F_CAR
 T_TRACK       = T_OUT + 2e-9  # pre released, pump on
 START_KICK    = 0.025e-3      # tank's initial imbalance, each side (about its kT/C)
 
-# The running chip needs no start from noise: its tank is kicked to about its
-# amplitude, the enables follow in the same order, and it runs beside the wake run.
+# running chip
+# The running chip needs no start from noise, so its tank is kicked to about its
+# amplitude. Its enables follow in the same order, and it runs beside the wake run.
 RUN_KICK      = 0.15          # each side, the assembly sweeps' kick
-# The supply current over a REF cycle settles within 1 ns of track at tt, 1 ns later
-# at slow, and then follows vctrl, which still moves while the loop acquires (about
-# +1 uW a ns at tt, -5 uW a ns at slow). One cycle from 3 ns after track is read.
+
+# The supply current over a REF cycle settles within 1 ns of track at tt and within
+# 2 ns at slow. It then follows vctrl, which still moves while the loop acquires
+# (about +1 uW a ns at tt and -5 uW a ns at slow). One cycle is read from 3 ns after
+# track.
 RUN_ENABLES   = dict(osc=0.2e-9, inj=3e-9, div=5e-9, out=7e-9, track=10e-9)
 T_POWER       = 13e-9         # power averaged from here over whole REF cycles
 N_POWER       = 1
@@ -73,6 +78,7 @@ R_TANK        = 130.0         # the tank's parallel resistance, each side
 OBUF_SETTLE   = 32            # carrier cycles
 OBUF_CYCLES   = 32
 
+# top instance x1
 PINS = ("ref clk_out vctrl vdd 0 b4 b3 b2 b1 b0 d4 d3 d2 d1 d0 f5 f4 f3 f2 f1 f0 g1 g0 pre "
         "en_bias en_osc en_inj en_div en_pump en_out cnt3 cnt2 cnt1 cnt0")
 TP  = "x1.xcore.tp"
@@ -84,9 +90,9 @@ def log(msg):
     print(f"[{BENCH}] {msg}", file=sys.stderr, flush=True)
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Measurements
-# ------------------------------------------------------------------------------
+# ==============================================================================
 
 def meas_values(text, names):
     """Values of ngspice `meas` results from a log; every name must be there."""
@@ -203,9 +209,9 @@ def cycle_powers(text, vdd, count):
     return np.array([-found[n] * vdd for n in names])
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Decks
-# ------------------------------------------------------------------------------
+# ==============================================================================
 
 def bits(name, value, width, vdd):
     return [f"V{name}{k} {name}{k} 0 {vdd * ((value >> k) & 1)}" for k in reversed(range(width))]
@@ -282,8 +288,8 @@ def chip_deck(title, vdd, b, d, f_code, kick, enables, tstop, probes, raw, measu
 
 
 def wake_deck(vdd, b, d, f_code, probe):
-    """Wake from standby up to the release of pre; the tank's own noise starts it in
-    silicon, so the kick is kT/C-sized."""
+    """Wake from standby up to the release of pre. The kick is kT/C-sized because the
+    tank's own noise starts it in silicon."""
     enables = dict(osc=T_OSC, inj=T_INJ, div=T_DIV, out=T_OUT, track=T_TRACK)
     probes = f"v({TP}) v({TN}) v({probe}) v({CK2}) v(clk_out)"
     return chip_deck("wake from standby, block starts", vdd, b, d, f_code, START_KICK,
@@ -302,9 +308,9 @@ def running_deck(vdd, b, d, f_code):
                      tstop, probes, "running.raw", measures)
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Runs
-# ------------------------------------------------------------------------------
+# ==============================================================================
 
 def bias_run(vdd):
     outs = ["ibias_osc", "ibias_dly", "ibias_inj", "ibias_sspd"]
@@ -324,6 +330,7 @@ def bias_run(vdd):
               f"meas tran pwb_off avg i(Vm0) from=10n to={BIAS_EN_AT - 10e-9:.4g}"]
     lines += [f"meas tran pwb_i{k} avg i(Vm{k}) from={t0:.4g} to={BIAS_STOP:.4g}" for k in range(4)]
     lines += ["wrdata bias_osc.txt i(Vm0)", "echo APASILO_DONE", "quit", ".endc", ".end"]
+
     folder = spice.run(BENCH, "bias", "\n".join(lines) + "\n")
     found = meas_values((folder / "bias.log").read_text(errors="replace"), names)
     currents = ", ".join(f"{found[f'pwb_i{k}'] * 1e6:.2f}" for k in range(4))
@@ -357,6 +364,7 @@ def obuf_run(vdd):
              f"meas tran pwo_idd avg i(Vmo) from={t0:.6g} to={tstop:.6g}",
              "wrdata obuf_clk.txt v(clk_out)",
              "echo APASILO_DONE", "quit", ".endc", ".end"]
+
     folder = spice.run(BENCH, "obuf", "\n".join(lines) + "\n")
     found = meas_values((folder / "obuf.log").read_text(errors="replace"), ["pwo_idd"])
     wave = spice.read_wrdata(folder / "obuf_clk.txt")
@@ -526,6 +534,10 @@ def running_run(vdd, b, d, f_code):
                 vctrl=vctrl)
 
 
+# ==============================================================================
+# Bench
+# ==============================================================================
+
 def main():
     wall = time.time()
     corner = spice.corner()
@@ -536,7 +548,7 @@ def main():
     except ValueError as e:
         raise spice.BenchError(str(e))
 
-    # the blocks alone beside the searches; standby, wake and running side by side
+    # blocks alone beside the code searches
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         alone = pool.submit(blocks_alone, vdd)
         codes = osc.loop_codes(BENCH)
@@ -544,6 +556,8 @@ def main():
         if codes["cal_fail"]:
             log(f"CAL found no gain of the loop's sign at b = {codes['b_reset']}: d = 0 is kept")
         level, f_code = preset(codes, pool)
+
+        # standby, wake and running side by side
         standby_job = pool.submit(standby_run, vdd, probe, b, d)
         wake_job = pool.submit(wake_run, vdd, b, d, f_code, probe)
         running_job = pool.submit(running_run, vdd, b, d, f_code)
@@ -553,6 +567,7 @@ def main():
         bias_mw, bias_start, obuf_mw, obuf_duty = alone.result()
     preset_level = float(codes["levels"][f_code])
 
+    # figures
     print(f"codes by the logic's rules: BAND at d 0 gives b {codes['b_reset']}, CAL gives d {d}, "
           f"REBAND gives b {b}, FINE gives f {f_code} (preset {preset_level:.4f} V), g "
           f"{CODE_G}; lock level {level:.4f} V; the running chip at "
@@ -578,6 +593,7 @@ def main():
     spice.figure("carrier_mhz", running["carrier"] / 1e6, "{:.2f}")
     spice.figure("chip_amplitude_v", running["amplitude"], "{:.3f}")
 
+    # run time
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     log(f"{time.time() - wall:.0f} s wall, {children.ru_utime + children.ru_stime:.0f} s CPU "
