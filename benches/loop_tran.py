@@ -1,5 +1,5 @@
 # ==============================================================================
-# loop_tran.py        transistor loop runs: settling run, ten REF cycles
+# loop_tran.py        loop settling and ten transistor REF cycles
 # ==============================================================================
 import os
 import re
@@ -25,12 +25,13 @@ N_DIV           = 32
 T_REF           = 1 / F_REF
 T_OUT           = T_REF / N_DIV
 STEPS_PER_CYCLE = 50
-STEP            = 30e-12
-# ngspice processes side by side: the settling run beside both ten-cycle runs, so
-# that the bench's last runs are not queued behind each other
-JOBS            = 3
+STEP            = 30e-12     # REF step of the ten cycles
 
-# REF source: a driver of 100 ohm with 30 ps edges
+# The settling run goes beside both ten-cycle runs so that the bench's last runs are
+# not queued behind each other.
+JOBS            = 3          # ngspice runs side by side
+
+# REF driver
 R_REF           = 100.0
 T_EDGE          = 30e-12
 
@@ -60,9 +61,10 @@ def log(msg):
     print(f"[{BENCH}] {msg}", file=sys.stderr, flush=True)
 
 
-# ------------------------------------------------------------------------------
-# Codes by the logic's own rules
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# Codes and lock level
+# ==============================================================================
+
 def own_codes(bench):
     """b and d as BAND, CAL and REBAND keep them, in this bench's runs."""
     codes = osc.loop_codes(bench)
@@ -93,9 +95,9 @@ def lock_level(bench, b, d, steps=STEPS_PER_CYCLE):
 
 def refine_level(bench, b, d, guess, slope, steps=STEPS_PER_CYCLE):
     """vctrl at which the open-loop oscillator runs at 32 x REF, from two single
-    readings (as BAND reads) from a guessed level and slope: the second where the
-    guess's slope points, at least MIN_SPAN away, and the level on the secant through
-    both."""
+    readings (as BAND reads) about a guessed level and slope. The second reading lies
+    where the guess's slope points, at least MIN_SPAN away, and the level is taken on
+    the secant through both."""
     target = N_DIV * F_REF
     if not (np.isfinite(guess) and np.isfinite(slope)) or slope <= 0:
         raise spice.BenchError(f"guess of {guess:.4f} V at {slope / 1e6:.1f} MHz/V is not "
@@ -116,8 +118,8 @@ def refine_level(bench, b, d, guess, slope, steps=STEPS_PER_CYCLE):
 
 
 def secant(v0, f0, v1, f1, target, b, d):
-    """The level on the line through (v0, f0) and (v1, f1) at target, and its slope;
-    a slope not of the loop's sign fails."""
+    """The level on the line through (v0, f0) and (v1, f1) at target, and its slope.
+    A slope not of the loop's sign fails."""
     kvco = (f1 - f0) / (v1 - v0)
     if kvco <= 0:
         raise spice.BenchError(f"Kvco {kvco / 1e6:.1f} MHz/V at b={b} d={d} is not of "
@@ -142,16 +144,15 @@ def crossing_level(levels, freqs, target):
     return float(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # REF and the whole-chip deck
-# ------------------------------------------------------------------------------
+# ==============================================================================
+
 def side_folder(bench, tag, cells=spice.CELLS):
     """A folder of its own under the run folder, for runs that go side by side, and
-    the include lines of its decks.  Outside signoff spice.includes rewrites
-    header.spice and cells.spice for every deck, and spice.run rewrites .spiceinit
-    for every run, so a run starting beside another can read them half written (a
-    settling run once started without the kit's OSDI models that way).  Call it from
-    the thread that starts the runs, before any of them starts."""
+    the include lines of its decks. The folder holds its own copies of the header,
+    the cells and the init file, so that no run reads a file that another rewrites.
+    Call it from the thread that starts the runs, before any of them starts."""
     text = spice.includes(bench, cells)
     folder = spice.run_dir(bench) / tag
     folder.mkdir(exist_ok=True)
@@ -181,7 +182,7 @@ def control(tmax, tstop, save, tag, first=()):
 
 
 def ref_pwl(t0, n_edges, step=0.0, t_step=0.0, vdd=1.2):
-    """REF low until t0, then n_edges rising edges a period apart; edges from t_step
+    """REF low until t0, then n_edges rising edges a period apart. Edges from t_step
     on come `step` later."""
     pts = [(0.0, 0.0)]
     for k in range(n_edges):
@@ -211,7 +212,7 @@ def chip_deck(includes, codes, vctrl0, ref, tstop, save, tag, steps=STEPS_PER_CY
 
 def prerun(bench, codes, vctrl0, steps=STEPS_PER_CYCLE):
     """Tank phase before REF starts and the delay from the start of a REF edge at the
-    source to the sample.  Returns (falling zero crossings of v(tp) - v(tn) before
+    source to the sample. Returns (falling zero crossings of v(tp) - v(tn) before
     T_FIRST_REF, their period, that delay)."""
     vdd = spice.corner()["vdd"]
     save = [f"v({TP})", f"v({TN})", "v(ref)", f"v({TRK})", "v(vctrl)"]
@@ -245,12 +246,13 @@ def first_edge(fall, period, delay, offset=0.0):
     return t0
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Ten-cycle measurements
-# ------------------------------------------------------------------------------
+# ==============================================================================
+
 def pair_edges(reference, moved):
-    """Each edge of `reference` with the nearest edge of `moved`; fails where none lies
-    within a quarter of an output period."""
+    """Each edge of `reference` with the nearest edge of `moved`. Fails where none
+    lies within a quarter of an output period."""
     reference = np.asarray(reference, float)
     moved = np.asarray(moved, float)
     if len(reference) == 0 or len(moved) == 0:
@@ -265,8 +267,9 @@ def pair_edges(reference, moved):
 
 
 def step_response(edges_plain, edges_stepped, t0, n_cycles=N_CYCLES):
-    """Response to the REF step: stepped minus unstepped output edge, for the plain
-    run's edges in the n_cycles REF cycles from t0.  Returns (time after t0, delta)."""
+    """Response to the REF step, as stepped minus unstepped output edge, for the
+    plain run's edges in the n_cycles REF cycles from t0. Returns (time after t0,
+    delta)."""
     e = np.asarray(edges_plain, float)
     e = e[(e >= t0) & (e < t0 + n_cycles * T_REF)]
     if len(e) < 0.9 * n_cycles * N_DIV:
@@ -301,8 +304,8 @@ def agreement_pct(t, delta, model, step=STEP):
 
 
 def drift(edges, t0, n_cycles=N_CYCLES):
-    """Output phase against the REF grid (t0 + k*T_OUT): mean over the last REF cycle
-    minus mean over the first, unwrapped."""
+    """Output phase against the REF grid (t0 + k*T_OUT), unwrapped, as its mean over
+    the last REF cycle minus its mean over the first."""
     e = np.asarray(edges, float)
     e = e[(e >= t0) & (e < t0 + n_cycles * T_REF)]
     if len(e) < 0.9 * n_cycles * N_DIV:
@@ -315,8 +318,8 @@ def drift(edges, t0, n_cycles=N_CYCLES):
 
 
 def read_counts(t, bits, t_reads, vdd):
-    """cnt[3:0] at each read time; bits are the waveforms of cnt3..cnt0.  A bit
-    between 20 % and 80 % of vdd at a read is not a count and fails."""
+    """cnt[3:0] at each read time from the waveforms of cnt3 to cnt0. A bit between
+    20 % and 80 % of vdd at a read is not a count and fails."""
     t = np.asarray(t, float)
     if len(bits) != 4:
         raise spice.BenchError("four count bits expected")
@@ -341,15 +344,16 @@ def count_errors(*runs):
     return sum(c != held for c in counts), held
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Ten REF cycles of the whole chip
-# ------------------------------------------------------------------------------
+# ==============================================================================
+
 def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None, level=None):
     """Two whole-chip runs from one start in lock, without and with the REF step.
     ref_delta places REF's edge after the tank's falling zero crossing where the
-    model's pump gives no charge; without it the sample falls on the crossing.
-    level, a guessed lock level and slope, is refined by two readings in place of
-    the tuning sweep.  Returns the figures as a dict."""
+    model's pump gives no charge. Without it the sample falls on the crossing. level,
+    a guessed lock level and slope, is refined by two readings in place of the tuning
+    sweep. Returns the figures and the response (t, delta)."""
     vdd = spice.corner()["vdd"]
     start = time.time()
     if level is None:
@@ -365,7 +369,7 @@ def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None, level=None):
     log(f"REF to sample {delay * 1e12:.1f} ps, first REF edge {t0 * 1e9:.4f} ns, "
         f"setup {time.time() - start:.0f} s")
 
-    # both runs side by side; each reads counts at REF edges 1..10
+    # both runs side by side, counts at REF edges 1 to 10
     tstop = t0 + N_CYCLES * T_REF + 1e-9
     save = ["v(clk_out)", "v(vctrl)"] + [f"v({n})" for n in CNT]
 
@@ -419,9 +423,10 @@ def ten_cycles(bench, codes, model=None, pool=None, ref_delta=None, level=None):
     return figures, (t, delta)
 
 
-# ------------------------------------------------------------------------------
+# ==============================================================================
 # Settling run
-# ------------------------------------------------------------------------------
+# ==============================================================================
+
 SETTLE_CELLS = ["sspd", "lpf", "cgm_bias"]
 T_RELEASE    = T_FIRST_REF - 5e-9      # pre falls here
 R_CK2        = 300.0                   # div2's output drive
@@ -506,7 +511,8 @@ def settle_deck(folder, includes, model, start, osdi, ref, tstop, save, tag):
 
 
 def model_edges(t, phase):
-    """Rising edges of the model's carrier: fc*t + phase crosses a whole cycle."""
+    """Rising edges of the model's carrier, where fc*t + phase crosses a whole
+    cycle."""
     t = np.asarray(t, float)
     carrier = N_DIV * F_REF * t
     cycles = carrier - np.floor(carrier[0]) + np.asarray(phase, float)
@@ -519,7 +525,7 @@ def settling_run(side, model, start, osdi):
     vdd = spice.corner()["vdd"]
     began = time.time()
 
-    # pre-run: tank crossings and the sampling delay
+    # tank crossings and sampling delay
     save = ["v(tp)", "v(tn)", f"v(xsspd.trk)", "v(vctrl)", "v(phase)"]
     folder, includes = side
     deck = settle_deck(folder, includes, model, start, osdi,
@@ -573,11 +579,12 @@ def settle_figures(edges, t0, n_cycles=N_SETTLE, n_window=N_WINDOW):
             "settle_ns": (bad[-1] - t0) * 1e9 if len(bad) else 0.0}
 
 
-# ------------------------------------------------------------------------------
-# Bench: both runs at the codes of the model's cold start
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# Bench
+# ==============================================================================
+
 def model_curve(step_response, cycles=N_CYCLES):
-    """The model's step response as a function of time after the step.  Its ends are
+    """The model's step response as a function of time after the step. Its ends are
     held over at most MODEL_REACH, because the model's time steps follow REF and need
     not fall on the run's first and last edges."""
     t_model, response = (np.asarray(x, float) for x in step_response(STEP, cycles))
@@ -595,9 +602,9 @@ def model_curve(step_response, cycles=N_CYCLES):
 
 
 def run(model, start, step_response, ref_delta=None, level=None):
-    """Settling run and ten transistor cycles at the codes of `start`, JOBS ngspice
-    processes at most; level is the model's lock level and slope there.  Prints the
-    figures."""
+    """Settling run and ten transistor cycles at the codes of the model's cold start
+    (`start`), with JOBS ngspice runs at most. level is the model's lock level and
+    its slope. Prints the figures."""
     began = time.time()
     codes = {k: int(start[k]) for k in ("b", "d", "f", "g")}
     log(f"codes from the logic's cold start in the model: b={codes['b']} d={codes['d']} "
@@ -655,10 +662,12 @@ def guarded(failed, name, function, *args):
         return None
 
 
-# ------------------------------------------------------------------------------
-# Standalone: ten cycles from codes found by the logic's rules
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# Ten cycles alone
+# ==============================================================================
+
 def main():
+    # codes by the logic's rules, found in this run
     codes = own_codes(BENCH)
     log(f"codes b={codes['b']} d={codes['d']} (band, calibration and band again, "
         "this run)")
