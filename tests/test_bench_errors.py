@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ["bank", "inj", "spur", "power", "loop", "loop_tran", "sspd", "div16", "lpf"]
 
 
