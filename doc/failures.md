@@ -198,7 +198,7 @@ c2548d7, on the branch issue14-integration; not in the product yet):
   source stepping failed and ngspice's transient operating point ran for over 15 CPU
   minutes (tt). Bisection with stand-ins showed it starts when the counter joins the
   rest (dynamic nodes of its flops). Fix: every bench runs with
-  `.option rshunt=1e10 itl1=500` (100 GΩ from each node to ground, 12 pA at 1.2 V):
+  `.option rshunt=1e10 itl1=500` (10 GΩ from each node to ground, 0.12 nA at 1.2 V):
   the operating point then converges by dynamic gmin stepping in about 12 s.
 - **A point a transient was too slow.** Each point of a code sweep paid its own
   operating point (12 to 20 s) and start-up; the whole chip ran about 5 s a simulated
