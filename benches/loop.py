@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
 import loop_tran  # noqa: E402
 import lpf  # noqa: E402
 import meas  # noqa: E402
@@ -1192,6 +1193,7 @@ def main(argv=None):
     spice.figure("b", cold["b"], "{:d}")
     spice.figure("d", cold["d"], "{:d}")
     spice.figure("f", cold["f"], "{:d}")
+    loop = None
     try:
         loop = loop_figures(model, cold)
         spice.figure("kvco_mhz_per_v", loop["kvco"] / 1e6, "{:.1f}")
@@ -1221,6 +1223,17 @@ def main(argv=None):
             spice.figure("relock_us", rel["relock_s"] * 1e6, "{:.3f}")
             spice.figure("track_drift_ps", rel["track_ps"], "{:.2f}")
             spice.figure("track_lock_drops", int(rel["lost"]), "{:d}")
+
+    # random jitter at the cold start's codes and lock level; the transistor-cycle
+    # bench skips it, as it does the relock run
+    if not args.tran:
+        if loop is None:
+            failed.append("jitter not estimated: the loop has no figures")
+        else:
+            try:
+                jitter.run(model, cold, loop, det_gain)
+            except spice.BenchError as e:
+                failed.append(f"jitter: {e}")
 
     if args.tran:
         if failed:

@@ -13,7 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
 CORNERS = (("slow", "tab:blue"), ("tt", "tab:green"), ("fast", "tab:red"))
 USAGE = ("usage: plots.py RUN_LABEL [BUILD_DIR]   (BUILD_DIR: build/signoff/apasilo or build)\n"
-         "       plots.py --whole RUN_LABEL [BUILD_DIR]   (make loop's folders, BUILD_DIR/whole/CORNER)")
+         "       plots.py --whole RUN_LABEL [BUILD_DIR]   (make loop's folders, BUILD_DIR/whole/CORNER)\n"
+         "       plots.py --phase-noise RUN_LABEL [BUILD_DIR]   (the loop bench's phase_noise.csv at tt)")
+NOISE_SOURCES = (("ref", "reference (assumed)"), ("osc", "tank, core, bank"),
+                 ("bias", "bias"), ("inj", "injection path"), ("pump", "sampler, pump"),
+                 ("filter", "filter R"), ("sspd", "detector load"), ("obuf", "output buffer"))
 
 
 def find(build, bench, corner, name):
@@ -87,7 +91,33 @@ def whole(build, label):
     fig.savefig(OUT / "whole_loop.png")
 
 
+def phase_noise(build, label):
+    run = table(find(build, "loop", "tt", "phase_noise.csv"))
+    fig, ax = plt.subplots(figsize=(7, 4), dpi=80)
+    ax.semilogx(run["f_hz"], run["free_running_dbc"], "--", color="0.5", lw=1,
+                label="oscillator free running")
+    for name, text in NOISE_SOURCES:
+        ax.semilogx(run["f_hz"], run[f"{name}_dbc"], lw=0.9, label=text)
+    ax.semilogx(run["f_hz"], run["total_dbc"], "k", lw=1.6, label="output, every source")
+    ax.axvspan(10e3, 40e6, color="0.93", zorder=0)
+    ax.set(xlabel="offset, Hz", ylabel="L(f), dBc/Hz", ylim=(-190, -60),
+           xlim=(run["f_hz"][0], run["f_hz"][-1]),
+           title="phase noise by source, locked (jitter band shaded)")
+    ax.grid(True, which="major", color="0.85", lw=0.5)
+    ax.legend(fontsize=7, ncol=2, loc="lower left")
+    fig.suptitle(f"apasilo at tt, estimate from ISF and .noise of transistor runs ({label})",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "phase_noise.png")
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--phase-noise":
+        if len(argv) < 3:
+            raise SystemExit(USAGE)
+        OUT.mkdir(parents=True, exist_ok=True)
+        phase_noise(Path(argv[3]) if len(argv) > 3 else ROOT / "build", argv[2])
+        return
     if len(argv) > 1 and argv[1] == "--whole":
         if len(argv) < 3:
             raise SystemExit(USAGE)
