@@ -4,7 +4,6 @@
 import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,26 +23,31 @@ K_B   = 1.380649e-23
 # impulse sensitivity run: kicks every KICK_CYCLES carrier cycles, each read over
 # the slot's last READ_CYCLES after the amplitude has settled; a few slots carry no
 # kick, so that the same reading gives its own error
-STEPS        = 200
-START_CYCLES = 16
-KICKS        = 24
-IDLE_EVERY   = 9
-KICK_CYCLES  = 6
-READ_CYCLES  = 3
-KICK_WIDTH   = 3e-12
-KICK_EDGE    = 1e-12
-KICK_SHARE   = 0.005
+STEPS         = 200
+START_CYCLES  = 16
+KICKS         = 24
+IDLE_EVERY    = 9
+KICK_CYCLES   = 6
+READ_CYCLES   = 3
+KICK_WIDTH    = 3e-12
+KICK_EDGE     = 1e-12
+KICK_SHARE    = 0.005
 ISF_HARMONICS = 5
 
 # device noise at bias points of one cycle; the sweep runs past the carrier because
 # the noise that the cycle folds down to the offset is read there
-PHASES       = 32
+PHASES           = 32
 NOISE_PER_DECADE = 10
-NOISE_FROM   = 1e3
-NOISE_TO     = 1e10
-SAMPLER_TO   = 1e12
-STEER_AT     = 10e3
-POINTS_FILE  = "tank_points.txt"
+NOISE_FROM       = 1e3
+NOISE_TO         = 1e10
+SAMPLER_TO       = 1e12
+STEER_AT         = 10e3
+POINTS_FILE      = "tank_points.txt"
+
+# Price of the runs at tt (6af443b): a carrier cycle at 200 steps costs about 0.84
+# CPU-s and a bias point about 1.5 CPU-s, so 184 cycles, 32 points and the
+# detector's two runs take about 4.4 of the 8 CPU-minutes that the architecture's
+# section 5 allows a corner.
 
 # The reference is taken as -150 dBc/Hz flat at 100 MHz (the architecture,
 # section 5): an assumption, not a measurement.
@@ -250,7 +254,7 @@ def path_delay(t, gate, pair, t_from, t_to, period):
     return float(lags[int(np.argmax(corr))])
 
 
-def bias_points(r, d, freq, first_kick, phases=PHASES):
+def bias_points(r, d, first_kick, phases=PHASES):
     """Tank and gate voltages at `phases` points of the last whole cycle before the
     first kick (phase 0 at the differential swing's positive peak), the gates taken
     one path delay earlier, and the active pair's sign there."""
@@ -292,20 +296,20 @@ def noise_deck(b, d, vctrl, points):
               # ngspice's notes interleave with its echoes in the log: the readings
               # go to a file of their own
               ".control", f"echo > {POINTS_FILE}"]
-    decades = np.log10(NOISE_TO / NOISE_FROM)
     for k in range(len(points["phase"])):
         lines += [f"alter vhp dc = {points['tp'][k]:.6f}",
                   f"alter vhn dc = {points['tn'][k]:.6f}",
                   f"alter vgp dc = {points['gp'][k]:.6f}",
                   f"alter vgn dc = {points['gn'][k]:.6f}",
-                  "op", f"let pair = {p} - {n}", f"echo APASILO_PAIR {k} $&pair >> {POINTS_FILE}",
+                  "op", f"let pair = {p} - {n}",
+                  f"echo APASILO_PAIR {k} $&pair >> {POINTS_FILE}",
                   f"ac lin 1 {STEER_AT:g} {STEER_AT:g}", "let steer = real(v(o))",
                   f"echo APASILO_STEER {k} $&steer >> {POINTS_FILE}",
                   f"noise v(o) vin dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g} 1",
                   f"setplot noise{2 * k + 1}",
                   f"write tank_noise_{k}.raw"]
     lines += ["echo APASILO_DONE", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", int(round(decades * NOISE_PER_DECADE)) + 1
+    return "\n".join(lines) + "\n"
 
 
 def detector_deck(kind, vdd, vlock, v_zero, g):
@@ -597,16 +601,17 @@ def run(model, start, loop, det_gain):
     peak = np.max(np.abs(isf["gamma"]))
     error = float(np.max(isf["idle"]))
     gamma_rms = float(np.sqrt(coef[0] ** 2 + np.sum(coef[1:] ** 2) / 2))
+    tilt = np.degrees(np.arctan2(coef[1], -coef[2]))
     log(f"isf: carrier {isf['freq'] / 1e6:.2f} MHz, |gamma| up to {peak:.3f}, rms "
-        f"{gamma_rms:.3f}, mean {coef[0]:+.4f}; fit residue {residue:.4f}, idle slots "
-        f"read up to {error:.4f}")
+        f"{gamma_rms:.3f}, mean {coef[0]:+.4f}, fundamental {tilt:+.1f} deg from -sin; "
+        f"fit residue {residue:.4f}, idle slots read up to {error:.4f}")
     if error > 0.05 * peak or residue > 0.05 * peak:
         raise spice.BenchError(f"isf: reading error {error:.4f} or fit residue "
                                f"{residue:.4f} against a peak of {peak:.3f}")
 
     # device noise at the cycle's bias points
-    points = bias_points(r, d, isf["freq"], starts[signs != 0][0])
-    deck, _ = noise_deck(b, d, vlock, points)
+    points = bias_points(r, d, starts[signs != 0][0])
+    deck = noise_deck(b, d, vlock, points)
     folder = run_deck("tank_noise", deck)
     pair = echoed(folder, POINTS_FILE, "PAIR", len(points["phase"]))
     agree = float(np.mean(np.sign(pair) == np.sign(points["pair"])))

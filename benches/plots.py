@@ -93,7 +93,7 @@ def whole(build, label):
 
 def phase_noise(build, label):
     run = table(find(build, "loop", "tt", "phase_noise.csv"))
-    fig, ax = plt.subplots(figsize=(7, 4), dpi=80)
+    fig, ax = plt.subplots(figsize=(7, 3.8), dpi=72)
     ax.semilogx(run["f_hz"], run["free_running_dbc"], "--", color="0.5", lw=1,
                 label="oscillator free running")
     for name, text in NOISE_SOURCES:
@@ -104,9 +104,8 @@ def phase_noise(build, label):
            xlim=(run["f_hz"][0], run["f_hz"][-1]),
            title="phase noise by source, locked (jitter band shaded)")
     ax.grid(True, which="major", color="0.85", lw=0.5)
-    ax.legend(fontsize=7, ncol=2, loc="lower left")
-    fig.suptitle(f"apasilo at tt, estimate from ISF and .noise of transistor runs ({label})",
-                 fontsize=9)
+    ax.legend(fontsize=7, ncol=2, loc="upper right")
+    fig.suptitle(f"apasilo at tt, estimate from ISF and .noise ({label})", fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "phase_noise.png")
 

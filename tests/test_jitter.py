@@ -187,8 +187,8 @@ def raw_text(names, rows):
 
 
 def test_noise_raw_devices_and_sum(tmp_path):
-    names = ["frequency", "onoise_spectrum", "onoise_n.x1.xosc.xm1.n", "onoise_n.x1.xosc.xm1.n_flicker",
-             "onoise_r.x1.xbank.r1"]
+    names = ["frequency", "onoise_spectrum", "onoise_n.x1.xosc.xm1.n",
+             "onoise_n.x1.xosc.xm1.n_flicker", "onoise_r.x1.xbank.r1"]
     rows = [[1e3, 5.0, 3.0, 1.0, 4.0], [1e6, 5.0, 4.0, 0.5, 3.0]]
     p = tmp_path / "n.raw"
     p.write_bytes(raw_text(names, rows))

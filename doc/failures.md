@@ -278,3 +278,12 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **The loop bench's bank table took a third of its block runs.** All 32 codes at the injector's least current and every 4th at its full current (41 points, 20 to 28 CPU-minutes a run under CI's load, CI of 3b487cf), in the loop, the transistor-cycle and the filter fault's runs alike. Fix: the bank law of model.py (1/f^2 is L times the capacitance, each bit adding its own part, with a cross term fitted at code 31) from codes 0, 1, 2, 4, 8, 16 and 31, and the gain at every 8th code: 12 points, within 0.65 and 0.45 MHz of the full tables of the CI of 3b487cf at every corner, against a bank step of 18 to 20 MHz.
 - **REBAND's readings through the line were read before they settled.** At fast (b = 24 and 25, d = 1) a reading started by the .ic kick still moved 1.0 to 1.2 MHz within its window after 10 carrier cycles, against a limit of a tenth of a count (0.31 MHz), and read 1.2 to 1.4 MHz low; the bench printed NOT SETTLED and went on. loop_tran's lock level, read the same way, moved 1.35 and 1.80 MHz in its windows at fast (b = 25, d = 1). Fix: a reading at d > 0 starts 30 cycles before its window (within the limit there; `osc.read_start`, used by BAND, REBAND and the lock level); readings at d = 0 keep 10.
 - **The model's REBAND alternates between two bands at fast.** The loop bench fits the model at the transistors' REBAND code (b = 25, d = 1, read at −1 count; b = 24 read +4) and the model's own cold start then ends on b = 24; refitted at 24 it ends on 25, and so on (two refits, CI of 3b487cf, which failed the bench there). Cause: the model's frequency at the codes next to the fit's band takes the fit band's injection gain, a few MHz off the transistors' at d = 1, so its readings at b = 24 and 25 differ from the transistors' by more than a count. The bench prints such a miss as the project row loop_codes and judges the loop's rows at the cold start's codes. Fix: the model's frequency at every code that BAND and REBAND read on the transistors is pinned to that reading (tables fcor0 and fcord, the law's error there, held between the codes read); at fast the fit and the cold start then end on b = 25, d = 1 with no refit (`signoff sim` of the loop bench at fast on ccedf21, drawn detector), and on one set of codes at every corner in the CI of 4c98491.
+
+## Jitter estimate
+
+- **The limiting buffer is AC-coupled, so a held tank does not set it.** At a DC bias point its input pair sits at its own bias whatever the tank holds, and the injector's state at the point came out wrong. Fix: the noise runs hold the buffer's gates as well, at their transient values one path delay (45.3 ps at tt) before the point; the injector's input then has the transient's sign at every bias point (loop bench at tt, 6af443b).
+- **Held tank nodes see the coil's low-frequency resistance.** With tp and tn held, the coil's noise reaches them as 4kT over its 1.09 Ω half at every frequency below the carrier, 8.7e-11 A/√Hz against the tank's 7.9e-12 at the carrier. Fix: the coil is left out of the device sums and its loss enters as 4kT/Rp at the carrier (Rp from the coil model at the corner's temperature).
+- **ngspice's notes split its echoed readings in the log.** Gmin stepping notes on stderr broke one of 16 readings, and the bench stopped on the missing line. Fix: the readings are echoed into a file of their own (`tank_points.txt`).
+- **The reference sets most of the jitter.** At tt the estimate is 0.257 ps rms, of which the reference gives 0.212 ps, against the budget's 0.16 ps (architecture, section 5). The budget assumed a 3.5 MHz loop, and the loop bench reads 7.17 MHz at tt, so twice the reference's in-band noise passes. Not fixed: it follows the loop gain (bandwidth row).
+- **The bias sets most of the oscillator's own noise.** Free running at 1 MHz, the bias gives −113.4 dBc/Hz against −119.3 for the core and −125.2 for the coil's loss (−111.9 in all, loop bench at tt, 6af443b). The tail mirror's gate in osc_core carries no R·C filter, so the constant-gm reference's noise reaches the tail 80-fold up to tens of MHz, and the steered tail current turns it into phase through the ISF's in-phase part (the ISF peaks about 5° from the zero crossings). Locked, the bias gives 0.098 ps. Open: the R·C filter on the tail's gate that the architecture's cell table asks for.
+- **The bias's share follows the ISF's in-phase part closely.** Reading each kick's phase at the slot's start rather than at the pulse's centre (2 ps later, 2.3°) changed that part, and with 16 rather than 32 bias points the bias read 0.145 ps rather than 0.098 on the same fit. Fix: the kick's phase is read at its centre, and the cycle is held at 32 points.
