@@ -210,8 +210,8 @@ def isf_deck(b, d, vctrl, charge):
             pts += [(at, 0.0), (at + KICK_EDGE, current), (at + KICK_WIDTH, current),
                     (at + KICK_WIDTH + KICK_EDGE, 0.0)]
     tstop = starts[-1] + KICK_CYCLES * T_C
-    save = ["v(x1.tp)", "v(x1.tn)", "v(x1.xlbuf.gp)", "v(x1.xlbuf.gn)",
-            "v(x1.bp)", "v(x1.bn)", "v(x1.dp)", "v(x1.dn)"]
+    held, pair = path_nodes(d)
+    save = [f"v({n})" for n in ("x1.tp", "x1.tn") + held + pair]
     lines = core_lines("jitter: isf", b, d, vctrl)
     lines += ["Ikick x1.tn x1.tp PWL(" + " ".join(f"{a:.6e} {c:.6e}" for a, c in pts) + ")",
               f".ic v(x1.tp)={vdd + 0.15:.4f} v(x1.tn)={vdd - 0.15:.4f}",
@@ -240,13 +240,19 @@ def read_isf(r, starts, signs):
                 freq=float(1 / np.median(periods)))
 
 
-def path_pair(d):
-    return ("v(x1.bp)", "v(x1.bn)") if d == 0 else ("v(x1.dp)", "v(x1.dn)")
+def path_nodes(d):
+    """The nodes held at each bias point and the injector's active input they drive:
+    the limiting buffer's AC-coupled gates and the bypass at d = 0, else the line's
+    CMOS-level input and its output (the buffer's copy stages do not follow a held
+    input at DC)."""
+    if d == 0:
+        return ("x1.xlbuf.gp", "x1.xlbuf.gn"), ("x1.bp", "x1.bn")
+    return ("x1.cp", "x1.cn"), ("x1.dp", "x1.dn")
 
 
 def path_delay(t, gate, pair, t_from, t_to, period):
-    """Delay (s, within one period) from the limiting buffer's input gates to the
-    injector's active input, at the largest correlation of the two."""
+    """Delay (s, within one period) from the held nodes to the injector's active
+    input, at the largest correlation of the two."""
     grid = np.linspace(t_from, t_to, 2048, endpoint=False)
     lags = np.linspace(0, period, 200, endpoint=False)
     x = np.interp(grid, t, pair) - np.mean(np.interp(grid, t, pair))
@@ -255,9 +261,9 @@ def path_delay(t, gate, pair, t_from, t_to, period):
 
 
 def bias_points(r, d, first_kick, phases=PHASES):
-    """Tank and gate voltages at `phases` points of the last whole cycle before the
-    first kick (phase 0 at the differential swing's positive peak), the gates taken
-    one path delay earlier, and the active pair's sign there."""
+    """Tank and path voltages at `phases` points of the last whole cycle before the
+    first kick (phase 0 at the differential swing's positive peak), the path's held
+    nodes taken one path delay earlier, and the active pair's voltage there."""
     t = r["time"]
     vd = r["v(x1.tp)"] - r["v(x1.tn)"]
     rise = meas.crossings(t, vd)
@@ -265,9 +271,9 @@ def bias_points(r, d, first_kick, phases=PHASES):
     if len(rise) < 4:
         raise spice.BenchError("isf run: no whole cycle before the first kick")
     t_rise, period = rise[-2], rise[-1] - rise[-2]
-    gate = r["v(x1.xlbuf.gp)"] - r["v(x1.xlbuf.gn)"]
-    p, n = path_pair(d)
-    pair = r[p] - r[n]
+    (gp, gn), (p, n) = path_nodes(d)
+    gate = r[f"v({gp})"] - r[f"v({gn})"]
+    pair = r[f"v({p})"] - r[f"v({n})"]
     tau = path_delay(t, gate, pair, rise[-4], rise[-1], period)
     phase = 2 * np.pi * np.arange(phases) / phases
     at = t_rise + ((phase + np.pi / 2) / (2 * np.pi) % 1) * period
@@ -276,18 +282,18 @@ def bias_points(r, d, first_kick, phases=PHASES):
         return np.interp(when, t, r[name])
 
     return dict(phase=phase, tp=at_("v(x1.tp)", at), tn=at_("v(x1.tn)", at),
-                gp=at_("v(x1.xlbuf.gp)", at - tau), gn=at_("v(x1.xlbuf.gn)", at - tau),
+                gp=at_(f"v({gp})", at - tau), gn=at_(f"v({gn})", at - tau),
                 pair=np.interp(at, t, pair), tau=tau)
 
 
 def noise_deck(b, d, vctrl, points):
-    """.noise at each bias point: tank nodes and the buffer's gates held, the noise
+    """.noise at each bias point: tank nodes and the path's held nodes held, the noise
     current into the tank (half of tp's less tn's) as the voltage of o."""
     # KLU breaks .noise: the default solver here
     lines = core_lines("jitter: tank noise", b, d, vctrl, noklu=True)
-    p, n = path_pair(d)
+    (gp, gn), (p, n) = path_nodes(d)
     lines += ["Vhp x1.tp 0 dc 0", "Vhn x1.tn 0 dc 0",
-              "Vgp x1.xlbuf.gp 0 dc 0", "Vgn x1.xlbuf.gn 0 dc 0",
+              f"Vgp {gp} 0 dc 0", f"Vgn {gn} 0 dc 0",
               "Hp o m Vhp 0.5", "Hn m 0 Vhn -0.5",
               "Vin nin 0 dc 0 ac 1", "Rin nin 0 1k",
               # the steering of the core's tail current at this point, for the sign
@@ -301,7 +307,7 @@ def noise_deck(b, d, vctrl, points):
                   f"alter vhn dc = {points['tn'][k]:.6f}",
                   f"alter vgp dc = {points['gp'][k]:.6f}",
                   f"alter vgn dc = {points['gn'][k]:.6f}",
-                  "op", f"let pair = {p} - {n}",
+                  "op", f"let pair = v({p}) - v({n})",
                   f"echo APASILO_PAIR {k} $&pair >> {POINTS_FILE}",
                   f"ac lin 1 {STEER_AT:g} {STEER_AT:g}", "let steer = real(v(o))",
                   f"echo APASILO_STEER {k} $&steer >> {POINTS_FILE}",
@@ -615,7 +621,7 @@ def run(model, start, loop, det_gain):
     folder = run_deck("tank_noise", deck)
     pair = echoed(folder, POINTS_FILE, "PAIR", len(points["phase"]))
     agree = float(np.mean(np.sign(pair) == np.sign(points["pair"])))
-    log(f"tank noise: {len(points['phase'])} bias points, the path's gates "
+    log(f"tank noise: {len(points['phase'])} bias points, the path held "
         f"{points['tau'] * 1e12:.1f} ps ahead; the injector's input has the "
         f"transient's sign at {agree * 100:.0f} % of them")
     if agree < 0.75:
