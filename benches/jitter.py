@@ -21,8 +21,10 @@ CELLS = spice.CELLS
 K_B   = 1.380649e-23
 
 # impulse sensitivity run: kicks every KICK_CYCLES carrier cycles, each read over
-# the slot's last READ_CYCLES after the amplitude has settled; a few slots carry no
-# kick, so that the same reading gives its own error
+# the slot's last READ_CYCLES after the amplitude has settled.  Idle slots come in
+# pairs: the first takes the tail of the kick before it, which the amplitude's
+# relaxation keeps moving through the line for longer than a slot (fast, d = 1), and
+# the second gives the reading's own error.
 STEPS         = 200
 START_CYCLES  = 16
 KICKS         = 24
@@ -78,14 +80,15 @@ def log(msg):
 def kick_times(period, kicks=KICKS, start=START_CYCLES, slot=KICK_CYCLES,
                idle_every=IDLE_EVERY):
     """Slot start times and the kick charge's sign (0 for an idle slot).  Each kick
-    lands a further 1/kicks of a cycle into its slot, so the kicks sweep the cycle."""
-    slots = kicks + kicks // (idle_every - 1) + 1
-    starts, signs, k = [], [], 0
-    for s in range(slots):
-        idle = s % idle_every == 0 or k >= kicks
+    lands a further 1/kicks of a cycle into its slot, so the kicks sweep the cycle;
+    every idle_every slots two idle slots follow one another."""
+    starts, signs, k, s = [], [], 0, 0
+    while k < kicks or signs[-1] != 0 or signs[-2] != 0:
+        idle = s % idle_every in (0, 1) or k >= kicks
         starts.append((start + s * slot + (0 if idle else k / kicks)) * period)
         signs.append(0 if idle else 1)
         k += 0 if idle else 1
+        s += 1
     return np.array(starts), np.array(signs)
 
 
@@ -233,10 +236,16 @@ def read_isf(r, starts, signs):
                                              centre=(KICK_WIDTH + KICK_EDGE) / 2)
     except ValueError as e:
         raise spice.BenchError(f"isf run: {e}")
+    # an idle slot after a kick takes that kick's tail; one after another idle
+    # slot reads the error
     busy = signs[1:] != 0
-    gamma = shift[busy] / KICK_SHARE
-    idle = np.abs(shift[~busy]) / KICK_SHARE
-    return dict(phase=phase[busy], gamma=gamma, idle=idle,
+    after_kick = np.r_[False, busy[:-1]]
+    gamma = shift.copy()
+    for i in np.nonzero(~busy & after_kick)[0]:
+        gamma[i - 1] += shift[i]
+    tail = np.abs(shift[~busy & after_kick]) / KICK_SHARE
+    idle = np.abs(shift[~busy & ~after_kick]) / KICK_SHARE
+    return dict(phase=phase[busy], gamma=gamma[busy] / KICK_SHARE, idle=idle, tail=tail,
                 freq=float(1 / np.median(periods)))
 
 
@@ -610,7 +619,8 @@ def run(model, start, loop, det_gain):
     tilt = np.degrees(np.arctan2(coef[1], -coef[2]))
     log(f"isf: carrier {isf['freq'] / 1e6:.2f} MHz, |gamma| up to {peak:.3f}, rms "
         f"{gamma_rms:.3f}, mean {coef[0]:+.4f}, fundamental {tilt:+.1f} deg from -sin; "
-        f"fit residue {residue:.4f}, idle slots read up to {error:.4f}")
+        f"fit residue {residue:.4f}, idle slots read up to {error:.4f}, kicks' tails "
+        f"up to {np.max(isf['tail']):.4f}")
     if error > 0.05 * peak or residue > 0.05 * peak:
         raise spice.BenchError(f"isf: reading error {error:.4f} or fit residue "
                                f"{residue:.4f} against a peak of {peak:.3f}")

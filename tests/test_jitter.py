@@ -16,9 +16,10 @@ from model import F_C, T_C  # noqa: E402
 from test_loop import synthetic  # noqa: E402
 
 
-def kicked_tank(gamma, share=jitter.KICK_SHARE, amp=0.6):
+def kicked_tank(gamma, share=jitter.KICK_SHARE, amp=0.6, tail=0.0):
     """v = amp*cos(2 pi fc t + phi), phi moved by share*gamma(phase) at the centre of
-    each kick: the waveform an ideal reading of kicks must return gamma from."""
+    each kick, a part `tail` of it only seven cycles later: the waveform an ideal
+    reading of kicks must return gamma from."""
     starts, signs = jitter.kick_times(T_C)
     t = np.arange(0, starts[-1] + jitter.KICK_CYCLES * T_C, T_C / jitter.STEPS)
     theta = 2 * np.pi * F_C * t
@@ -29,7 +30,8 @@ def kicked_tank(gamma, share=jitter.KICK_SHARE, amp=0.6):
         if sign:
             phase = (2 * np.pi * F_C * at + jump) % (2 * np.pi)
             step = share * gamma(phase)
-            phi[t >= at] += step
+            phi[t >= at] += (1 - tail) * step
+            phi[t >= at + 7 * T_C] += tail * step
             jump += step
     v = amp * np.cos(theta + phi)
     return {"time": t, "v(x1.tp)": v / 2, "v(x1.tn)": -v / 2}, starts, signs
@@ -51,6 +53,17 @@ def test_pure_sine_isf_read_back():
     assert residue < 0.01
 
 
+def test_kicks_tail_is_taken_by_the_next_slot():
+    r, starts, signs = kicked_tank(lambda p: -np.sin(p) + 0.3, tail=0.1)
+    isf = jitter.read_isf(r, starts, signs)
+    assert np.max(isf["idle"]) < 0.01
+    assert np.max(isf["tail"]) > 0.02
+    coef, residue = jitter.isf_fit(isf["phase"], isf["gamma"])
+    assert coef[0] == pytest.approx(0.3, abs=0.005)
+    assert coef[2] == pytest.approx(-1.0, abs=0.01)
+    assert residue < 0.05
+
+
 def test_isf_sign_and_scale_are_read():
     r, starts, signs = kicked_tank(lambda p: 2 * np.sin(p) + 0.5)
     isf = jitter.read_isf(r, starts, signs)
@@ -63,6 +76,9 @@ def test_kicks_sweep_the_cycle():
     starts, signs = jitter.kick_times(T_C)
     assert np.sum(signs != 0) == jitter.KICKS
     assert signs[0] == 0
+    assert list(signs[-2:]) == [0, 0]
+    pairs = np.nonzero((signs[1:] == 0) & (signs[:-1] != 0))[0] + 1
+    assert all(signs[i + 1] == 0 for i in pairs)
     busy = starts[signs != 0] / T_C
     assert len(np.unique(np.round(busy % 1, 6))) == jitter.KICKS
 

@@ -286,6 +286,6 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **ngspice's notes split its echoed readings in the log.** Gmin stepping notes on stderr broke one of 16 readings, and the bench stopped on the missing line. Fix: the readings are echoed into a file of their own (`tank_points.txt`).
 - **At d > 0 the held buffer gates did not set the line.** At fast (d = 1) the line's output sat at −1.26 V at all 32 bias points while the transient swung through them, because the buffer's CMOS copy stages do not follow a held input at DC; the bench stopped on its own check (the injector's input had the transient's sign at 50 % of the points, loop bench at fast, 6af443b). Fix: at d > 0 the noise runs hold the line's CMOS-level input (cp, cn) one path delay before each point, and the sign then agrees at every point (4d5ae18). The buffer's own noise is left out at d > 0, as it reaches only the held copy.
 - **The reference sets most of the jitter.** The estimate is 0.257 / 0.233 / 0.495 ps rms (tt / slow / fast), of which the reference gives 0.212 / 0.170 / 0.420 ps, against the budget's 0.16 ps (architecture, section 5; loop bench at tt and fast on 4d5ae18, slow on 6af443b). The budget assumed a 3.5 MHz loop, and the loop bench reads 7.17 / 4.62 / 17.5 MHz with 55.9 / 60.4 / 31.8° of margin, so the reference's in-band noise passes wider and peaks at fast. Not fixed: it follows the loop gain (bandwidth and phase_margin rows).
-- **With the line (d = 1, fast) the ISF is half as large again and settles slower.** Its peak is 1.495 and its rms 1.04 against 0.99 and 0.70 at d = 0, and the idle slots read up to 0.061, 4 % of the peak against the bench's 5 % limit (0.004 at tt). The delayed injection keeps moving the phase after a kick for longer than the slot's three settling cycles. Open: longer slots at d > 0 cost about 0.84 CPU-s a carrier cycle.
+- **With the line (d = 1, fast) the ISF is half as large again and settles slower.** Its peak is 1.495 and its rms 1.04 against 0.99 and 0.70 at d = 0, and the idle slots read up to 0.061, 4 % of the peak against the bench's 5 % limit (0.004 at tt). The idle slot's reading grew with the kick (0.073, 0.074 and 0.077 of the kick at 1, 2 and 4 times its charge, rerun of the fast deck of the loop bench, 6c5102b) and fell only to 0.03 to 0.04 with slots of 12 cycles, so it is the kick's own tail: the amplitude's relaxation keeps moving the phase through the line. Fix: idle slots come in pairs, the first adds the tail to the kick before it and the second reads the error, which is then 0.019 at fast (1.2 % of the peak, tails up to 0.058) and 0.008 at tt, with Γ's rms unchanged (1.074 and 0.706; the same decks rerun with the paired slots).
 - **The bias sets most of the oscillator's own noise.** Free running at 1 MHz, the bias gives −113.4 dBc/Hz against −119.3 for the core and −125.2 for the coil's loss (−111.9 in all, loop bench at tt, 6af443b; −112.7 at slow and −103.0 at fast, where the bias gives −103.8). The tail mirror's gate in osc_core carries no R·C filter, so the constant-gm reference's noise reaches the tail 80-fold up to tens of MHz, and the steered tail current turns it into phase through the ISF's in-phase part (the ISF peaks about 5° from the zero crossings). Locked, the bias gives 0.098 ps. Open: the R·C filter on the tail's gate that the architecture's cell table asks for.
 - **The bias's share follows the ISF's in-phase part closely.** Reading each kick's phase at the slot's start rather than at the pulse's centre (2 ps later, 2.3°) changed that part, and with 16 rather than 32 bias points the bias read 0.145 ps rather than 0.098 on the same fit. Fix: the kick's phase is read at its centre, and the cycle is held at 32 points.
