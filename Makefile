@@ -7,7 +7,7 @@ CORNER ?= tt
 CELLS := osc_core bank lbuf dly inj sspd lpf div2 div16 cgm_bias obuf
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rebuilt layout layout-drc test loop model logic signoff bank inj spur power sspd div16 dly lpf plots clean crossings
+.PHONY: all netlists rebuilt layout layout-drc test loop model logic flow signoff bank inj spur power sspd div16 dly lpf plots clean crossings
 all: netlists test
 
 # xschem netlists
@@ -60,6 +60,10 @@ model:
 # the logic's testbench with line coverage, and its reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow, run folder build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 signoff:
 	signoff run signoff/apasilo.toml
