@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -75,8 +76,8 @@ def antenna_violations(text):
     return int(counts[0])
 
 
-def drc_errors(text, top=TOP):
-    """Markers in a KLayout report database of the top cell."""
+def drc_markers(text, top=TOP):
+    """The rule of each marker in a KLayout report database of the top cell."""
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -84,12 +85,18 @@ def drc_errors(text, top=TOP):
     items = root.find("items")
     if root.tag != "report-database" or root.findtext("top-cell") != top or items is None:
         raise BenchError(f"the DRC report is no report on {top}")
-    return len(items.findall("item"))
+    return [item.findtext("category", "").strip("'") for item in items.findall("item")]
 
 
 # ==============================================================================
 # Steps
 # ==============================================================================
+
+def read(path):
+    if not path.is_file():
+        raise BenchError(f"the flow left no {path}")
+    return path.read_text(errors="replace")
+
 
 def run(command, folder, log, env=None):
     with open(folder / log, "w") as out:
@@ -125,7 +132,10 @@ def drc(folder, gds):
     reports = list(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise BenchError(f"the kit's DRC left no merged report (log {folder / 'drc.log'})")
-    return drc_errors(reports[0].read_text())
+    markers = drc_markers(read(reports[0]))
+    for rule, count in sorted(Counter(markers).items()):
+        print(f"drc: {count} x {rule}", file=sys.stderr)
+    return len(markers)
 
 
 # ==============================================================================
@@ -148,7 +158,7 @@ def main():
     text = run([flow["OPENROAD_EXE"], "-exit", "-no_init", "-threads", str(CORES), str(REPORT)],
                folder, "report.log", env)
     slack = slacks(text)
-    route = route_violations((logs / "5_2_route.log").read_text())
+    route = route_violations(read(logs / "5_2_route.log"))
     antennas = antenna_violations(text)
     errors = drc(folder, results / "6_final.gds")
 

@@ -26,8 +26,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ------------------------------------------------------------------------------
 # Floorplan, place, clock tree
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION   = 40
-export PLACE_DENSITY      = 0.6
+export CORE_UTILIZATION   = 60
+export PLACE_DENSITY      = 0.7
 export TNS_END_PERCENT    = 100
 
 # The fanout limit of 8 binds the clock tree too.
@@ -42,5 +42,8 @@ export FASTROUTE_TCL      = $(HERE)fastroute.tcl
 
 # Decap cells break rule M1.b of the kit's DRC deck: fill cells alone.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
+
+# metal fill toward the kit's density rules
+export USE_FILL           = 1
 
 export OR_SEED            = 1

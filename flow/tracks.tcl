@@ -1,8 +1,8 @@
 # ==============================================================================
 # tracks.tcl          routing tracks on the cells' grid
 # ==============================================================================
-# The platform's tracks miss the sites (0.48 um) and rows (9 x 0.42 um), which
-# leaves the detailed router thousands of off-grid pin accesses to repair.
+# The platform's tracks miss the cells' grid (sites of 0.48 um, rows of 9 x 0.42
+# um), and on them the detailed router converged far more slowly.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

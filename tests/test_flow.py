@@ -110,9 +110,9 @@ def test_antenna_violations_bad_fail(text):
 # DRC report
 # ==============================================================================
 
-def test_drc_errors_known():
-    assert flow.drc_errors(lyrdb("ctrl", 3)) == 3
-    assert flow.drc_errors(lyrdb("ctrl", 0)) == 0
+def test_drc_markers_known():
+    assert flow.drc_markers(lyrdb("ctrl", 3)) == ["M1.b"] * 3
+    assert flow.drc_markers(lyrdb("ctrl", 0)) == []
 
 
 @pytest.mark.parametrize("text", [
@@ -121,6 +121,6 @@ def test_drc_errors_known():
     lyrdb("ctrl", 0).replace("<items></items>", ""),          # no items section
     "",
 ])
-def test_drc_errors_bad_fail(text):
+def test_drc_markers_bad_fail(text):
     with pytest.raises(BenchError):
-        flow.drc_errors(text)
+        flow.drc_markers(text)
