@@ -43,7 +43,11 @@ export FASTROUTE_TCL      = $(HERE)fastroute.tcl
 # Decap cells break rule M1.b of the kit's DRC deck: fill cells alone.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
-# metal fill toward the kit's density rules
+# Metal fill toward the kit's density rules. The platform's fill (2 x 5 um, 1 um
+# from any wire) left Metal2 to Metal5 at 15 to 32 %; these rules place squares
+# down to 2 um at the kit's filler spacings. The platform sets FILL_CONFIG
+# unconditionally, hence the override.
 export USE_FILL           = 1
+override export FILL_CONFIG = $(HERE)fill.json
 
 export OR_SEED            = 1

@@ -263,6 +263,32 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **The wake waits 800 ns for blocks that start within 24 ns** (start_osc 64 and start_path 16 REF cycles, against 16.1 to 23.6 ns for the tank and 3.8 to 4.1 ns for the path in the loop bench, CI of 8040de1), most of the relock time. With 12 and 4 cycles relock read 0.70 µs at tt (loop bench on the branch issue14-integration), but the filter-resistor fault then no longer fails relock: with R1 at a quarter relock read 1.231 / 1.727 / 0.882 µs (tt / slow / fast, loop bench on a patched clone), and with R1 at a tenth the model's loop rang at 15 to 23° of margin and lost lock before the drift case (no figure, which is no catch). Open: the cut waits for a circuit fault that still moves a model row.
 - **With a V-to-I proportional to vctrl, CAL's choice between the bypass and the line at slow was a coin toss** (branch issue14-integration): the span CAL reads doubled, the bypass at θ0 = 71° read 3.08 MHz below the best line code against a tolerance of 3.125 MHz, and 13 of 24 counter phases and seeds took d = 25 (logic bench case delay_kept_slow). Fix on the branch: a code within the reading error or an eighth of the largest |gain| is kept, the shortest first, since GAIN makes up the gain and the bypass drifts least.
 
+### Flow
+
+- **The detailed router converged slowly on the platform's tracks.** The first run of
+  the logic through the stock flow (40 % core utilization) still had 5008, 2624 and
+  2237 violations after three iterations of the detailed router, about five minutes on
+  4 cores, and was stopped. The platform lays its tracks off the cells' grid (Metal1 at
+  0.48 um and Metal2 at 0.42 um, the reverse of the technology LEF). Fix: tracks at
+  0.48 um in x and 0.42 um in y on Metal1 to Metal5 and 30 % of each layer held back in
+  global routing (`flow/tracks.tcl`, `flow/fastroute.tcl`); the router then ends with 0
+  violations and the whole flow took 486 s on 4 cores.
+- **The kit's global density minima miss on the routed logic.** The kit's deck
+  (`run_drc.py` with its main, density and extra rules) finds nothing but density
+  markers, each over the whole die. At 40 % utilization without metal fill (die 531.25
+  um square) there were 8: Activ 26.5 % and Metal1 to Metal5 21.8, 8.5, 7.8, 1.5 and
+  0.9 % against 35 %, TopMetal1 and TopMetal2 9.0 and 9.1 % against 25 %. At 60 %
+  (placement density 0.7, die 440.185 um square) with the platform's metal fill there
+  were 6: Activ 29.6 %, Metal1 to Metal5 26.7, 15.2, 16.6, 26.6 and 32.0 %; TopMetal
+  met (35.4 and 34.7 %). With the project's own fill rules (`flow/fill.json`: squares
+  down to 2 um, 0.6 um apart and 0.42 um from wires, as the kit's filler rules allow)
+  Metal4 and Metal5 reach 48.6 and 55.1 % and 4 markers remain: Activ 29.6 %, Metal1
+  26.7 %, Metal2 22.5 % and Metal3 25.1 %. Activ comes from the cells alone, since the
+  flow has no Activ fill; Metal1 is taken by the cells and rails, so the flow places no
+  Metal1 fill; Metal2 and Metal3 carry most of the routing and leave few 2 um holes. The
+  kit's `filler.py`, run once in KLayout's batch mode on the final GDS, added no shape.
+  Open: these rules are judged over a whole chip, whose own fill sets them.
+
 ## Model
 
 
