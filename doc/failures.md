@@ -276,19 +276,19 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **The kit's global density minima miss on the routed logic.** The kit's deck
   (`run_drc.py` with its main, density and extra rules) finds nothing but density
   markers, each over the whole die. At 40 % utilization without metal fill (die 531.25
-  um square) there were 8: Activ 26.5 % and Metal1 to Metal5 21.8, 8.5, 7.8, 1.5 and
-  0.9 % against 35 %, TopMetal1 and TopMetal2 9.0 and 9.1 % against 25 % (flow bench
-  of 2ded4c5). At 60 %
-  (placement density 0.7, die 440.185 um square) with the platform's metal fill there
-  were 6: Activ 29.6 %, Metal1 to Metal5 26.7, 15.2, 16.6, 26.6 and 32.0 %; TopMetal
-  met (35.4 and 34.7 %; `signoff sim` of 4118a19). With the project's own fill rules (`flow/fill.json`: squares
-  down to 2 um, 0.6 um apart and 0.42 um from wires, as the kit's filler rules allow)
-  Metal4 and Metal5 reach 48.6 and 55.1 % and 4 markers remain: Activ 29.6 %, Metal1
-  26.7 %, Metal2 22.5 % and Metal3 25.1 % (`signoff sim` of e4b2136). Activ comes from the cells alone, since the
-  flow has no Activ fill; Metal1 is taken by the cells and rails, so the flow places no
-  Metal1 fill; Metal2 and Metal3 carry most of the routing and leave few 2 um holes. The
-  kit's `filler.py`, run once in KLayout's batch mode on the final GDS, added no shape.
-  Open: these rules are judged over a whole chip, whose own fill sets them.
+  um square) there were 8: Activ 26.5 % and Metal1 to Metal5 21.8, 8.5, 7.8, 1.5 and 0.9
+  % against 35 %, TopMetal1 and TopMetal2 9.0 and 9.1 % against 25 % (flow bench of
+  2ded4c5). At 60 % (placement density 0.7, die 440.185 um square) with the platform's
+  metal fill there were 6: Activ 29.6 %, Metal1 to Metal5 26.7, 15.2, 16.6, 26.6 and
+  32.0 %; TopMetal met (35.4 and 34.7 %; `signoff sim` of 4118a19). With the project's
+  own fill rules (`flow/fill.json`: squares down to 2 um, 0.6 um apart and 0.42 um from
+  wires, as the kit's filler rules allow) Metal4 and Metal5 reach 48.6 and 55.1 % and 4
+  markers remain: Activ 29.6 %, Metal1 26.7 %, Metal2 22.5 % and Metal3 25.1 % (`signoff
+  sim` of e4b2136). Activ comes from the cells alone, since the flow has no Activ fill;
+  Metal1 is taken by the cells and rails, so the flow places no Metal1 fill; Metal2 and
+  Metal3 carry most of the routing and leave few 2 um holes. The kit's `filler.py`, run
+  once in KLayout's batch mode on the final GDS, added no shape. Open: these rules are
+  judged over a whole chip, whose own fill sets them.
 
 ## Model
 
