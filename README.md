@@ -30,17 +30,19 @@ and wired to the logic (`rtl/ctrl.sv`, module ctrl, synthesised separately).
 ## Results
 
 The table gives every row of the specification and the project's own rows. "CI" is the
-sign-off run of `.ci/run` on a clean clone of commit 8040de1 (`signoff run
-signoff/apasilo.toml`, SIGNOFF OPEN, every miss on `signoff/pending`, and `signoff run
-signoff/sspd.toml`, SIGNOFF PASS; 72 minutes on 8 cores: 59 for the benches, 13 for the
-faults after them). Every figure comes from the IHP SG13G2 models. The detector and pump (sspd) are drawn, and every bench simulates their
-extraction (capacitance only); the other cells are schematic netlists with estimated
-wire loads between them. Transistor rows come from the leaf cells, model rows from the
-behavioural model fitted in the same bench run at that corner. Every bench runs its own
-simulations, and every bench that needs codes finds them by the logic's rules (BAND, CAL
-and REBAND of `benches/osc.py`) in its own runs. Frequencies measured at 50 time steps a
-carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank
-(ωh)²/12 low. Rows marked open are on `signoff/pending` with their reason.
+sign-off run of `.ci/run` on a clean clone of commit a7e7a5e (`signoff run
+signoff/apasilo.toml`, SIGNOFF OPEN with 24 of 29 rows met and every miss on
+`signoff/pending`, and `signoff run signoff/sspd.toml`, SIGNOFF PASS; 53 minutes on 8
+cores). Every row that the CI of 8040de1 judged read the same to the last digit; the
+jitter and flow rows are new. Every figure comes from the IHP SG13G2 models. The
+detector and pump (sspd) are drawn, and every bench simulates their extraction
+(capacitance only); the other cells are schematic netlists with estimated wire loads
+between them. Transistor rows come from the leaf cells, model rows from the behavioural
+model fitted in the same bench run at that corner. Every bench runs its own simulations,
+and every bench that needs codes finds them by the logic's rules (BAND, CAL and REBAND
+of `benches/osc.py`) in its own runs. Frequencies measured at 50 time steps a carrier
+cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank (ωh)²/12
+low. Rows marked open are on `signoff/pending` with their reason.
 
 | row or figure | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
@@ -72,14 +74,18 @@ carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads 
 | loop.crossover_mhz, loop.kpd_kvco (R18) | – | 3.825, 10.709 | 2.851, 7.113 | 9.986, 37.002 | measured | CI, loop |
 | cold_start: loop.cold_lock_us | ≤ 60 µs | 42.18 | 39.43 | 42.43 | met | CI, loop |
 | relock: loop.relock_us | ≤ 2 µs | 1.380 | 1.384 | 0.975 | met | CI, loop |
-| jitter: loop.jitter_ps | ≤ 1.5 ps | not built | – | – | open | – |
+| jitter: loop.jitter_ps (estimate: impulse sensitivity and .noise of transistor runs through the model's transfers; reference taken as −150 dBc/Hz flat at 100 MHz) | ≤ 1.5 ps (jitter_stretch 1.2 at tt, jitter_corners 1.5, stretch) | 0.2566 | 0.2366 | 0.5212 | met | CI, loop |
+| loop.jitter_ref_ps, jitter_bias_ps, jitter_osc_ps, jitter_pump_ps, jitter_filter_ps, jitter_inj_ps | – | 0.2076, 0.1054, 0.0599, 0.0575, 0.0570, 0.0387 | 0.1761, 0.1059, 0.0723, 0.0564, 0.0585, 0.0439 | 0.4345, 0.2387, 0.0860, 0.0978, 0.0911, 0.0233 | measured | CI, loop |
+| loop.osc_pn_1mhz_dbc (free running, estimate), loop.isf_rms | – | −111.4 dBc/Hz, 0.703 | −112.4 dBc/Hz, 0.702 | −102.1 dBc/Hz, 1.074 | measured | CI, loop |
 | tran_lock, tran_lock_tt: loop_tran.lock_ps (settling run) | ≤ 10 ps | 1.089 | 0.883 | 0.099 | met | CI, loop_tran |
 | tran_count: loop_tran.count_errors (ten transistor cycles, both runs) | 0 | 0 | 0 | 0 | met | CI, loop_tran |
 | tran_correction: loop_tran.correction_sign | ≥ 1 | +1 | +1 | +1 | met | CI, loop_tran |
 | model_agreement: loop_tran.step_agree_pct | ≤ 20 % | 14.8 | **28.3** | **20.2** | open (slow, fast) | CI, loop_tran |
 | loop_tran.drift_ps (unstepped run, beside the agreement) | – | 11.15 | 12.59 | 3.32 | measured | CI, loop_tran |
 | logic_bench, logic_reset, logic_coverage | 0, 0, ≥ 90 % | 0, 0, 100 % | – | – | met | CI, logic |
-| flow rows (slack, route, DRC, antenna) | – | not built | – | – | open | – |
+| flow_setup, flow_hold: flow.setup_slack_ns, flow.hold_slack_ns (routed logic at 100 MHz, worst of the slow and fast libraries, 5 % derate) | ≥ 0 ns | 2.0395 (slow), 0.1152 (fast) | – | – | met | CI, flow |
+| flow_route, flow_antenna: flow.route_violations, flow.antenna_violations | 0 | 0, 0 | – | – | met | CI, flow |
+| flow_drc: flow.drc_errors (the kit's KLayout deck, main, density and extra rules) | 0 | **4** (global density minima: AFil.g, M1.j, M2.j, M3.j) | – | – | open | CI, flow |
 
 The loop bench's fit and the model's cold start end on one set of codes at every corner
 with no refit: the model's frequency at each code that BAND and REBAND read on the
@@ -89,20 +95,26 @@ the fit comes from seven codes by the bank law of `benches/model.py` (within 0.6
 all 32 codes read). At fast the loop's rows are now judged at the fit's own codes
 (b = 25, d = 1), where the bandwidth reads 17.94 MHz and the margin 30.4°.
 
+The datasheet's plots of the tuning curves, the cold start, the relock and the phase
+noise by source (doc/plots/tuning.png, cold_start.png, relock.png, phase_noise.png) are
+drawn by `benches/plots.py` from the run folders of the CI of a7e7a5e. The jitter
+estimate is dominated by the reference's assumed noise, which the loop passes out to its
+bandwidth (6.9 / 5.0 / 17.9 MHz), and then by the bias, whose noise reaches the core's
+tail unfiltered (pending osc_tail_filter).
+
 The drawn detector and pump are in doc/plots/sspd_layout.png (108.4 × 76.1 µm, drawn
 by `layout/sspd_png.py` from the GDS of `make layout`); doc/design_review.rst, section
 2, gives the drawn detector's findings.
 
 CI prints each bench's time. Every bench and corner starts at once, and every bench but
-the transistor-cycle one runs at nice 10. In the CI of 46d5459 (the circuits, logic and
-benches of 8040de1, whose figures it gave again to the last digit) the transistor-cycle
-bench ended first (25 to 27 minutes a corner) and the others took 38 to 47 minutes a
-corner (each mismatch sample 42.5), against the budgets of 8 (bank, inj, spur), 6 (each
-mismatch sample, power), 15 (loop) and 25 (loop_tran) minutes of the architecture,
-section 5. Their CPU time under that load, a corner: bank 9.1 to 9.9, inj 7.2 to 11.5,
-power 8.3 to 12.0, loop 16.1 to 22.6, loop_tran 36.1 to 44.3 CPU-minutes. The whole CI
-took 59 minutes here (47 for the benches, 12 for the faults after them), against 72 for
-the CI of 8040de1 on this machine and 69.7 for its landing run, so ci_time stays pending.
+the transistor-cycle one runs at nice 10. In the CI of a7e7a5e the benches took 20 to 24
+minutes a corner (bank, inj, spur and each mismatch sample, power), 30 (loop, with the
+jitter estimate's 5.3 to 5.7 CPU-minutes) and 13 to 14 (loop_tran), against the budgets
+of 8 (bank, inj, spur), 6 (each mismatch sample, power), 15 (loop) and 25 (loop_tran)
+minutes of the architecture, section 5. The flow bench (2 cores) ended last, after 41.7
+minutes, and the faults took 11 minutes after it. The whole CI took 53 minutes here,
+against 63.6 and 65.5 minutes for the landing runs of the two heads before it, so
+ci_time stays pending.
 
 A starved delay line with its polarity swap, an injector of one pair with an rppd
 replica V-to-I and the gain code g, and the logic's GAIN are drawn on the branch
@@ -158,8 +170,9 @@ delay_line, bank_step_peak).
 
 ## On a fresh machine
 
-The machine needs ngspice 45, xschem, Magic, Icarus Verilog, Verilator, OpenVAF, Yosys and
-the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, a tool that the
+The machine needs ngspice 45, xschem, Magic, Icarus Verilog, Verilator, OpenVAF, Yosys,
+OpenROAD and KLayout with the OpenROAD flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit
+under `$PDK_ROOT`, and the sign-off command `signoff`, a tool that the
 project needs: it judges the rows of the specification, and only a last line of
 SIGNOFF PASS is signed off (SIGNOFF OPEN means every miss is on `signoff/pending`).
 
@@ -192,7 +205,8 @@ and the pending list.
 | `models/coil.spice` | the coil, a pi model with Q 12 / 11 / 10 at −40 / 27 / 85 °C, outside every cell |
 | `models/osc_phase.va`, `models/apasilo_model.spice` | the behavioural model: the phase oscillator (OpenVAF) and the detector, pump, filter and counter as their equations |
 | `rtl/ctrl.sv` | the logic (CTRL): start-up, band search, delay calibration, fine search, lock, standby, registers (the register map is in the datasheet, section 3) |
-| `benches/` | sign-off benches bank, inj, spur, power, lpf, loop (`loop.py`, also `--tran` with `loop_tran.py`), logic, and sspd (the drawn detector alone); the project's own div16, dly, loop_whole (`make loop`), crossings (`make crossings`); osc.py (code sweeps and the logic's BAND, CAL, REBAND and FINE rules, which every bench that needs codes uses), meas.py, model.py, spice.py, plots.py, times.py |
+| `flow/` | the logic's settings for the stock OpenROAD flow (`config.mk`, `ctrl.sdc`, routing tracks, global routing, metal fill rules) and `report.tcl`, which times the routed logic at slow and fast with a 5 % derate and checks its antennas (`make flow`, about 20 minutes on 2 cores) |
+| `benches/` | sign-off benches bank, inj, spur, power, lpf, loop (`loop.py` with the jitter estimate of `jitter.py`, also `--tran` with `loop_tran.py`), logic, flow (the logic through the stock OpenROAD flow), and sspd (the drawn detector alone); the project's own div16, dly, loop_whole (`make loop`), crossings (`make crossings`); osc.py (code sweeps and the logic's BAND, CAL, REBAND and FINE rules, which every bench that needs codes uses), meas.py, model.py, spice.py, plots.py, times.py |
 | `tests/` | pytest; `tests/logic/` the logic's testbench and reset test; `tests/faults/` the planted faults; `tests/cases/` the symbol's test schematic |
 | `signoff/` | the sign-off configurations (`apasilo.toml`, `sspd.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.md`), the design review table (`design_review.rst`), the crossing table (`crossings.md`, written by `make crossings`), design failures, attempts and plots |
