@@ -288,9 +288,11 @@ the loop with the behavioural oscillator and dividers fitted at that corner and 
 detector, pump, filter and bias in transistors. "Logic" means the RTL in its own
 testbench.
 
-"CI" is the sign-off run of `.ci/run` on a clean clone of commit 8040de1 (`signoff run
-signoff/apasilo.toml`, SIGNOFF OPEN with every miss on `signoff/pending`, and `signoff
-run signoff/sspd.toml`, SIGNOFF PASS). The bench that printed each figure follows "CI".
+"CI" is the sign-off run of `.ci/run` on a clean clone of commit a7e7a5e (`signoff run
+signoff/apasilo.toml`, SIGNOFF OPEN with 24 of 29 rows met and every miss on
+`signoff/pending`, and `signoff run signoff/sspd.toml`, SIGNOFF PASS). Every row that
+the earlier CI of commit 8040de1 judged read the same there to the last digit, so
+figures cited from either run are equal. The bench that printed each figure follows "CI".
 Every bench runs its own simulations and finds the codes it needs by the logic's rules
 (BAND, CAL and REBAND of `benches/osc.py`). Frequencies measured at 50 time steps a
 carrier cycle read about 0.13 % (4 MHz) low, because the trapezoidal rule reads a tank
@@ -354,21 +356,46 @@ The loop bench's fit and the model's cold start end on one set of codes at every
 with no refit. At fast the loop's rows are judged at the fit's own codes (b = 25,
 d = 1).
 
-### 5.4 Rows not built yet
+### 5.4 Jitter and the logic's flow
 
-The jitter budget and the logic's flow are not built, so the rows below have no figure
-yet.
+The jitter is an estimate, not a simulated random process, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The loop bench
+measures the oscillator's impulse sensitivity from 24 charge kicks of 0.005 q_max in one
+transient at 200 steps a carrier cycle, takes the device noise from `.noise` at 32 bias
+points of the cycle, adds the sampler's kT/C, the pump's output noise and the filter
+resistor's noise, and takes each through the fitted model's transfers at the cold
+start's codes. The reference is taken as −150 dBc/Hz flat at 100 MHz, an assumption
+that gives −120 dBc/Hz at the output in band. The logic's rows come from the routed
+logic of the stock OpenROAD flow (6508 cells, die 440.185 µm square), timed at the
+kit's slow and fast libraries with a 5 % derate on cells and nets. The flow stops short
+of LVS, because its `make lvs` fails as installed. The table gives the rows.
 
 | row | figure | limit | tt | slow | fast | source | status | run |
 |---|---|---|---|---|---|---|---|---|
-| jitter | loop.jitter_ps (10 kHz to 40 MHz) | ≤ 1.5 ps rms | not built | – | – | model with the jitter budget | open | – |
-| jitter_stretch | loop.jitter_ps | ≤ 1.2 ps (stretch) | not built | – | – | model with the jitter budget | open | – |
-| jitter_corners | loop.jitter_ps | ≤ 1.5 ps (stretch) | not built | not built | not built | model with the jitter budget | open | – |
-| flow_setup | flow.setup_slack_ns (slow and fast, 5 % derate) | ≥ 0 | not built | – | – | routed logic | open | – |
-| flow_hold | flow.hold_slack_ns (slow and fast, 5 % derate) | ≥ 0 | not built | – | – | routed logic | open | – |
-| flow_route | flow.route_violations | 0 | not built | – | – | routed logic | open | – |
-| flow_drc | flow.drc_errors | 0 | not built | – | – | routed logic | open | – |
-| flow_antenna | flow.antenna_violations | 0 | not built | – | – | routed logic | open | – |
+| jitter | loop.jitter_ps (10 kHz to 40 MHz) | ≤ 1.5 ps rms | 0.2566 | – | – | model with the jitter estimate | met | CI, loop |
+| jitter_stretch | loop.jitter_ps | ≤ 1.2 ps (stretch) | 0.2566 | – | – | as jitter | met | CI, loop |
+| jitter_corners | loop.jitter_ps | ≤ 1.5 ps (stretch) | 0.2566 | 0.2366 | 0.5212 | as jitter | met | CI, loop |
+| flow_setup | flow.setup_slack_ns (worst of slow and fast, 5 % derate) | ≥ 0 | 2.0395 (slow; 3.1927 at fast) | – | – | routed logic | met | CI, flow |
+| flow_hold | flow.hold_slack_ns (worst of slow and fast, 5 % derate) | ≥ 0 | 0.1152 (fast; 0.2741 at slow) | – | – | routed logic | met | CI, flow |
+| flow_route | flow.route_violations | 0 | 0 | – | – | routed logic | met | CI, flow |
+| flow_drc | flow.drc_errors (the kit's KLayout deck) | 0 | **4** | – | – | routed logic | open | CI, flow |
+| flow_antenna | flow.antenna_violations | 0 | 0 | – | – | routed logic | met | CI, flow |
+
+The four DRC errors are the deck's global density minima over the die (AFil.g, M1.j,
+M2.j, M3.j: Activ 29.6 %, Metal1 26.7 %, Metal2 22.5 % and Metal3 25.1 % against 35 %).
+No other rule is broken. The jitter splits by source as given below (ps rms).
+
+| source | tt | slow | fast |
+|---|---|---|---|
+| reference (assumed −150 dBc/Hz) | 0.2076 | 0.1761 | 0.4345 |
+| bias | 0.1054 | 0.1059 | 0.2387 |
+| tank, core and bank | 0.0599 | 0.0723 | 0.0860 |
+| sampler and pump | 0.0575 | 0.0564 | 0.0978 |
+| filter resistor | 0.0570 | 0.0585 | 0.0911 |
+| injection path | 0.0387 | 0.0439 | 0.0233 |
+| detector's load on the tank | 0.0027 | 0.0039 | 0.0028 |
+| output buffer | 0.0033 | 0.0040 | 0.0037 |
+| free-running phase noise at 1 MHz | −111.4 dBc/Hz | −112.4 dBc/Hz | −102.1 dBc/Hz |
 
 ### 5.5 The whole transistor loop
 
@@ -427,9 +454,7 @@ bcs passives) from rest at b = 0 and then stepped b to 31. The highest tank node
 ![tuning curves](plots/tuning.png)
 
 The tuning plot was drawn by `benches/plots.py` from the bank and injection benches of
-the CI of commit d3fa40c (`signoff run signoff/apasilo.toml` on a clean clone, before the
-detector was drawn, so the detector is its schematic there). Its figures are those of
-that run, not of section 5. The left panel gives each bank code's range from vctrl
+the CI of commit a7e7a5e, whose figures section 5 gives. The left panel gives each bank code's range from vctrl
 0.3 V to 0.9 V at d = 0 for slow, tt and fast, with the band 3.2 GHz ± 2 % shaded. The
 frequency falls as b rises, each corner's ranges cross the band, and adjacent codes
 overlap. The right panel gives the injection span f(0.9 V) − f(0.3 V) at the delay codes
@@ -441,10 +466,8 @@ gives the largest span, which falls as the code rises.
 
 ![cold start](plots/cold_start.png)
 
-The cold start plot was drawn by `benches/plots.py` from the model part of the loop_tran
-run of commit 859a9db at tt (`signoff sim signoff/apasilo.toml loop_tran --corner
-tt,slow,fast` on a clean clone, schematic detector), in which the cold start took
-42.33 µs at tt. The panels give the output's phase error with the ±10 ps band shaded,
+The cold start plot was drawn by `benches/plots.py` from the loop bench of the CI of
+commit a7e7a5e at tt, in which the cold start took 42.18 µs. The panels give the output's phase error with the ±10 ps band shaded,
 vctrl and the codes b, d and f against time. vctrl follows the preset while the logic
 reads. It sits at the level of f = 32 during BAND, at 0 V (f = 0) for CAL's first
 reading and near vdd (f = 63) while d steps through the coarse codes and the window about
@@ -455,8 +478,8 @@ keeps d = 0. In TRACK the phase error enters the band and stays there.
 
 ![relock](plots/relock.png)
 
-The relock plot comes from the same run (loop_tran run of commit 859a9db at tt), in
-which relock took 1.51 µs at tt. Standby holds b, d and f, and the wake request comes at
+The relock plot comes from the same run (loop bench of the CI of commit a7e7a5e at tt),
+in which relock took 1.380 µs. Standby holds b, d and f, and the wake request comes at
 1 µs. Before the request the oscillator is off and the plotted phase error has no
 meaning. Because the oscillator restarts with an arbitrary phase, the model holds its
 phase 0.45 of a carrier cycle from the lock place from the request until the pump starts
@@ -492,8 +515,16 @@ design review table (section 2) gives the drawn detector's findings.
 
 ### 6.6 Phase noise by source
 
-The plot of phase noise by source is not yet drawn, because the jitter budget is not
-built (section 5.4).
+![phase noise by source](plots/phase_noise.png)
+
+The plot was drawn by `benches/plots.py --phase-noise` from the loop bench of the CI of
+commit a7e7a5e at tt. It is an estimate (section 5.4). The dashed line is the free-running
+oscillator, the coloured lines each source's contribution at the output with the loop
+locked, and the heavy line their sum, with the jitter band of 10 kHz to 40 MHz shaded.
+In band the assumed reference sets the output at about −118 dBc/Hz. The loop passes it
+out to its bandwidth (6.9 MHz at tt), and above that the output follows the free-running
+oscillator, whose own noise comes mostly from the bias through the core's unfiltered
+tail mirror.
 
 ## 7. Open items
 
@@ -509,8 +540,8 @@ items that are not met.
 | phase_margin | margin at fast, for the same spread | 30.4° at fast against 55° (CI of 8040de1) |
 | model_agreement | model and transistors part most where the loop rings | 28.3 % at slow and 20.2 % at fast against 20 % (CI of 8040de1) |
 | relock_stretch | stretch row, gates nothing | 1.380 / 1.384 µs at tt / slow against 1 µs (CI of 8040de1) |
-| jitter, jitter_stretch, jitter_corners | the jitter budget (noise analyses and impulse sensitivity) and its phase noise plot are not built | – |
-| flow_setup, flow_hold, flow_route, flow_drc, flow_antenna | the logic's run through the kit's OpenROAD flow is not built | – |
+| flow_drc | the routed logic misses the kit's global density minima, which the flow's fill does not reach | 4 errors (Activ, Metal1 to Metal3 at 22.5 to 29.6 % against 35 %; CI of a7e7a5e), after three recorded attempts |
+| osc_tail_filter | the core's tail mirror has no R·C filter on its gate, so the bias's noise reaches the tail | the bias gives 0.105 / 0.106 / 0.239 ps of the jitter (CI of a7e7a5e) |
 | delay_line | the line that spans a period is not in the product | as line_span |
 | injector_v_to_i | the injector's tails are NMOS degenerated by about 40 Ω, so its gain follows the transistor | see bandwidth |
 | obuf_duty_slow | duty on the running chip at slow, and no edges from the buffer alone at small swings at ss and −40 °C and at ss with bcs passives | 58.32 % at slow (CI of 8040de1), crossings of section 5.6 |
@@ -519,7 +550,7 @@ items that are not met.
 | bank_step_peak | a bank step from b = 0 to 31 at 1.26 V and 85 °C drives a tank node above the 1.65 V gate limit | 1.944 V at tt, 1.925 V at ff with bcs passives (`make crossings` of d29baf3) |
 | spur_window | the spur bench's closed run reads the pull-in, so ref_spur reads the pull-in's staircase, not the steady ripple | the carrier moves +0.212 / +0.275 / +0.932 MHz between the window's cycles against 0.1 MHz (CI of 8040de1) |
 | settle_check | the open-loop sweeps' settling print compares two halves of a 4-cycle window, which can miss a slow tail | a 0.18 MHz tail of b4 turned on at 0.9 V missed after 6 cycles (scratch runs of the bank bench at tt) |
-| ci_time | CI takes longer than the architecture's budget of 60 minutes | 72 minutes for the CI of 8040de1 on 8 cores and 69.7 for its landing run, 59 for the CI of 46d5459 on the same benches |
+| ci_time | CI may take longer than the architecture's budget of 60 minutes | 53 minutes for the CI of a7e7a5e on 8 cores, but 63.6 and 65.5 minutes for the landing runs of the two heads before it |
 
 A starved delay line with its polarity swap, an injector of one pair with an rppd
 replica V-to-I and a gain code, and the logic's GAIN state are drawn outside the product
