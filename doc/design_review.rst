@@ -317,7 +317,7 @@ and low where only a figure or a run suffers.
      - Per-bench budgets a corner (bank and inj 8 minutes, spur 8, each mismatch sample
        6, power 6, loop 15, loop_tran 25); sweeps that no row needs become make targets.
      - CI prints each bench's time
-     - **open**: the CI of 46d5459 (the benches of 8040de1) took 59 minutes on this machine (47 for the benches, 12 for the faults), the landing run of 8040de1 69.7 minutes; the CI of 8040de1 took 72 minutes (59 for the benches, 13 for the faults after them) on 8 cores, every bench and corner started at once and every bench but the transistor-cycle one at nice 10, so that bench ended first (34 to 36 minutes); under that load its benches used 417 CPU-minutes besides the sampler's bench (52 minutes with no core idle), a corner: bank 11.4 to 12.5, inj 9.0 to 14.3, spur 9.3 to 15.9 and each mismatch sample 10.0 to 10.2, power 10.2 to 14.5, loop 20.0 to 27.6, loop_tran 47.7 to 58.8 CPU-minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time, doc/attempts/ci_time-1 to 4). CAL reads 8 + 4 cycles a point, the loop bench's sweeps start 12 cycles after the kick, the power bench reads one REF cycle of power; the spur bench's closed run cannot be shortened while it still reads the pull-in (pending spur_window), and the bank bench's 20 runs are the least under its turn-on-only rule
+     - **open**: with the flow and the jitter runs the CI of a7e7a5e took 53 minutes on this machine (the flow bench, 2 cores at nice 10, ended last after 41.7 minutes, the faults 11 minutes after it; the loop bench 30 minutes a corner with 5.3 to 5.7 CPU-minutes of jitter runs), but the landing runs of the two heads before it took 63.6 and 65.5 minutes; the CI of 46d5459 (the benches of 8040de1) took 59 minutes on this machine (47 for the benches, 12 for the faults), the landing run of 8040de1 69.7 minutes; the CI of 8040de1 took 72 minutes (59 for the benches, 13 for the faults after them) on 8 cores, every bench and corner started at once and every bench but the transistor-cycle one at nice 10, so that bench ended first (34 to 36 minutes); under that load its benches used 417 CPU-minutes besides the sampler's bench (52 minutes with no core idle), a corner: bank 11.4 to 12.5, inj 9.0 to 14.3, spur 9.3 to 15.9 and each mismatch sample 10.0 to 10.2, power 10.2 to 14.5, loop 20.0 to 27.6, loop_tran 47.7 to 58.8 CPU-minutes, with the filter-resistor fault's loop bench at every corner after them (pending ci_time, doc/attempts/ci_time-1 to 4). CAL reads 8 + 4 cycles a point, the loop bench's sweeps start 12 cycles after the kick, the power bench reads one REF cycle of power; the spur bench's closed run cannot be shortened while it still reads the pull-in (pending spur_window), and the bank bench's 20 runs are the least under its turn-on-only rule
    * - R36
      - GAIN from ±4 codes at M = 256 carries ±17 % of reading error, and with a 1.3×
        step of g and the swing's window the bandwidth spans 2.0 to 5.4 MHz.
