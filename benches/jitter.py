@@ -175,14 +175,6 @@ def tank_loss():
 # Decks on transistors
 # ==============================================================================
 
-def core_pins():
-    text = spice.TOP.read_text()
-    m = re.search(r"^\.subckt\s+apasilo_core\s+(.*?)\n(?!\+)", text, re.S | re.M)
-    if not m:
-        raise spice.BenchError("top netlist has no apasilo_core")
-    return m.group(1).replace("\n+", " ").split()
-
-
 def core_lines(title, b, d, vctrl, noklu=False):
     """The oscillator assembly at codes b, d and a fixed vctrl: REF low, pump off and
     clk_out loaded, as in the open-loop sweeps that the model is fitted to."""
@@ -192,7 +184,7 @@ def core_lines(title, b, d, vctrl, noklu=False):
     level.update(vctrl=vctrl, g1=0.0, g0=vdd, en_pump=0.0)
     for name in ("bias", "osc", "inj", "div", "out"):
         level[f"en_{name}"] = vdd
-    pins = [("0" if p == "vss" else p) for p in core_pins()]
+    pins = [("0" if p == "vss" else p) for p in spice.core_pins()]
     lines = [f"* {title}", spice.includes(BENCH, CELLS).replace(" klu", "") if noklu
              else spice.includes(BENCH, CELLS),
              "Vdd vdd 0 {vdd}", "Vref ref 0 0", "Cl clk_out 0 100f"]

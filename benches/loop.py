@@ -101,15 +101,6 @@ def rated(temp):
 # Decks on transistors
 # ==============================================================================
 
-def core_pins():
-    """Pins of apasilo_core in the top netlist, in order."""
-    text = spice.TOP.read_text()
-    m = re.search(r"^\.subckt\s+apasilo_core\s+(.*?)\n(?!\+)", text, re.S | re.M)
-    if not m:
-        raise spice.BenchError("top netlist has no apasilo_core")
-    return m.group(1).replace("\n+", " ").split()
-
-
 def core_deck(title, sources, tstop, tmax, save, kick, temp=None):
     """The oscillator assembly, REF low and clk_out loaded, its code, vctrl and enable
     pins driven by `sources` (pin: source value text; pins not named are low)."""
@@ -117,7 +108,7 @@ def core_deck(title, sources, tstop, tmax, save, kick, temp=None):
     lines = [f"* {title}", spice.includes(BENCH, CELLS),
              "Vdd vdd 0 {vdd}", "Vref ref 0 0", "Cl clk_out 0 100f",
              "Vg1 g1 0 0", "Vg0 g0 0 {vdd}"]
-    pins = [("0" if p == "vss" else p) for p in core_pins()]
+    pins = [("0" if p == "vss" else p) for p in spice.core_pins()]
     driven = [p for p in pins if re.fullmatch(r"[bd][0-4]|vctrl|en_\w+", p)]
     lines += [f"V{p} {p} 0 {sources.get(p, '0')}" for p in driven]
     if temp is not None:

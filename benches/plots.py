@@ -111,17 +111,12 @@ def phase_noise(build, label):
 
 
 def main(argv):
-    if len(argv) > 1 and argv[1] == "--phase-noise":
+    options = {"--phase-noise": phase_noise, "--whole": whole}
+    if len(argv) > 1 and argv[1] in options:
         if len(argv) < 3:
             raise SystemExit(USAGE)
         OUT.mkdir(parents=True, exist_ok=True)
-        phase_noise(Path(argv[3]) if len(argv) > 3 else ROOT / "build", argv[2])
-        return
-    if len(argv) > 1 and argv[1] == "--whole":
-        if len(argv) < 3:
-            raise SystemExit(USAGE)
-        OUT.mkdir(parents=True, exist_ok=True)
-        whole(Path(argv[3]) if len(argv) > 3 else ROOT / "build", argv[2])
+        options[argv[1]](Path(argv[3]) if len(argv) > 3 else ROOT / "build", argv[2])
         return
     if len(argv) < 2:
         raise SystemExit(USAGE)

@@ -2,6 +2,7 @@
 # spice.py            ngspice runs, corner header, raw files
 # ==============================================================================
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -100,6 +101,14 @@ def write_once(path, text):
     tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
     tmp.write_text(text)
     os.replace(tmp, path)
+
+
+def core_pins():
+    """Pins of apasilo_core in the top netlist, in order."""
+    m = re.search(r"^\.subckt\s+apasilo_core\s+(.*?)\n(?!\+)", TOP.read_text(), re.S | re.M)
+    if not m:
+        raise BenchError("top netlist has no apasilo_core")
+    return m.group(1).replace("\n+", " ").split()
 
 
 def includes(bench, cells):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import model as mdl  # noqa: E402
+import spice  # noqa: E402
 from model import F_C, T_C  # noqa: E402
 
 
@@ -231,7 +232,7 @@ def test_fit_text_defines_every_table():
 
 
 def test_core_pins_read_from_top():
-    pins = loop.core_pins()
+    pins = spice.core_pins()
     for name in ("ref", "vctrl", "vdd", "vss", "b0", "d4", "en_osc", "en_pump"):
         assert name in pins
 
