@@ -237,9 +237,14 @@ def test_core_pins_read_from_top():
         assert name in pins
 
 
-@pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
-                    reason="needs openvaf and ngspice")
+def require_tools():
+    missing = [t for t in ("openvaf", "ngspice") if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"missing tools: {', '.join(missing)}")
+
+
 def test_osc_phase_integrates(tmp_path):
+    require_tools()
     osdi = mdl.compile_va(tmp_path)
     deck = f"""* osc_phase
 Vf f 0 2.0
@@ -273,14 +278,9 @@ meas tran vmax max vd
 # Model runs
 # ==============================================================================
 
-needs_tools = pytest.mark.skipif(
-    shutil.which("openvaf") is None or shutil.which("ngspice") is None,
-    reason="needs openvaf and ngspice")
-
-
-@needs_tools
 @pytest.mark.parametrize("step", [30e-12, -30e-12])
 def test_model_step_follows_the_reference(tmp_path, monkeypatch, step):
+    require_tools()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     m = synthetic()
     osdi = mdl.compile_va(tmp_path)
@@ -291,8 +291,8 @@ def test_model_step_follows_the_reference(tmp_path, monkeypatch, step):
     assert 0.4 < early / step < 1.0
 
 
-@needs_tools
 def test_model_counter_advance(tmp_path, monkeypatch):
+    require_tools()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     m = synthetic()
     osdi = mdl.compile_va(tmp_path)

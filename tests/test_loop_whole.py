@@ -210,8 +210,9 @@ def synthetic_deck(amplitude, tau, counts):
     return "\n".join(lines + control) + "\n"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_control_block_arms_after_the_tail(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("missing tool: ngspice")
     counts = dict(arm_min=30, arm_max=100, response=15, response_max=70)
     amplitude, tau = 60e-12, 100e-9
     (tmp_path / "synthetic.sp").write_text(synthetic_deck(amplitude, tau, counts))
