@@ -199,7 +199,7 @@ and low where only a figure or a run suffers.
        V-to-I (R24, R25).
      - loop bench ``bw_mhz``, ``pm_deg`` at every corner with the chosen g printed
      - **open**: GAIN, the replica V-to-I with its gain code and the new line are drawn
-       on the branch issue14-integration (logic bench of 13d7dcd: GAIN sets g = 9 / 12 /
+       on a development branch that did not land (logic bench of 13d7dcd: GAIN sets g = 9 / 12 /
        6 on the bench's tt / slow / fast tables), but in the assembly CAL's reading at the
        ladder's top picked line codes that pull the tank unstably, so no loop figure of
        them stands (pending bandwidth, phase_margin, model_agreement)
@@ -211,8 +211,8 @@ and low where only a figure or a run suffers.
        and held in standby.
      - logic bench cases with a reading beyond each end of g and a flat reading; loop
        bench at every corner
-     - **open**: g of 4 bits in 1.13× steps lives in the injector's V-to-I on the branch
-       issue14-integration (steps 1.105 to 1.142, range 6.09 to 6.51 over the corners
+     - **open**: g of 4 bits in 1.13× steps lives in the injector's V-to-I on a development branch
+       that did not land (steps 1.105 to 1.142, range 6.09 to 6.51 over the corners
        and crossings, vtoi bench of c2548d7); the logic bench's cases gain_end_steep,
        gain_end_shallow, gain_end_flat and gain_inverted pass there. GAIN runs after CAL
        and before REBAND, since g moves the tuning curve. Not in the product yet
@@ -224,8 +224,8 @@ and low where only a figure or a run suffers.
        V-to-I referred to an rppd, slope within ±15 % over 0.35 to 0.85 V.
      - injection bench slope at every corner; the gain at d = 0 and at CAL's code within
        20 % at equal θ
-     - **open**: one pair behind a CML select and an rppd replica V-to-I on the branch
-       issue14-integration: slope 2.63 / 2.16 / 3.18 mA/V at g = 8 (tt / slow / fast),
+     - **open**: one pair behind a CML select and an rppd replica V-to-I on a development branch
+       that did not land: slope 2.63 / 2.16 / 3.18 mA/V at g = 8 (tt / slow / fast),
        within 3.1 to 11.5 % of its mean over 0.35 to 0.85 V at every corner and crossing
        (vtoi bench of c2548d7); the select steers 0.75 to 0.90 of the largest tail at
        3.2 GHz. Not in the product yet (pending injector_v_to_i)
@@ -237,7 +237,7 @@ and low where only a figure or a run suffers.
        d[3:0] span at least T/2 plus one step, with no multiplexer tree.
      - injection bench ``line_span_ps`` and largest step at every corner; the line's
        bench at the four crossings
-     - **open**: a starved CML line with the swap on the branch issue14-integration
+     - **open**: a starved CML line with the swap on a development branch that did not land
        spans 334.29 / 329.63 / 336.49 ps (tt / slow / fast, dly bench of 0dfde63) and
        329.23 ps in the assembly at tt, but does not toggle at ss, 1.14 V and −40 °C
        (doc/attempts/line_span-12; pending line_span, delay_line)
@@ -326,7 +326,7 @@ and low where only a figure or a run suffers.
        ±5 % by the amplitude loop.
      - logic bench GAIN cases; loop bench ``bw_mhz`` at every corner with g printed
      - **open**: GAIN reads f = 24 and 40 at M = 512 (two counts of 0.39 MHz against a
-       target of 60) and g steps 1.13× on the branch issue14-integration; the swing is not
+       target of 60) and g steps 1.13× on a development branch that did not land; the swing is not
        held yet (amplitude loop, R27)
    * - R37
      - Relock goes as 1.0 µs + 2.5 µs·MHz / bandwidth, so 1.95 µs at the low edge of
@@ -337,7 +337,7 @@ and low where only a figure or a run suffers.
      - loop bench ``relock_us`` with the ±40 K drift case at every corner
      - **open**: cutting the wake's wait from 80 to 16 REF cycles (start_osc 12,
        start_path 4, against tank starts of 16 to 24 ns and path starts of 4 ns) gave
-       relock 0.70 µs at tt on the branch issue14-integration, but left the filter-resistor
+       relock 0.70 µs at tt on a development branch that did not land, but left the filter-resistor
        fault without a catch (doc/failures.md, section Logic); GAIN is on the branch
    * - R38
      - An amplitude loop without a clamp lets the tank build up faster than it acts,

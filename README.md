@@ -117,8 +117,8 @@ against 63.6 and 65.5 minutes for the landing runs of the two heads before it, s
 ci_time stays pending.
 
 A starved delay line with its polarity swap, an injector of one pair with an rppd
-replica V-to-I and the gain code g, and the logic's GAIN are drawn on the branch
-issue14-integration; they are not in the product yet (doc/failures.md, sections
+replica V-to-I and the gain code g, and the logic's GAIN are drawn on a development branch
+that did not land; they are not in the product yet (doc/failures.md, sections
 Injection path and Logic, and doc/attempts/line_span-12).
 
 The whole transistor loop (`make loop CORNER=...`, outside CI) was run once at each

@@ -29,8 +29,8 @@ The block diagram shows the macro and the logic.
     └─► b, d, f, g, pre, enables, lock                   CGM bias ──► osc, dly, inj, sspd
 ```
 
-The injection phase θ is the lead of the injected current's fundamental over the tank
-voltage. A lead raises the frequency by Δf = f0·(Iinj/Iosc)·sinθ/(2Q). The injector is
+The injection phase θ is the phase by which the injected current's fundamental is ahead
+of the tank voltage. A positive θ raises the frequency by Δf = f0·(Iinj/Iosc)·sinθ/(2Q). The injector is
 wired inverting, so a path delay τ from the tank's zero crossing to the injected current
 gives θ = 180° − 360°·τ/T, with T = 312.5 ps. At d = 0 the injector's bypass pair takes
 the limiting buffer's CML copy, so the reset path is one CML stage, one driver and the

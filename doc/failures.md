@@ -106,7 +106,7 @@ the bench and corner that showed them (their run folders under `build/` stay out
 - **The injection bench's first line settling check** compared edges of opposite parity (false 1 to 3.6 ps readings) and looked for the output edge within one period of the input edge, which failed at d = 7, where the delay is within a fraction of a picosecond of the period. Fix: edges of the same parity, and the output edge nearest the window's mean delay (854a32a).
 
 The starved CML line with its polarity swap (cells/dly of 0dfde63 and cells/inj of
-c2548d7, on the branch issue14-integration; not in the product yet):
+c2548d7, on a development branch that did not land; not in the product yet):
 
 - **Replica-biased PMOS loads lost the signal.** With an amplifier holding the loads to a fixed swing, each cell's gain was about 0.7 and the signal fell from 0.31 to 0.06 V over five cells, because the transistor loads are least resistive near vdd, where the outputs sit. Fix: rppd loads, with a switched resistor and tail a cell.
 - **A delay set by the tail current alone cannot meet both step limits.** The bias spreads 2.25 times over the crossings (31.6 to 71 µA) where the steps allow 1.92 (22 ps at the slowest over 11.5 ps at the fastest). Fix: a starved cell triples its rppd load and about halves its tail, so the step follows R·C and the swing holds; the span of codes 0 to 15 reads 180.7 to 197.6 ps over six conditions (dly bench of 0dfde63).
@@ -260,8 +260,8 @@ c2548d7, on the branch issue14-integration; not in the product yet):
 - **A testbench task named `finish` recursed into itself under Verilator** (segmentation fault). Fix: renamed.
 - **The testbench read d on the cycle BAND began again**, before the output flop had taken CAL's choice; Verilator's event order hid it, Icarus read d = 9 where the kept code was 6. Fix: the check waits two cycles.
 - **Icarus 13 needs a cast for a conditional between two enum constants.** Fix: written as if/else.
-- **The wake waits 800 ns for blocks that start within 24 ns** (start_osc 64 and start_path 16 REF cycles, against 16.1 to 23.6 ns for the tank and 3.8 to 4.1 ns for the path in the loop bench, CI of 8040de1), most of the relock time. With 12 and 4 cycles relock read 0.70 µs at tt (loop bench on the branch issue14-integration), but the filter-resistor fault then no longer fails relock: with R1 at a quarter relock read 1.231 / 1.727 / 0.882 µs (tt / slow / fast, loop bench on a patched clone), and with R1 at a tenth the model's loop rang at 15 to 23° of margin and lost lock before the drift case (no figure, which is no catch). Open: the cut waits for a circuit fault that still moves a model row.
-- **With a V-to-I proportional to vctrl, CAL's choice between the bypass and the line at slow was a coin toss** (branch issue14-integration): the span CAL reads doubled, the bypass at θ0 = 71° read 3.08 MHz below the best line code against a tolerance of 3.125 MHz, and 13 of 24 counter phases and seeds took d = 25 (logic bench case delay_kept_slow). Fix on the branch: a code within the reading error or an eighth of the largest |gain| is kept, the shortest first, since GAIN makes up the gain and the bypass drifts least.
+- **The wake waits 800 ns for blocks that start within 24 ns** (start_osc 64 and start_path 16 REF cycles, against 16.1 to 23.6 ns for the tank and 3.8 to 4.1 ns for the path in the loop bench, CI of 8040de1), most of the relock time. With 12 and 4 cycles relock read 0.70 µs at tt (loop bench on a development branch that did not land), but the filter-resistor fault then no longer fails relock: with R1 at a quarter relock read 1.231 / 1.727 / 0.882 µs (tt / slow / fast, loop bench on a patched clone), and with R1 at a tenth the model's loop rang at 15 to 23° of margin and lost lock before the drift case (no figure, which is no catch). Open: the cut waits for a circuit fault that still moves a model row.
+- **With a V-to-I proportional to vctrl, CAL's choice between the bypass and the line at slow was a coin toss** (a development branch that did not land): the span CAL reads doubled, the bypass at θ0 = 71° read 3.08 MHz below the best line code against a tolerance of 3.125 MHz, and 13 of 24 counter phases and seeds took d = 25 (logic bench case delay_kept_slow). Fix on the branch: a code within the reading error or an eighth of the largest |gain| is kept, the shortest first, since GAIN makes up the gain and the bypass drifts least.
 
 ### Flow
 

@@ -23,7 +23,7 @@ d9e594b.
 
 In the loop bench with this line (`SIGNOFF_DIR=... CORNER=... python3 benches/loop.py
 --tran` on a clone of commit 4ba25f1 with the benches of 25015b6, run folders
-/work/runs/pre/build/loop_{tt,slow,fast}), the logic's cold start in the model kept
+outside the repository), the logic's cold start in the model kept
 b = 5, d = 8, f = 29 at slow, where the loop locks at vctrl 0.49 V on the flat foot of
 the line code's tuning curve (Kvco 39 MHz/V on transistors, 75.5 in the model):
 relock_us 5.049 against 2, track_drift_ps 40.65, bw_mhz 2.409 / 5.842 / 13.428 and

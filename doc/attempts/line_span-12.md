@@ -23,8 +23,8 @@ and 35.15 ps); at slow the line gave one output edge at d = 1 and no figure.
 
 Run: cell bench `CORNER=... python3 benches/dly.py` on commit 0dfde63 (run folders
 build/dly/CORNER and build/crossings/*/dly); injection bench `CORNER=tt python3
-benches/inj.py` on a clone of c241a9e merged with c2548d7 and the benches of the branch
-issue14-integration, and `CORNER=... python3 benches/inj.py` on a clone of e34ae68 (CAL
+benches/inj.py` on a clone of c241a9e merged with c2548d7 and the benches of a development
+branch that did not land, and `CORNER=... python3 benches/inj.py` on a clone of e34ae68 (CAL
 at f = 40).
 
 Not taken into the product in this round: besides the crossing where the line stops, at

@@ -17,7 +17,7 @@ finer shape) and the transistor response peaks at 36 ps in cycle 5.
 
 Run: `SIGNOFF_DIR=... CORNER=tt|slow|fast python3 benches/loop.py --tran` on a clone of
 commit f57f157 with the two changes of commit e03133d (run folders
-/work/runs/agree/build/{tt,slow,fast}, outside the repository).
+outside the repository).
 
 In the sign-off run of commit 684a925 (CI, with the div2 of 77297d9) the same benches
 gave 12.0 / 13.1 / 23.5 % with drifts of 11.1 / 9.0 / 3.1 ps; fast stays open.
