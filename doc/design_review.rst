@@ -257,7 +257,8 @@ and low where only a figure or a run suffers.
      - A differential front end on both tank nodes and a slow duty loop.
      - power bench ``chip_duty_pct`` at every corner at the loop's codes; the output
        buffer alone at the crossings (``make crossings``)
-     - **open**: not built yet (pending obuf_duty_slow)
+     - **open**: not built yet (pending obuf_duty_slow); clk_out gives no edges on the
+       running chip at ss, 1.14 V and −40 °C (power bench at that crossing, 90e0aaf)
    * - R29
      - The benches shared ngspice runs through a memo whose key dropped include paths
        and counted the kit's model files by name, so a bench could take another's

@@ -165,8 +165,10 @@ node voltage at 1.26 V and 85 °C.
 | delay line span (first cut) | ≥ 312.5 ps | **no output** | **50.5 ps** | **no output** | **49.4 ps** |
 | core peak node, 1.26 V and 85 °C (tt / ff with bcs) | ≤ 1.65 V | 1.569 / 1.571 V at the start, **1.944 / 1.925 V** after a bank step from b = 0 to 31 | | | |
 
-The misses are on `signoff/pending` (sspd_kick, div2_ss_bcs, obuf_duty_slow,
-delay_line, bank_step_peak).
+At ss, 1.14 V and −40 °C clk_out gives no edges on the running chip, because the
+single-ended output buffer gives none at the tank's swing there (obuf_duty_slow, from
+the power bench run at that crossing on a clean clone of 90e0aaf). The misses are on
+`signoff/pending` (obuf_duty_slow, sspd_kick, div2_ss_bcs, delay_line, bank_step_peak).
 
 ## On a fresh machine
 
